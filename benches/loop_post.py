@@ -1,30 +1,11 @@
 #!/usr/bin/env python3
-"""Loop-bench figures from two Tian probes (run by the sign-off tool).
+"""Loop-bench figures from the two Tian probes' AC runs in $SIGNOFF_DIR.
 
-Reads, in the folder $SIGNOFF_DIR, four AC raw files written by the deck:
-
-  file             probe  injection      vectors (besides frequency)
-  loop_out_v.raw   out    voltage (run1) v(fb)   i(vtpo)
-  loop_out_i.raw   out    current (run2) v(fb)   i(vtpo)
-  loop_in_v.raw    in     voltage (run1) v(v1g)  i(vtpi)
-  loop_in_i.raw    in     current (run2) v(v1g)  i(vtpi)
-
-with the probes wired as
-  Vtpo out fb  dc 0 ac {1 in run 1, else 0}   out drives, fb feeds back
-  Itpo 0   fb  dc 0 ac {1 in run 2, else 0}
-  Vtpi v1  v1g dc 0 ac {1 in run 1, else 0}   v1 drives, v1g is the 2nd stage input
-  Itpi 0   v1g dc 0 ac {1 in run 2, else 0}
-
-Prints (name = number):
-  gain_db       |T| of the out probe at the lowest frequency
-  ugb_mhz       last 0 dB crossing of the out probe
-  pm_deg        smallest margin of the out probe, only if the in probe's loop
-                (which opens the inner loop too) passes the same rules
-  pm_inner_deg  smallest margin of the in probe
-  gm_db         smallest gain margin of the out probe (not printed, with a
-                note on stderr, where the phase never reaches -180 deg)
-A figure that cannot be measured is not printed; any failure is told on
-stderr and the exit status is 1.
+Prints gain_db, ugb_mhz, pm_deg (only if the in probe's loop, which opens the inner
+loop too, passes the same rules), pm_inner_deg and gm_db. A loop that fails the
+stability rules (meas.loop.VERDICTS) is a measured outcome: its margin is not printed,
+the reason goes to stderr and the exit status is 0, so the row fails. A loop that
+could not be measured (a missing or garbled file, a sweep too coarse) exits with 1.
 """
 import os
 import sys
@@ -33,10 +14,11 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from meas.loop import (InnerLoopUnstable, LoopError,  # noqa: E402
-                       NoPhaseCrossing, gain_margin_db, margins,
+                       NoPhaseCrossing, gain_margin_db, is_verdict, margins,
                        nested_margins, read_tian)
 from meas.raw import RawError  # noqa: E402
 
+# (voltage-injection run, current-injection run, fed-back node, series source)
 OUT_PROBE = ("loop_out_v.raw", "loop_out_i.raw", "fb", "vtpo")
 IN_PROBE = ("loop_in_v.raw", "loop_in_i.raw", "v1g", "vtpi")
 
@@ -59,7 +41,13 @@ def main():
         return 1
     d = Path(folder)
     probes = {}
-    errors = []
+    errors = []       # the loop could not be measured: exit 1
+    verdicts = []     # the loop was measured and fails the rules: exit 0
+
+    def failed(what, exc):
+        (verdicts if is_verdict(exc) else errors).append(
+            f"{what}: {type(exc).__name__}: {exc}")
+
     for tag, (vf, jf, node, src) in (("out", OUT_PROBE), ("in", IN_PROBE)):
         try:
             probes[tag] = read_tian(d / vf, d / jf, node, src)
@@ -71,14 +59,14 @@ def main():
             outer, inner = nested_margins(*probes["out"], *probes["in"])
         except InnerLoopUnstable as exc:
             _partial(exc.partial)
-            errors.append(f"pm_deg not reported: {exc}")
+            failed("pm_deg not reported", exc)
         except LoopError as exc:      # the out probe itself fails
             _partial(exc.partial)
-            errors.append(f"out probe: {type(exc).__name__}: {exc}")
+            failed("out probe", exc)
             try:
                 _fig("pm_inner_deg", margins(*probes["in"]).pm_deg)
             except LoopError as exc2:
-                errors.append(f"in probe: {type(exc2).__name__}: {exc2}")
+                failed("in probe", exc2)
         else:
             _fig("gain_db", outer.gain_db)
             _fig("ugb_mhz", outer.ugb / 1e6)
@@ -94,11 +82,13 @@ def main():
             _partial({"gain_db": m.gain_db, "ugb": m.ugb})
         except LoopError as exc:
             _partial(exc.partial)
-            errors.append(f"out probe: {type(exc).__name__}: {exc}")
+            failed("out probe", exc)
         errors.append("pm_deg not reported: the in probe could not be read")
 
+    for e in verdicts:
+        print(f"loop_post: loop fails the stability rules: {e}", file=sys.stderr)
     for e in errors:
-        print(f"loop_post: {e}", file=sys.stderr)
+        print(f"loop_post: not measured: {e}", file=sys.stderr)
     return 1 if errors else 0
 
 

@@ -100,6 +100,20 @@ class InnerLoopUnstable(LoopError):
     the outer probe's margin is then not valid."""
 
 
+# What the circuit did (its loop fails the rules), as against what kept the
+# loop from being measured (BadInput, SweepTooCoarse, an unreadable file).
+VERDICTS = (NotNegativeFeedback, NoCrossing, SweepEndsAbove, UnstableLoop)
+
+
+def is_verdict(exc: BaseException) -> bool:
+    """True when exc says the measured loop fails the stability rules, and
+    False when the loop could not be measured (follows InnerLoopUnstable to
+    the inner probe's own failure)."""
+    if isinstance(exc, InnerLoopUnstable):
+        return exc.__cause__ is not None and is_verdict(exc.__cause__)
+    return isinstance(exc, VERDICTS)
+
+
 @dataclass(frozen=True)
 class Crossing:
     freq: float          # Hz, interpolated

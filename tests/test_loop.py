@@ -6,7 +6,8 @@ from scipy.optimize import brentq
 
 from meas.loop import (gain_margin_db, BadInput, InnerLoopUnstable, LoopError, NoCrossing,
                        NotNegativeFeedback, SweepEndsAbove, SweepTooCoarse,
-                       UnstableLoop, margins, nested_margins, read_tian)
+                       UnstableLoop, is_verdict, margins, nested_margins,
+                       read_tian)
 from meas.raw import VectorMissing, read_raw
 from conftest import run_post
 
@@ -401,9 +402,16 @@ def test_loop_post_inner_unstable_withholds_pm(run_deck):
     f, t = read_tian(d / "loop_out_v.raw", d / "loop_out_i.raw", "fb", "vtpo")
     assert margins(f, t).pm_deg > 60           # the out probe alone is fooled
     rc, figs, err = _post(d)
-    assert rc != 0
+    assert rc == 0, err                        # measured: the loop is unstable
     assert set(figs) == {"gain_db", "ugb_mhz"}
-    assert "pm_deg not reported" in err
+    assert "pm_deg not reported" in err and "stability rules" in err
+
+
+def test_loop_post_swapped_sign_withholds_pm(run_deck):
+    d = run_deck("loop_nested.sp", NESTED_FILES, dict(a23=-100))
+    rc, figs, err = _post(d)
+    assert rc == 0, err
+    assert "pm_deg" not in figs and "NotNegativeFeedback" in err
 
 
 def test_loop_post_missing_file_fails(run_deck):
@@ -412,3 +420,27 @@ def test_loop_post_missing_file_fails(run_deck):
     rc, figs, err = _post(d)
     assert rc != 0 and "pm_deg" not in figs and "pm_inner_deg" not in figs
     assert "loop_in_i.raw" in err
+
+
+# ------------------------------------------------- verdict or error
+
+def test_is_verdict_sorts_circuit_failures_from_measurement_failures():
+    assert is_verdict(UnstableLoop("x"))
+    assert is_verdict(NotNegativeFeedback("x"))
+    assert is_verdict(NoCrossing("x")) and is_verdict(SweepEndsAbove("x"))
+    assert not is_verdict(SweepTooCoarse("x"))
+    assert not is_verdict(BadInput("x"))
+    assert not is_verdict(ValueError("x"))
+
+
+def test_is_verdict_follows_the_inner_probe():
+    t_ok = _two_pole(1e4, 100.0, 1.5e6)
+    with pytest.raises(InnerLoopUnstable) as caught:     # inner sign swapped
+        nested_margins(F, t_ok, F, -t_ok)
+    assert is_verdict(caught.value)
+    bare = InnerLoopUnstable("no cause")
+    assert not is_verdict(bare)
+    try:
+        raise InnerLoopUnstable("coarse") from SweepTooCoarse("x")
+    except InnerLoopUnstable as exc:
+        assert not is_verdict(exc)
