@@ -1,16 +1,8 @@
 #!/usr/bin/env python3
-"""Whole-bench figures (run by the sign-off tool).
+"""Whole-bench figures from $SIGNOFF_DIR/whole.raw (definitions in meas/whole.py).
 
-Reads $SIGNOFF_DIR/whole.raw, a transient written by the deck with
-  v(en) v(cal_en) v(done) v(inp) v(out) i(vdd) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
-(i(vdd): current of the supply source Vdd, negative when the circuit draws;
-t5..t0: trim code bits, 0 / vdd), and the supply voltage from $SIGNOFF_VDD
-(logic edges are taken at half of it).
-
-Prints (name = number): offset_raw_mv, cal_time_us, offset_mv, code, idd_ma,
-settle_us, step_error_mv (definitions in meas/whole.py). A figure that
-cannot be measured is not printed; any failure is told on stderr and the
-exit status is 1.
+Logic edges are taken at half of $SIGNOFF_VDD; a figure that cannot be measured is
+not printed, and any failure is told on stderr with exit status 1.
 """
 import os
 import sys

@@ -8,7 +8,11 @@ from the signals (logic edges at vdd/2, interpolated), never assumed:
 2. en falls, cal_en is high, en rises again: calibration.
    cal_time_us   = done's rise after that en rise - that en rise.
    offset_mv     = out - inp at done's rise.
+   offset_1us_mv = out - inp one microsecond after done's rise.
    code          = t5..t0 at done's rise (0..63).
+   recon_out_v   = out just before the last fall of cal (the core's
+                   calibration signal, v(xj.cal)) before done: the level that
+                   the last decision left out at when the loop reconnects.
 3. idd_ma = -mean(i(vdd)) from 0.5 us after done to inp's first move
    (first departure of inp by more than INP_MOVE_V from its rest value).
 4. inp steps up (here 0.2 -> 0.4 V): settle_us from the step's midpoint
@@ -30,10 +34,12 @@ import numpy as np
 from .raw import read_raw
 
 CODE_BITS = ("v(t5)", "v(t4)", "v(t3)", "v(t2)", "v(t1)", "v(t0)")  # MSB first
+CAL = "v(xj.cal)"           # the core's cal, inside the bench's instance XJ
 VECTORS = ("v(en)", "v(cal_en)", "v(done)", "v(inp)", "v(out)",
-           "i(vdd)") + CODE_BITS
+           "i(vdd)") + CODE_BITS + (CAL,)
 UNTRIMMED_CODE = 0b100000
 OFFSET_WINDOW = 0.5e-6     # before en's first fall
+RECOVERY_READ = 1e-6       # after done: the second offset reading
 IDD_DELAY = 0.5e-6         # after done, before the supply window opens
 FINAL_WINDOW = 0.2e-6      # end of run: v_final and step error
 SETTLE_BAND = 0.01         # of the step
@@ -173,10 +179,28 @@ def untrimmed(tr, vdd, tl: Timeline) -> dict:
 def calibration(tr, vdd, tl: Timeline) -> dict:
     t = tr.axis
     td = tl.done_rise2
+    tr1 = td + RECOVERY_READ
+    if tr1 > t[-1]:
+        raise MissingEvent("the run ends less than 1 us after done")
+    cal_dn = _edges(t, tr[CAL], 0.5 * _check_vdd(vdd), False)
+    recon = cal_dn[(cal_dn > tl.en_rise2) & (cal_dn < td)]
+    if recon.size == 0:
+        raise MissingEvent("cal does not fall between the calibration enable "
+                           "and done")
+    t_recon = float(recon[-1])
+    # the sample before cal's fall, where the edge has not yet moved out
+    before = t[t < t_recon - 1e-9]
+    if before.size == 0:
+        raise BadSignal("no sample before cal's fall")
+
+    def offset(tx):
+        return (_at(t, tr["v(out)"], tx) - _at(t, tr["v(inp)"], tx)) * 1e3
+
     return {"cal_time_us": (td - tl.en_rise2) * 1e6,
-            "offset_mv": (_at(t, tr["v(out)"], td) - _at(t, tr["v(inp)"], td))
-            * 1e3,
-            "code": code_at(tr, vdd, td)}
+            "offset_mv": offset(td),
+            "offset_1us_mv": offset(tr1),
+            "code": code_at(tr, vdd, td),
+            "recon_out_v": _at(t, tr["v(out)"], float(before[-1]))}
 
 
 def _inp_move(tr, tl: Timeline):

@@ -18,21 +18,25 @@ def _run(run_deck, **params):
     return run_deck("whole_follower.sp", ["whole.raw"], p) / "whole.raw"
 
 
-def _expected(offs1=0.52e-3, offs2=0.27e-3, k=0.9995, iq=0.85e-3, tau=TAU):
+def _expected(offs1=0.52e-3, offs2=0.27e-3, offs3=0.18e-3, k=0.9995,
+              iq=0.85e-3, tau=TAU):
     """Figures of the deck, by hand (see the deck's header)."""
     return {
         "offset_raw_mv": (offs1 - (1 - k) * 0.3) * 1e3,
         "cal_time_us": 4.25,
         "offset_mv": (offs2 - (1 - k) * 0.3) * 1e3,
+        "offset_1us_mv": (offs3 - (1 - k) * 0.3) * 1e3,
         "code": 0b100110,
+        "recon_out_v": k * 0.3 + offs1,
         "idd_ma": iq * 1e3,
         # out - v_final = k * 0.2 V * exp(-(t - t_mid)/tau) after the midpoint
         "settle_us": tau * math.log(k * 0.2 / (0.01 * 0.2)) * 1e6,
-        "step_error_mv": (offs2 - (1 - k) * 0.4) * 1e3,
+        "step_error_mv": (offs3 - (1 - k) * 0.4) * 1e3,
     }
 
 
 TOL = {"offset_raw_mv": 0.003, "cal_time_us": 0.003, "offset_mv": 0.003,
+       "offset_1us_mv": 0.003, "recon_out_v": 1e-5,
        "idd_ma": 0.002, "settle_us": 0.01, "step_error_mv": 0.003}
 
 
@@ -54,8 +58,8 @@ def test_known_figures(run_deck):
 def test_negative_imbalance_and_other_values(run_deck):
     """Signs reversed, other sizes: catches |out - inp|, inp - out, a fixed
     settling time or a stale supply window."""
-    params = dict(offs1=-0.52e-3, offs2=-0.3e-3, k=1.0005, iq=1.9e-3,
-                  tau=0.8e-6)
+    params = dict(offs1=-0.52e-3, offs2=-0.3e-3, offs3=-0.41e-3, k=1.0005,
+                  iq=1.9e-3, tau=0.8e-6)
     figs = measure(read_whole(_run(run_deck, **params)), VDD)
     want = _expected(**params)
     assert want["offset_raw_mv"] < 0 and want["offset_mv"] < 0
@@ -115,6 +119,7 @@ def test_missing_file_and_wrong_axis(run_deck, tmp_path):
     (dict(ten2="100u"), MissingEvent, "en does not rise again"),
     (dict(tcalen="50u"), BadSignal, "cal_en is low at the second en rise"),
     (dict(tcal="100u"), MissingEvent, "done never rises after the calibration"),
+    (dict(cal_on=0), MissingEvent, "cal does not fall"),
     (dict(vlo=0.3, vhi=0.3), MissingEvent, "inp never moves"),
     (dict(vhi=0.2), MissingEvent, "no rising step"),
     (dict(k=0), BadSignal, "not following"),
@@ -146,16 +151,17 @@ def test_whole_post_prints_figures(run_deck):
     rc, figs, err = _post(_run(run_deck).parent)
     assert rc == 0, err
     want = _expected()
-    assert list(figs) == ["offset_raw_mv", "cal_time_us", "offset_mv", "code",
-                          "idd_ma", "settle_us", "step_error_mv"]
+    assert list(figs) == ["offset_raw_mv", "cal_time_us", "offset_mv",
+                          "offset_1us_mv", "code", "recon_out_v", "idd_ma",
+                          "settle_us", "step_error_mv"]
     _check({k: (int(v) if k == "code" else v) for k, v in figs.items()}, want)
 
 
 def test_whole_post_missing_step_prints_the_rest(run_deck):
     rc, figs, err = _post(_run(run_deck, vhi=0.2).parent)
     assert rc != 0 and "no rising step" in err
-    assert set(figs) == {"offset_raw_mv", "cal_time_us", "offset_mv", "code",
-                         "idd_ma"}
+    assert set(figs) == {"offset_raw_mv", "cal_time_us", "offset_mv",
+                         "offset_1us_mv", "code", "recon_out_v", "idd_ma"}
 
 
 def test_whole_post_fails_without_vdd_or_file(run_deck, tmp_path):
