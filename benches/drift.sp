@@ -1,14 +1,4 @@
-* drift: offset drift after calibration at 27 C (stretch row)
-*
-* jindamp as a unity-gain follower at 0.3 V with 10 kOhm || 100 pF. The
-* calibration at 27 C is done statically: a .dc sweep of the trim code
-* (bench sources set t5..t0 from a swept code voltage) finds where the
-* follower's offset, out - inp, crosses zero; the code nearest that point is
-* what the search ends on (its half-LSB unit centres the residual). That code
-* is held, and the offset is read at 27, -40 and 125 C.
-* uv_per_c: the box drift, (largest - smallest offset) / 165 C, in uV/C.
-* Also prints the code, the offsets (mV) and the correction (mV) that the
-* code applies against mid-scale.
+* drift: offset drift of the follower after a calibration at 27 C, code held at -40 and 125 C
 
 .include ../circuits/jindamp_core.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -19,6 +9,7 @@ Ibias vdd ibias 5u
 Rbias vdd ibias 10meg
 Ven  en  0 {vdd}
 Vcal cal 0 0
+* the code as a voltage, decoded into t5..t0 by bench sources
 Vcode code 0 32
 Bt5  t5 0 V = {vdd}*(floor(v(code)/32) - 2*floor(v(code)/64))
 Bt4  t4 0 V = {vdd}*(floor(v(code)/16) - 2*floor(v(code)/32))
@@ -32,6 +23,8 @@ CL   out cm 100p
 
 .control
 set num_threads=1
+* the calibration, done statically: the code nearest the zero of out - inp
+* is the one the search ends on (its half-LSB unit centres the residual);
 * codes at their middles (x.5), so each step is read away from its edge
 dc vcode 0.5 63.5 1
 let off = (v(out) - v(cm))*1e3
@@ -58,6 +51,7 @@ op
 let off125 = (v(out) - v(cm))*1e3
 let hi = max($o27, max($om40, off125))
 let lo = min($o27, min($om40, off125))
+* box drift over -40 to 125 C; the correction is what the code applies against mid-scale
 let uv_per_c = (hi - lo)/165*1e3
 let correction_mv = $omid - $o27
 echo "offset_27_mv = $o27"

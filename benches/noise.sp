@@ -1,16 +1,11 @@
 * noise: input-referred noise density of the follower, an estimate from .noise
-*
-* jindamp as a unity-gain follower at 0.3 V with 10 kOhm || 100 pF, trim code
-* at mid-scale, cal low. The input source is the reference of .noise; in the
-* follower the gain from it to out is one inside the bandwidth, so the
-* input-referred density is onoise / |gain|, which .noise gives as inoise.
-* The default sparse solver is kept (KLU breaks .noise).
 
 .include ../circuits/jindamp_core.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 Vdd  vdd 0 {vdd}
 Vcm  cm  0 0.3
+* the input source is .noise's reference: inoise is onoise over the follower's gain
 Vin  inp cm dc 0 ac 1
 Ibias vdd ibias 5u
 Rbias vdd ibias 10meg
@@ -24,6 +19,7 @@ CL   out cm 100p
 
 .control
 set num_threads=1
+* default sparse solver kept (KLU breaks .noise)
 * one point at each frequency that is printed (measure does not read noise)
 noise v(out) vin lin 1 100k 100k
 let vn_100k_nv = inoise_spectrum*1e9

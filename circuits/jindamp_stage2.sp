@@ -1,24 +1,19 @@
-* jindamp_stage2: non-inverting second stage. NMOS common-source M5 whose drain
-* current a PMOS mirror M6/M7 turns into v2, against the NMOS sink M8.
-*   v1   input (from stage 1)
-*   nb   gate line of the sink M8 (bias block: the 5 uA NMOS reference diode)
-*   v2   output: drives the output stage's ML and the DFC block's M9
-* Polarity: v1 up -> M5 current up -> M7 current up -> v2 up (+gm2).
-* gm2 = gm5 * 2 (M7 = 2 x M6) ~ 0.2 mS, far above the gm4/2 that the
-* Butterworth sizing of the damping-factor-control compensation needs.
+* jindamp_stage2: non-inverting second stage, NMOS M5 into a PMOS mirror 1:2 against the sink M8
 .subckt jindamp_stage2 vdd vss v1 nb v2
-* M5: a half-size copy of stage 1's self-cascode load M3 (11u/2u under
-* 44u/1u), at the same current density (M8 sets 2 x I5 = I3), so v1 = d1 at
-* balance at every corner and temperature
+* v1 up -> M5 current up -> M7 current up -> v2 up (+gm2); gm2 = 2 gm5 ~ 0.2 mS,
+* far above the gm4/2 of the Butterworth sizing (the DFC ratio k follows from it)
+* M5: half-size copy of stage 1's self-cascode load (11u/2u under 44u/1u) at
+* the same current density (M8 sets 2 x I5 = I3), so v1 = d1 at balance at
+* every corner and temperature
 XM5  m5   v1   vss  vss  sg13_lv_nmos w=5.5u l=2u ng=1
 XM5C n6   v1   m5   vss  sg13_lv_nmos w=22u l=1u ng=4
-* M6/M7: PMOS mirror 1:2, L 1u for matching and output resistance; |Vgs|
-* ~0.5 V; the mirror pole gm6/C(n6) lies far above 100 MHz
+* M6/M7: mirror 1:2, L 1u for matching and output resistance; |Vgs| ~0.5 V;
+* the mirror pole gm6/C(n6) lies far above 100 MHz
 XM6  n6   n6   vdd  vdd  sg13_lv_pmos w=4u l=1u ng=1
 XM7  v2   n6   vdd  vdd  sg13_lv_pmos w=8u l=1u ng=2
-* M8: ~11 uA sink from the 5 uA reference line, as a self-cascode (lower
-* 11u/2u, upper 44u/1u): the stage's gain is gm2 (ro7 || ro8), and a single
-* NMOS at v2 ~ 0.5 V would hold it near 33 dB
+* M8: ~11 uA sink from the 5 uA reference line, a self-cascode (11u/2u under
+* 44u/1u): the stage's gain is gm2 (ro7 || ro8), and a single NMOS at v2 ~
+* 0.5 V would hold it near 33 dB
 XM8  m8   nb   vss  vss  sg13_lv_nmos w=11u l=2u ng=2
 XM8C v2   nb   m8   vss  sg13_lv_nmos w=44u l=1u ng=8
 .ends jindamp_stage2

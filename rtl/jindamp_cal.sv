@@ -1,41 +1,8 @@
-// jindamp_cal: offset-trim successive-approximation search of the jindamp op-amp.
-//
-// Ports
-//   clk     1 MHz calibration clock.
-//   en      amplifier enable. Low = asynchronous reset of every flop:
-//           trim = 6'b100000 (mid-scale), cal = 0, done = 0.
-//   cal_en  1 = run the search at every enable; 0 = keep mid-scale, skip it.
-//           Sampled once, on the start edge S below; hold it static around en.
-//   comp    offset comparator of the analog core, sampled on the decision edges.
-//           comp = 0: the trial correction is still too small (keep the bit);
-//           comp = 1: the trial code overshoots (clear the bit).
-//   cal     1 while the search runs (the core opens its compensation for it).
-//   trim    6-bit trim code, LSB = one trim step of the offset DAC.
-//   done    1 once the amplifier is trimmed and compensated again.
-//
-// Every output is the Q of a flop: no decoding glitches reach the analog core.
-//
-// Timing (E1 = first rising clk edge after en rises; one row a clk edge):
-//
-//   edge  sync s1/s2  cal  trim (trial bit marked ^)     done
-//   E1     1 / 0       0   100000                          0   en seen by flop 1
-//   E2     1 / 1       0   100000                          0   en synchronised
-//   E3 =S              1   1^00000  code 000000, trial b5  0   search starts
-//   E5                 1   d5 1^0000  decide b5, trial b4  0
-//   E7                 1   d5 d4 1^000  ...                0
-//   E9, E11, E13       1   decide b3, b2, b1; trial next   0
-//   E15                0   d5..d0  decide b0, search ends  0   compensation back
-//   E17                0   final code                      1   after 2 periods
-//
-//   Each bit: trial set on one edge, comp sampled on the edge two periods later.
-//   en rising -> done rising: <= 1 (en's phase) + 2 (sync) + 12 (bits)
-//   + 2 (recovery) = 17 clk periods.
-//   cal_en = 0: S goes straight to recovery: trim stays 100000, cal stays 0,
-//   done rises on E5, <= 1 + 2 + 2 = 5 periods after en.
-//
-// Result: with comp = 1 iff (trial code) > x, the search ends on the largest
-// code c in 0..63 with c <= x: floor(x) for 0 <= x < 64, 0 for x < 0,
-// 63 for x >= 63.
+// jindamp_cal: the offset-trim search of jindamp. EN low resets it asynchronously to
+// mid-scale with cal and done low; after EN rises and passes a two-flop synchroniser, it
+// raises cal and decides one trim bit every two clock periods from comp, MSB first,
+// keeping a bit while comp = 0. It then drops cal and raises done two periods later;
+// with cal_en low it skips the search and keeps mid-scale.
 
 module jindamp_cal (
     input  logic       clk,
@@ -57,12 +24,14 @@ module jindamp_cal (
   } state_t;
 
   logic       en_s1, en_s2;  // two-flop synchroniser of en, cleared by en low
+  // every output is a flop's Q: no decoding glitch reaches the analog core
   state_t     state;
   logic [5:0] sel;           // one-hot: the bit on trial
   logic       half;          // 0: first period of a wait, 1: second period
   logic [5:0] kept;          // code with the trial bit decided from comp
 
-  // Keep the trial bit while the correction is still too small (comp = 0).
+  // Keep the trial bit while the correction is still too small (comp = 0). With
+  // comp = 1 iff the trial code exceeds x, the search ends on floor(x), within 0..63.
   assign kept = comp ? (trim & ~sel) : trim;
 
   always_ff @(posedge clk or negedge en) begin

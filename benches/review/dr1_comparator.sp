@@ -1,17 +1,4 @@
-* dr1_comparator: a decision after a full-scale decision of the other sign
-* (design review DR-1)
-*
-* The core in calibration mode without the logic. A bench current ix into v1
-* (through the split core's v1 port) stands for a residual offset: with the
-* code at 100000, ix0 balances the comparator (found first by a .dc sweep of
-* ix: out crosses vdd/2), and ix0 -+ Iu is a residual of +-1/2 LSB
-* (LSB = 2 Iu, Iu = 20 nA nominal; the unit is read from the .dc sweep as
-* the code step's current, 2 Iu, that moves the balance).
-* Sequence: 0 to 2 us code 000000 (full scale, out high, comp 0); at 2 us
-* code 100000 with ix0 + Iu: the residual has the other sign, comp must rise;
-* 4 to 6 us code 111111 (out low, comp 1); at 6 us code 100000 with ix0 - Iu:
-* comp must fall. Prints the time from each code change to comp crossing
-* vdd/2: t_rise_us and t_fall_us (limit 1.5 us).
+* dr1_comparator: a +-1/2 LSB decision right after a full-scale decision of the other sign (review DR-1)
 
 .include ../../circuits/jindamp_core.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -22,10 +9,14 @@ Ibias vdd ibias 5u
 Rbias vdd ibias 10meg
 Ven  en  0 {vdd}
 Vcal cal 0 {vdd}
+* the core in calibration mode, no logic: code 000000 to 2 us (out high),
+* then 100000 with a residual of +1/2 LSB: comp must rise within 1.5 us;
+* 111111 from 4 us (out low), then 100000 with -1/2 LSB: comp must fall
 * t5 and t4..t0 sequences: 000000, 100000, 111111, 100000
 * (dc values: code 100000 for the balance sweep)
 Vt5  t5  0 dc {vdd} pwl(0 0 2u 0 2.001u {vdd})
 Vtl  tl  0 dc 0 pwl(0 0 4u 0 4.001u {vdd} 6u {vdd} 6.001u 0)
+* the residual: a bench current into v1 (through the split core's v1 port)
 Ix   0 v1 dc 0 pwl(0 0 1 0)
 XDUT vdd 0 cm out out ibias en cal t5 tl tl tl tl tl comp v1 v1 jindamp_core_split
 RL   out cm 10k
@@ -37,7 +28,8 @@ set num_threads=1
 dc ix -2u 2u 2n
 meas dc ix0 when v(out)={vdd/2} cross=1
 set ix0s = $&ix0
-* balance at code 011111: one code step (2 Iu) more current into v1
+* balance at code 011111: one code step (2 Iu) more current into v1; ix0 -+ Iu
+* is then a residual of +-1/2 LSB
 alter vt5 dc=0
 alter vtl dc={vdd}
 dc ix -2u 2u 2n

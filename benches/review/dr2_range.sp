@@ -1,12 +1,4 @@
-* dr2_range: input and output range of the follower (design review DR-2)
-*
-* jindamp as a unity-gain follower with 10 kOhm || 100 pF to 0.3 V, trim
-* code at mid-scale; .dc sweep of the input from 0 to 0.6 V. Prints, at the
-* two step levels 0.2 and 0.4 V: the follower error (mV), Vsd of the tail
-* and of M2 less their saturation voltages, and Vds less Vds,sat of ML and
-* of the DFC replica M9 (V; positive: saturated); and the input range over
-* which the error stays within 1 mV of its value at 0.3 V (flat_lo, flat_hi;
-* "none" where it stays flat to the end of the sweep, 0 or 0.6 V).
+* dr2_range: input and output range of the follower, a .dc sweep of the input from 0 to 0.6 V (review DR-2)
 
 .include ../../circuits/jindamp_core.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -27,12 +19,16 @@ CL   out cm 100p
 .control
 set num_threads=1
 save v(vdd) v(out) v(inp) v(xdut.xc.xs1.tail) v(xdut.v1) v(xdut.xc.v2) v(xdut.xc.xdfc.x)
-+ @n.xdut.xc.xs1.xm0.nsg13_lv_pmos[vdss] @n.xdut.xc.xs1.xm2.nsg13_lv_pmos[vdss]
++ @n.xdut.xc.xs1.xm0.nsg13_lv_pmos[vdss] @n.xdut.xc.xs1.xm2a.nsg13_lv_pmos[vdss]
 + @n.xdut.xc.xout.xml.nsg13_lv_nmos[vdss] @n.xdut.xc.xdfc.xm9.nsg13_lv_nmos[vdss]
 dc vin 0 0.6 2m
+* follower error (mV) and saturation margins (V; positive: saturated) of the
+* tail and M2 (one of its eight units; Vsd - Vsd,sat), ML and the DFC replica
+* M9 (Vds - Vds,sat); device probes: run with --schematic once the first stage
+* is simulated from its layout
 let err = (v(out) - v(inp))*1e3
 let m_tail = v(vdd) - v(xdut.xc.xs1.tail) - abs(@n.xdut.xc.xs1.xm0.nsg13_lv_pmos[vdss])
-let m_m2 = v(xdut.xc.xs1.tail) - v(xdut.v1) - abs(@n.xdut.xc.xs1.xm2.nsg13_lv_pmos[vdss])
+let m_m2 = v(xdut.xc.xs1.tail) - v(xdut.v1) - abs(@n.xdut.xc.xs1.xm2a.nsg13_lv_pmos[vdss])
 let m_ml = v(out) - @n.xdut.xc.xout.xml.nsg13_lv_nmos[vdss]
 let m_m9 = v(xdut.xc.xdfc.x) - @n.xdut.xc.xdfc.xm9.nsg13_lv_nmos[vdss]
 meas dc err_0p2_mv find err at=0.2
@@ -43,6 +39,8 @@ meas dc m2_0p2 find m_m2 at=0.2
 meas dc ml_0p2 find m_ml at=0.2
 meas dc m9_0p2 find m_m9 at=0.2
 meas dc m9_0p4 find m_m9 at=0.4
+* the input range over which the error stays within 1 mV of its value at
+* 0.3 V; "none" where it stays flat to the end of the sweep
 let dev = abs(err - err_0p3_mv)
 meas dc flat_lo when dev=1 fall=last from=0 to=0.3
 meas dc flat_hi when dev=1 rise=1 from=0.3

@@ -1,11 +1,4 @@
-* dr5_ksweep: the DFC replica ratio k swept with gm2 held (design review DR-5)
-* (post: benches/review/dr5_post.py)
-*
-* The loop bench's follower and its output probe (Tian, out -> fb). The DFC
-* replicas M9 and M10 are drawn at k = 100; their multiplier is set to 100/k
-* for k = 25, 45, 100, 200, 570 (570 = CL/C2 with C2 ~ 0.15 pF from the
-* stage-3 block bench), with everything else, gm2 among it, held. Each k
-* writes dr5_k<k>_v.raw and dr5_k<k>_i.raw (v(fb), i(vtpo)).
+* dr5_ksweep: the DFC replica ratio k swept with gm2 held (review DR-5); post: benches/review/dr5_post.py
 
 .include ../../circuits/jindamp_core.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -27,6 +20,7 @@ Itpo 0   fb dc 0 ac 0
 .control
 set num_threads=1
 save v(fb) i(vtpo)
+* M9/M10 drawn at k = 100, multiplier 100/k; 570 = CL/C2 with C2 ~ 0.15 pF
 foreach k 25 45 100 200 570
   let mm = 100/$k
   alter @n.xdut.xc.xdfc.xm9.nsg13_lv_nmos[mult] = mm

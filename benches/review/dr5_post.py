@@ -1,8 +1,7 @@
-"""Post of the DR-5 k sweep: gain, unity-gain frequency and phase margin for
-each replica ratio k, read from the Tian probe runs in $SIGNOFF_DIR.
+"""DR-5 k sweep: gain, unity-gain frequency, phase and gain margin for each replica ratio k.
 
-Prints pm_k<k>, ugb_k<k>_mhz, gm_k<k>_db (gain margin) and gain_k<k>_db; a k whose loop fails the
-margin rules (meas.loop.margins) prints a line saying why and no figure."""
+A k whose loop fails the margin rules (meas.loop.margins) prints why and no figure.
+"""
 import os
 import sys
 from pathlib import Path
