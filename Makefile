@@ -1,45 +1,74 @@
-# jindamp: make targets. Sign-off is the machine's `signoff` command; only its
-# last line SIGNOFF PASS means signed off.
-#
-#   make typ     the whole amplifier at the typical corner: every bench, its table
-#   make test    pytest, then `signoff run` whole on each configuration in signoff/
-#   make corner  every bench at every corner, no mismatch (results kept)
-#   make mc      the whole bench over the 20 mismatch seeds at typical
-#   make cosim   the calibration logic as a d_cosim library (Verilator)
+# jindamp: make targets (the README's table says what each builds and runs).
 
 BUILD   ?= build
 PYTHON  ?= python3
 CONFIG  := signoff/jindamp.toml
+CORE    := signoff/jindamp_core.toml
 BENCHES := loop whole startup noise drift
+CORNERS := typical,slow_cold,slow_hot,fast_cold
 CORES   ?= $(shell nproc)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN   := jindamp_stage1 jindamp_trimdac
+GDS     := $(DRAWN:%=$(BUILD)/layout/%.gds)
+# the crossings of the ranges (sweeps/crossings.toml) and the benches run there
+CROSSINGS := fast_hot_low,slow_cold_high,slow_cold_bcs,fast_hot_wcs
+CROSS_BENCHES := loop startup noise trimdac stage1 dr1_comparator dr4_polarity whole
 
 include rtl/rtl.mk
 
-.PHONY: all typ test pytest signoff corner mc layout lvs pex model logic datasheet sweeps
+.PHONY: all typ test pytest signoff corner mc layout layout-png lvs pex sweeps model logic datasheet
 
-all: cosim
+all: cosim layout
 
-typ: cosim
+# Magic draws each block from the kit's device generators; a script that
+# fails leaves no GDS behind.
+layout: $(GDS)
+
+$(BUILD)/layout/%.gds: layout/%.tcl circuits/%.sp
+	@mkdir -p $(BUILD)/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/layout/$*.log 2>&1 \
+	  || { tail -20 $(BUILD)/layout/$*.log; exit 1; }
+	@test -s $@ || { tail -20 $(BUILD)/layout/$*.log; echo "magic wrote no $@"; exit 1; }
+
+typ: cosim layout
 	signoff sim $(CONFIG) $(BENCHES) --corner typical -j $(CORES) --out $(BUILD)/typ
 	cat $(BUILD)/typ/spec/table.md
 
 pytest: cosim
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: cosim layout
 	@set -e; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c; done
 
 test: pytest signoff
 
-corner: cosim
-	-signoff sim $(CONFIG) $(BENCHES) --corner typical,slow_cold,slow_hot,fast_cold --samples 0 -j $(CORES) --out $(BUILD)/corner
+corner: cosim layout
+	-signoff sim $(CONFIG) $(BENCHES) --corner $(CORNERS) --samples 0 -j $(CORES) --out $(BUILD)/corner
 	cat $(BUILD)/corner/spec/table.md
 
-mc: cosim
+mc: cosim layout
 	-signoff sim $(CONFIG) whole --corner typical --samples 20 -j $(CORES) --out $(BUILD)/mc
 	cat $(BUILD)/mc/spec/table.md
 
-layout lvs pex model logic datasheet sweeps:
+# the drawn blocks' checks, through the sign-off command (Magic and Netgen)
+lvs: layout
+	signoff run $(CORE) --only drc,lvs
+
+# the extracted netlists that the benches simulate: build/extracted/CELL.spice
+pex: layout
+	signoff extract $(CORE) $(DRAWN)
+
+# outside CI; results are kept when a bench fails (build/sweeps/*/spec)
+sweeps: cosim layout
+	-signoff sim sweeps/crossings.toml $(CROSS_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(CORES) --out $(BUILD)/sweeps/crossings
+	cat $(BUILD)/sweeps/crossings/spec/table.md
+
+model logic datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+
+# the small layout pictures in doc/ (committed; made from build/layout)
+layout-png: layout
+	for c in $(DRAWN); do $(PYTHON_EXE) layout/render.py $(BUILD)/layout/$$c.gds doc/layout_$$c.png || exit 1; done

@@ -1,12 +1,4 @@
-* startup: the bias block from EN, every branch current watched
-*
-* jindamp_bias with each gate line loaded by copies of the transistors that it
-* drives in the core (the same sizes, so the same gate capacitance and the same
-* currents), each copy's drain through a 0 V source that reads its current, and
-* xb loaded by the DFC's Rx. EN comes from a 1.2 V-class logic edge (0.2 ns)
-* through 1 kOhm. The 5 uA reference comes through 10 MOhm.
-* settle_us: from EN's midpoint to the last time any branch leaves 2% of its
-* final current (the mean over the last 0.5 us of the run).
+* startup: the bias block from EN with its consumers, every branch current watched (settle_us: from EN to the last branch within 2%)
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -31,10 +23,14 @@ Vim10 dx 0 0.45
 XM8  m8 nb 0 0 sg13_lv_nmos w=11u l=2u ng=2
 XM8C d8 nb m8 0 sg13_lv_nmos w=44u l=1u ng=8
 Vim8 vdd d8 0
-* trim DAC: its 64 units in one device of the same total gate (current read
-* as the sum), into d1/v1 (~0.33 V) through their switches' level (~0.5 V)
-XDU  du pbd vdd vdd sg13_lv_pmos w=0.5u l=10u m=64
-Vidu du 0 0.5
+* trim DAC: the block itself (its reference diode and units on pbd, the
+* wiring too once it is drawn), code 100000, its outputs held at v1 = d1 =
+* 0.33 V; the branch's current is d1's plus v1's
+Vthi thi 0 {vdd}
+Vtlo tlo 0 0
+XDAC vdd 0 pbd thi tlo tlo tlo tlo tlo tlo dd1 dv1 jindamp_trimdac
+Vid1 dd1 0 0.33
+Viv1 dv1 0 0.33
 * xb: the DFC's Rx (60 kOhm) to X at 0.45 V
 XRX  xl xb 0 rppd w=0.5u l=115u b=0
 Vix  xl 0 0.45
@@ -46,7 +42,7 @@ let it=i(vit)
 let imp=i(vimp)
 let im10=i(vim10)
 let im8=i(vim8)
-let idu=i(vidu)
+let idu=i(vid1)+i(viv1)
 let ix=-i(vix)
 meas tran t_en when v(en)={vdd/2} rise=1
 foreach br it imp im10 im8 idu ix

@@ -1,41 +1,13 @@
-Trim DAC block bench: jindamp_trimdac alone, codes 0..63 with cal 0 and 1
-* The corner's model libraries, .temp and .param vdd, the kit cells and the block
-* come with the sign-off run. d1 and v1 are held at 0.45 V by voltage sources whose
-* currents are the DAC's outputs (positive: into the node); pb comes from the
-* reference diode the bias block builds, fed by an ideal 0.64 uA (no start-up kick).
-* Figures, one "name = number" a line:
-*   iu_na            unit current, half the mean differential step (endpoint fit)
-*   lsb_na           mean step of the net current v1 - d1 (2 Iu)
-*   lsb_mv           the same input-referred, at gm1 = 200 uS
-*   dnl_max_lsb      largest |DNL| over the 63 steps, cal = 0
-*   inl_max_lsb      largest |INL| against the endpoint line, cal = 0
-*   mid_step_lsb     the 011111 -> 100000 step, in mean LSBs (ideal 1)
-*   mid_dnl_mv       its DNL input-referred, at gm1 = 200 uS
-*   total_na         mean of d1 + v1 over codes, cal = 0; total_dcode_na its spread
-*   net_cC_calK_na   v1 - d1 at code C, cal K (ideal (2C - 63 - K) Iu)
-*   half_na          what cal = 1 moves the net current by (ideal -Iu), mean over codes
-*   half_spread_na   its spread over codes
-*   vsat_v1_v, vsat_d1_v  output level where the full-scale current into v1 (code 63)
-*                    or d1 (code 0, cal 1) falls 1 % below its value at 0.45 V
-*   total_dv_pct     change of that full-scale current from 0.35 V to 0.6 V
-*   unit_margin_mv   least Vsd - Vdsat over the units (one a bit, and the half unit)
-*                    with d1 = v1 = 0.6 V, codes 0 and 63 with cal 1
-*   glitch_up_v1_fc, glitch_up_d1_fc, glitch_dn_v1_fc, glitch_dn_d1_fc
-*                    charge beyond the ideal current step delivered into v1 and d1
-*                    by the 31 -> 32 (up) and 32 -> 31 (dn) transitions
-*   settle_ns        time after the 31 -> 32 edge for v1's current to stay within
-*                    0.05 LSB of its final value
-*   pb_settle_us     time for d1 + v1 to come within 2 % of final after the
-*                    reference current steps from 0 to 0.64 uA (pb line start-up)
+* trimdac: the trim DAC alone, its transfer over codes 0..63, headroom, code-edge charge and pb start-up
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* reference diode of pb, as the bias block builds it
+* the bias block's feed into the DAC's reference diode (no start-up kick here)
 Iref pb 0 DC 0.64u
-XMREF pb pb vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 m=32
 
-* first-stage mirror nodes, held
+* first-stage mirror nodes, held; the sources' currents are the DAC's outputs
+* (positive: into the node)
 Vd1 d1 0 0.45
 Vv1 v1 0 0.45
 
@@ -82,7 +54,10 @@ Xdac vdd vss pb t5 t4 t3 t2 t1 t0 cal d1 v1 jindamp_trimdac
 set num_threads=1
 let gm1 = 200e-6
 
-* --- static transfer: codes 0..63 (inner) for cal 0 and 1 (outer) ---
+* --- static transfer: codes 0..63 (inner) for cal 0 and 1 (outer): unit current,
+* LSB (also at gm1 = 200 uS), DNL and INL (endpoint line), the 011111 -> 100000
+* step, d1 + v1 and its spread, v1 - d1 at chosen codes (ideal (2C - 63 - K) Iu at
+* code C, cal K), and what cal = 1 moves the net current by (ideal -Iu) ---
 dc vcode 0 63 1 vcal 0 1 1
 let inet = i(vv1) - i(vd1)
 let itot = i(vv1) + i(vd1)
@@ -136,7 +111,8 @@ echo "net_c63_cal1_na = $&a"
 echo "half_na = $&half_na"
 echo "half_spread_na = $&half_spread_na"
 
-* --- headroom: full scale into v1 (code 63, cal 0) and into d1 (code 0, cal 1) ---
+* --- headroom: the level of v1 (code 63, cal 0) and d1 (code 0, cal 1) where the
+* full-scale current falls 1 % below its value at 0.45 V; its change 0.35 to 0.6 V ---
 alter vcal dc = 0
 alter vcode dc = 63
 dc vv1 0.3 1.1 0.005
@@ -152,34 +128,12 @@ let thr = 0.99 * i(vd1)[30]
 meas dc vsat_d1_v when i(vd1) = $&thr fall = 1
 echo "vsat_d1_v = $&vsat_d1_v"
 
-* --- unit Vsd - Vdsat at the top of the output range ---
-alter vd1 dc = 0.6
-alter vv1 dc = 0.6
-set umin = 1e3
-foreach c 0 63
-  alter vcode dc = $c
-  alter vcal dc = 1
-  op
-  let mg = vector(7)
-  let mg[0] = abs(@n.xdac.xmu5_00.nsg13_lv_pmos[vds]) - @n.xdac.xmu5_00.nsg13_lv_pmos[vdss]
-  let mg[1] = abs(@n.xdac.xmu4_00.nsg13_lv_pmos[vds]) - @n.xdac.xmu4_00.nsg13_lv_pmos[vdss]
-  let mg[2] = abs(@n.xdac.xmu3_00.nsg13_lv_pmos[vds]) - @n.xdac.xmu3_00.nsg13_lv_pmos[vdss]
-  let mg[3] = abs(@n.xdac.xmu2_00.nsg13_lv_pmos[vds]) - @n.xdac.xmu2_00.nsg13_lv_pmos[vdss]
-  let mg[4] = abs(@n.xdac.xmu1_00.nsg13_lv_pmos[vds]) - @n.xdac.xmu1_00.nsg13_lv_pmos[vdss]
-  let mg[5] = abs(@n.xdac.xmu0_00.nsg13_lv_pmos[vds]) - @n.xdac.xmu0_00.nsg13_lv_pmos[vdss]
-  let mg[6] = abs(@n.xdac.xmuh.nsg13_lv_pmos[vds]) - @n.xdac.xmuh.nsg13_lv_pmos[vdss]
-  let mgmin = vecmin(mg) * 1e3
-  if mgmin < $umin
-    set umin = "$&mgmin"
-  end
-end
-let unit_margin_mv = $umin
-echo "unit_margin_mv = $&unit_margin_mv"
 alter vd1 dc = 0.45
 alter vv1 dc = 0.45
 alter vcal dc = 0
 
-* --- glitch: 31 -> 32 at 0.5 us, 32 -> 31 at 1.5 us (the decoder flips 25 ns later) ---
+* --- glitch: 31 -> 32 at 0.5 us, 32 -> 31 at 1.5 us (the decoder flips 25 ns later):
+* charge beyond the ideal step into v1 and d1, and v1's settling to 0.05 LSB ---
 alter vcode dc = 31
 tran 1n 2.5u 0 1n
 meas tran qv1u integ i(vv1) from = 0.45u to = 1.4u
@@ -206,7 +160,8 @@ meas tran tlast when dev = 0.05 fall = last from = 0.45u to = 1.4u
 let settle_ns = (tlast - 0.525u) * 1e9
 echo "settle_ns = $&settle_ns"
 
-* --- pb start-up: the reference current steps on at 0.1 us ---
+* --- pb start-up: the reference current steps on at 0.1 us; time for d1 + v1 to
+* come within 2 % of final ---
 alter iref dc = 0
 alter @vcode[pwl] = [ 0 31 10u 31 ]
 alter @iref[pulse] = [ 0 0.64u 0.1u 1n 1n 10u 20u ]

@@ -1,15 +1,4 @@
-* jindamp_bias: bias distribution from the 5 uA bench current through simple
-* mirrors, one gate line per consumer. EN low turns every branch off.
-*   ibias  5 uA into the chip (from the microcontroller's reference)
-*   en     enable (full-swing logic); low: reference diode shorted, PMOS lines
-*          pulled to vdd, every branch off
-*   nb     NMOS line: stage 2's sink M8 (self-cascode 11u/2u under 44u/1u,
-*          ~11 uA), filtered
-*   pb1    PMOS line: stage 1's tail (W 16u L 1u -> 20 uA)
-*   pbo    PMOS line: output stage's MP (84 x W 1u L 0.25u -> 0.5 mA)
-*   pbx    PMOS line: DFC replica M10 (1.71u/0.5u, ~4.3 uA) and the xb level
-*   pbd    PMOS line: trim DAC units
-*   xb     DC level for the DFC node X, ~0.33 V through 33 kOhm
+* jindamp_bias: one gate line a consumer from the 5 uA reference through simple mirrors; EN low turns every branch off
 .subckt jindamp_bias vdd vss ibias en nb pb1 pbo pbx pbd xb
 * enable inverter (transistors): enb drives the NMOS pull-down of the reference
 XIP  enb  en   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u
@@ -25,7 +14,8 @@ XRNB ibias nb   vss  rppd w=0.5u l=19u b=0
 XMN1 pb1  ibias vss  vss  sg13_lv_nmos w=4u l=2u
 XMN2 pbo  ibias vss  vss  sg13_lv_nmos w=4u l=2u
 XMN3 pbx  ibias vss  vss  sg13_lv_nmos w=4u l=2u
-* DAC branch: 1/8 of a 5 uA mirror, ~0.64 uA (32 DAC units of 20 nA)
+* DAC branch: 1/8 of a 5 uA mirror, ~0.64 uA into the trim DAC's reference
+* diode (32 units of 20 nA, in jindamp_trimdac's array)
 XMN4 pbd  ibias vss  vss  sg13_lv_nmos w=0.5u l=2u
 * cascode-free simple mirrors: each PMOS diode sets one consumer's line
 * pb1: 5 uA in W 4u L 1u; the tail is 4 copies (20 uA)
@@ -34,9 +24,6 @@ XPD1 pb1  pb1  vdd  vdd  sg13_lv_pmos w=4u l=1u
 XPD2 pbo  pbo  vdd  vdd  sg13_lv_pmos w=1u l=0.25u
 * pbx: as pbo, for the DFC replica M10 and the xb level
 XPD3 pbx  pbx  vdd  vdd  sg13_lv_pmos w=1u l=0.25u
-* pbd: DAC reference diode, 32 copies of the DAC's 0.5u/10u unit at 0.64 uA,
-* so each unit mirrors Iu = 20 nA (see jindamp_trimdac)
-XPD4 pbd  pbd  vdd  vdd  sg13_lv_pmos w=0.5u l=10u m=32
 * start-up kick for pbd: the DAC line carries ~3 pF of unit gates and only
 * 0.64 uA, ~2.6 us from vdd to its level. While enabled and pbd is still high,
 * a second 5 uA mirror pulls it down, once per enable: a detector of 16 DAC
