@@ -7,6 +7,7 @@ CORE    := signoff/jindamp_core.toml
 BENCHES := loop whole startup noise drift
 CORNERS := typical,slow_cold,slow_hot,fast_cold
 CORES   ?= $(shell nproc)
+PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN   := jindamp_stage1 jindamp_trimdac
 GDS     := $(DRAWN:%=$(BUILD)/layout/%.gds)

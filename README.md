@@ -10,8 +10,9 @@ runs the amplifier open loop as a comparator.
 
 The circuit is hand-written SPICE (circuits/, one block a file), simulated in ngspice with
 the kit's models; the calibration logic (rtl/) runs inside ngspice through d_cosim as a
-Verilator library. Nothing is drawn yet: every figure below comes from the schematic,
-with estimated wire loads.
+Verilator library. The first stage and the trim DAC are drawn (layout/, Magic Tcl on the
+kit's device generators) and every bench simulates their extracted netlists; the other
+blocks are schematics with estimated wire loads.
 
 ## Block diagram
 
@@ -25,8 +26,8 @@ with estimated wire loads.
            self-cascode NMOS load     (non-inverting, +gm2)    |    (inverting, -gmL)     |  to 0.3 V
                  ^ d1       ^ v1                               +-- S2 -- Cm2 8 pF -- X <- DFC: M9 (gate v2),
                  |          |                                          (likewise)       M10, Rx to xb
-     TRIM DAC: 64 units of 20 nA, bit k = 2^k units steered to v1 (1) or d1 (0);
-               a half-LSB unit into d1 only during the search
+     TRIM DAC: 64 units of 20 nA, bit k = 2^k units steered to v1 (1) or d1 (0), with its
+               32-unit reference in one array; a half-LSB unit into d1 only during the search
  IBIAS (5 uA) -> BIAS: simple mirrors -> pb1 pbo pbx pbd nb xb;  EN low: every branch off
  CLK, EN, CAL -> CALIBRATION LOGIC (SystemVerilog SAR, d_cosim) -> cal, t[5:0], DONE
                  COMP <- NAND(OUT, cal)  (kit cell)
@@ -35,8 +36,8 @@ with estimated wire loads.
 | block | file | what it is |
 |---|---|---|
 | jindamp_bias | circuits/jindamp_bias.sp | 5 uA reference, one gate line per consumer, start-up kick on the DAC line, EN off |
-| jindamp_stage1 | circuits/jindamp_stage1.sp | PMOS pair (80u/0.5u, weak inversion), self-cascode mirror load, input switches Sp Sn Ss |
-| jindamp_trimdac | circuits/jindamp_trimdac.sp | 6-bit binary current DAC, 64 separate 0.5u/10u units, LSB 0.2 mV |
+| jindamp_stage1 | circuits/jindamp_stage1.sp | PMOS pair (160u/1u a side as 8 units, weak inversion), self-cascode mirror load, input switches Sp Sn Ss; drawn |
+| jindamp_trimdac | circuits/jindamp_trimdac.sp | 6-bit binary current DAC: 64 separate 0.5u/10u units and their 32-unit reference, LSB 0.2 mV; netlist typed out by circuits/jindamp_trimdac.py; drawn |
 | jindamp_stage2 | circuits/jindamp_stage2.sp | NMOS M5 into a PMOS mirror 1:2 against a self-cascode sink: gm2 ~ 0.2 mS |
 | jindamp_out | circuits/jindamp_out.sp | ML 114u/0.13u (gmL ~ 8.5 mS), MP 0.5 mA, Cm1 with S1 and its shorting switch |
 | jindamp_dfc | circuits/jindamp_dfc.sp | M9/M10 replicas of ML/MP at k = 100, Cm2, S2 (transmission gate), Rx |
@@ -44,37 +45,96 @@ with estimated wire loads.
 | jindamp_cal | rtl/jindamp_cal.sv | the search: EN reset to 100000, two-flop synchroniser, two CLK periods a bit |
 | jindamp | benches/jindamp.inc | the whole circuit: core and logic, kit cells at the logic's boundary |
 
+## Pins
+
+The whole amplifier, jindamp (benches/jindamp.inc), ports in this order:
+
+| pin | type | direction | level or range | function |
+|---|---|---|---|---|
+| vdd | supply | - | 1.08 to 1.32 V | supply |
+| vss | ground | - | 0 V | ground and substrate |
+| inp | analog | in | 0.2 to 0.4 V | non-inverting input |
+| inn | analog | in | 0.2 to 0.4 V | inverting input (tied to out in the follower) |
+| out | analog | out | 0.2 to 0.4 V in the follower | output; 10 kOhm \|\| 100 pF to 0.3 V |
+| ibias | analog | in | 5 uA into the pin | bias reference, from the microcontroller |
+| en | digital | in | vss / vdd | enable; low: every bias branch off and the logic reset (code 100000, done low) |
+| clk | digital | in | 1 MHz, vss / vdd | calibration clock; without it done never rises |
+| cal_en | digital | in | vss / vdd | high at en's rise: calibrate; low: keep mid-scale 100000 |
+| done | digital | out | vss / vdd | high once the amplifier is trimmed and compensated again |
+| t5..t0 | digital | out | vss / vdd | the trim code (TRIM[5:0]), for observation |
+
+Sequence (rtl/jindamp_cal.sv): en rises; two clk edges synchronise it; cal rises and
+each bit, MSB first, is set and decided two periods later from comp (kept while comp =
+0); cal falls after bit 0, and done rises two periods after that: at most 17 periods
+(17 us at 1 MHz) from en to done, 5 with cal_en low. Calibrate with inp at the
+operating common mode.
+
+The blocks' ports, in order (the levels are the typical design point):
+
+| block | ports | what the inner ports are |
+|---|---|---|
+| jindamp_core | vdd vss inp inn out ibias en cal t5 t4 t3 t2 t1 t0 comp | cal: high during the search (from the logic); comp = NAND(out, cal), the comparator's output in calibration |
+| jindamp_bias | vdd vss ibias en nb pb1 pbo pbx pbd xb | nb: stage 2's sink line; pb1: the tail's line (20 uA); pbo: MP's line (0.5 mA); pbx: M10's line and xb's source; pbd: 0.64 uA drawn from the DAC's reference; xb: X's level, ~0.33 V through 33 kOhm |
+| jindamp_stage1 | vdd vss inp inn cal calb pb v1 d1 | calb: cal's complement; pb: the tail's gate line; v1: output (M2/M4 drains, ~0.33 V); d1: the mirror's diode node |
+| jindamp_trimdac | vdd vss pb t5 t4 t3 t2 t1 t0 cal d1 v1 | pb: the units' gate line, its reference diode inside; t_k = 1 steers 2^k units into v1; cal: the half-LSB unit into d1 |
+| jindamp_stage2 | vdd vss v1 nb v2 | v2: output, ML's gate (~0.45 V) |
+| jindamp_out | vdd vss v2 v1 pb out cal calb | pb: MP's gate line; v1: Cm1's other plate |
+| jindamp_dfc | vdd vss v2 pb xb cal calb | pb: M10's gate line; xb: the level for X |
+| jindamp_cal | clk en cal_en comp -> cal trim[5:0] done | SystemVerilog; through d_cosim as rtl/jindamp_cal_cosim.v |
+
 ## Results
 
-Figures from the schematic (hand-written SPICE, the kit's models, estimated wire loads),
-from `signoff run signoff/jindamp.toml` on commit 5f43b56 (the circuits and benches of
-this tree), 2026-12-25. Corners: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V,
--40 C), slow_hot (ss, 1.08 V, 125 C), fast_cold (ff, 1.32 V, -40 C), passives with the
-transistors. Follower at 0.3 V, 10 kOhm || 100 pF; seeds are the kit's mismatch draws.
+From the CI run (`.ci/run` on a clean clone, env -i, empty HOME) of commit 28dd612,
+2026-12-25: `signoff run signoff/jindamp.toml`. The first stage and the trim DAC are
+**extracted** (Magic, capacitance only) in every figure below; the bias, second stage,
+output stage and DFC block are **schematic** with estimated wire loads. Corners: typical
+(tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 125 C), fast_cold
+(ff, 1.32 V, -40 C), passives with the transistors. Follower at 0.3 V, 10 kOhm || 100 pF;
+seeds are the kit's mismatch draws.
 
 | row | limit | typical | worst (corner) | run | source |
 |---|---|---|---|---|---|
-| DC open-loop gain | >= 80 dB, every corner | 94.3 dB | 88.7 dB (slow_hot) | loop | schematic |
-| Unity-gain bandwidth | >= 2 MHz, extracted core, worst corner | 3.64 MHz | 2.38 MHz (slow_hot) | loop | schematic (not yet extracted) |
-| Phase margin | >= 50 deg, every corner | 75.4 deg | 72.5 deg (fast_cold) | loop | schematic |
-| Offset after calibration | within +-0.6 mV, 20 seeds a corner | -0.065 to 0.087 mV | -0.090 to 0.107 mV (slow_hot) | whole | schematic |
-| Offset before trim (reported) | - | sigma 0.73 mV | -1.32 to 1.30 mV (80 seeds) | whole | schematic |
-| Calibration time | <= 20 us from enable, every corner and seed | 16.2 us | 16.2 us | whole | schematic |
-| Supply current | <= 1 mA, typical | 0.59 mA | - | whole | schematic |
-| Follower settling, 0.2 V step to 1% | <= 1 us, typical | 0.19 us | - | whole | schematic |
-| Follower error after the step | within +-1 mV, every corner | 0.031 mV | 0.073 mV (fast_cold) | whole | schematic |
-| Bias start-up, every branch within 2% | <= 2 us, every corner | 1.38 us | 1.65 us (slow_hot) | startup | schematic |
+| DC open-loop gain | >= 80 dB, every corner | 96.4 dB | 90.5 dB (slow_hot) | loop | extracted stage 1 and DAC |
+| Unity-gain bandwidth | >= 2 MHz, extracted core, worst corner | 3.72 MHz | 2.41 MHz (slow_hot) | loop | extracted stage 1 and DAC |
+| Phase margin | >= 50 deg, every corner | 73.5 deg | 70.1 deg (fast_cold) | loop | extracted stage 1 and DAC |
+| Offset after calibration | within +-0.6 mV, 20 seeds a corner | -0.040 to 0.068 mV | -0.074 to 0.119 mV (slow_hot) | whole | extracted stage 1 and DAC |
+| Offset before trim (reported) | - | sigma 0.50 mV | -1.31 to 0.97 mV (80 seeds) | whole | extracted stage 1 and DAC |
+| Calibration time | <= 20 us from enable, every corner and seed | 16.2 us | 16.2 us | whole | extracted stage 1 and DAC |
+| Supply current | <= 1 mA, typical | 0.59 mA | - | whole | extracted stage 1 and DAC |
+| Follower settling, 0.2 V step to 1% | <= 1 us, typical | 0.18 us | - | whole | extracted stage 1 and DAC |
+| Follower error after the step | within +-1 mV, every corner | 0.037 mV | 0.037 mV (typical) | whole | extracted stage 1 and DAC |
+| Bias start-up, every branch within 2% | <= 2 us, every corner | 1.41 us | 1.74 us (slow_hot) | startup | extracted DAC as the DAC line's load |
 | Model against transistors (UGB) | <= 15% | not built yet | | | |
-| Input noise at 100 kHz (stretch) | <= 25 nV/rtHz | 22.6 nV/rtHz | 29.1 nV/rtHz (slow_hot): missed | noise | schematic, .noise estimate |
-| Offset drift after calibration (stretch) | <= 5 uV/C, 20 seeds, typical | 0.59 to 4.94 uV/C | 4.94 uV/C | drift | schematic |
+| Input noise at 100 kHz (stretch) | <= 25 nV/rtHz | 17.7 nV/rtHz | 23.5 nV/rtHz (slow_hot) | noise | extracted stage 1 and DAC, .noise estimate |
+| Offset drift after calibration (stretch) | <= 5 uV/C, 20 seeds, typical | 0.07 to 4.90 uV/C | 4.90 uV/C | drift | extracted stage 1 and DAC |
 | Logic bench, reset test, stock flow | 0 failures, 0 unknowns, 0 violations, slack >= 0 | not built yet | | | |
 
-The project's own rows (signoff/jindamp.toml), over 10 mismatch seeds at each corner:
-phase margin at least 70.1 deg (fast_cold), the DFC node X at least 0.16 V above M9's
-Vds,sat and 0.32 V below vdd - Vsd,sat(M10) (slow_hot). The loop broken at M5's gate,
-which opens the Cm1 loop too, is stable at every corner and seed (41.6 deg at fast_cold
-against the own stretch goal of 45). Gain margin of the loop gain: 15.0 dB at typical,
-12.6 dB at fast_cold (loop bench, schematic).
+The project's own rows, same run: phase margin at least 68.3 deg over 10 seeds a corner
+(fast_cold); the DFC node X at least 0.22 V above M9's Vds,sat and 0.33 V below
+vdd - Vsd,sat(M10) (slow_hot); the offset one microsecond after done within -0.053 to
+0.098 mV over the 80 runs (review DR-8); the trim loop's sign right at every corner
+(dr4_polarity: comp = vdd at code 111111, below 3 uV at 000000). The loop broken at M5's
+gate, which opens the Cm1 loop too, is stable at every corner and seed, with 41.9 deg at
+fast_cold and 35.9 deg in its worst seed against the own stretch goal of 45 (listed in
+signoff/pending). Gain margin of the loop gain: 14.3 dB at typical, 11.9 dB at fast_cold.
+The planted faults (tests/faults/) are each caught: Cm2 below C2/2 by phase_margin, the
+DAC's steering pairs swapped by trim_polarity_ones, one DAC unit wired to the wrong bit by
+lvs.
+
+Crossings of the ranges (fast and hot at 1.08 V, slow and cold at 1.32 V, passives
+against transistors): every row holds, on the schematic before drawing (doc/crossings.md).
+
+## Layout
+
+| block | size | drawn as | checks (`signoff run signoff/jindamp_core.toml`, CI run of 28dd612) |
+|---|---|---|---|
+| jindamp_stage1 | 55.6 x 31.4 um (1743.5 um2 with its ring) | pair: 16 units of 20u/1u in two rows, ABBABAAB over BAABABBA, one-finger dummies at the row ends, its own n-well tied to tail; mirror M3C M3 M4 M4C M4C M4 M3 M3C in one row with dummies; tail in its vdd well; switches beside; substrate ring | drc 0, lvs match, pex 199 fF of wiring; gm1 at least 196 uS (slow_hot) against 162, no mismatch |
+| jindamp_trimdac | 71.2 x 68.3 um (4865 um2) | 5 x 35 array of 0.5u/10u units: the 32 reference units and each bit's units point-symmetric about the centre (bit 0), the half unit beside it, dummies all round; steering switches and inverters below, a substrate-tie row by the inverters' NMOS | drc 0, lvs match, pex 458 fF of wiring (294 fF on pb); DNL of the mid step within 0.15 mV and the largest within 0.5 LSB (no mismatch: both below 1e-4) |
+
+![first stage](doc/layout_jindamp_stage1.png)
+![trim DAC](doc/layout_jindamp_trimdac.png)
+
+The pictures are made by `make layout-png` (layout/render.py) from the built GDS.
 
 ## Set-up
 
@@ -83,54 +143,69 @@ against the own stretch goal of 45). Gain margin of the loop gain: 15.0 dB at ty
     make test    # the test command: pytest, then `signoff run` whole on each
                  # configuration in signoff/
 
-`make corner` runs every bench at the four corners without mismatch and `make mc` the
-whole bench over its 20 seeds at typical; `make cosim` builds the logic's library. The
-targets layout, lvs, pex, model, logic, datasheet and sweeps are not built yet and fail
-with a message saying so. `.ci/run` installs the Python packages (requirements.txt),
-builds from source and runs `make test`, then prints signoff/pending.
+| target | what it does |
+|---|---|
+| cosim | the calibration logic as a d_cosim library (Verilator, through ngspice's vlnggen) |
+| layout | the drawn blocks' GDS in build/layout/, from layout/*.tcl (Magic) |
+| lvs | drc and lvs of the drawn blocks, through `signoff run signoff/jindamp_core.toml --only drc,lvs` |
+| pex | the extracted netlists that the benches simulate, build/extracted/CELL.spice (`signoff extract`) |
+| typ, corner, mc | every bench at typical with its seeds; every bench at the four corners without mismatch; the whole bench over 20 seeds at typical |
+| sweeps | the crossings (sweeps/crossings.toml), results kept in build/sweeps/ when a row fails |
+| layout-png | the layout pictures in doc/ |
+| model, logic, datasheet | not built yet: they fail with a message saying so |
+
+`.ci/run` installs what it uses (a Python virtual environment under build/ for
+requirements.txt), builds the logic and the layouts, runs `make test`, and prints
+signoff/pending.
 
 ## Tools
 
 - ngspice 45 with XSPICE d_cosim and its vlnggen script, and Verilator 5 (the logic as a
   d_cosim library);
+- Magic 8.3 with the kit's device generators, and Netgen and KLayout through `signoff`;
 - the IHP SG13G2 kit under $PDK_ROOT (ihp-sg13g2: sg13_lv models, cap_cmim, rppd, the
-  standard cells' SPICE);
-- Python 3.11 with numpy, scipy, spicelib and pytest (requirements.txt);
-- `signoff`, the machine's sign-off command, which runs the benches at the corners and
-  mismatch seeds of the locked limits (signoff/jindamp.limits.toml, an equal copy of the
-  locked file) and judges every row. Only a last line of SIGNOFF PASS from `signoff run`
-  is signed off. Until every row is built and met, the run ends with SIGNOFF FAIL on the
-  rows whose parts are not built yet; they, and every figure not met, stand in
-  signoff/pending, which CI prints.
+  standard cells' SPICE, the magic and klayout folders);
+- Python with numpy, scipy, spicelib and pytest (requirements.txt), and $PYTHON_EXE's
+  klayout module for the layout pictures;
+- `signoff`, the machine's sign-off command, which the project needs: it runs the benches
+  at the corners and mismatch seeds of the locked limits (signoff/jindamp.limits.toml and
+  signoff/jindamp_core.limits.toml, equal copies of the locked files), checks the drawn
+  blocks (drc, lvs, pex), plants the faults, and judges every row. Only a last line of
+  SIGNOFF PASS from `signoff run` is signed off. jindamp_core ends with SIGNOFF PASS;
+  jindamp ends with SIGNOFF OPEN until every row is built and met: the rows whose parts
+  are not built yet, and every figure not met, stand in signoff/pending, which CI prints.
 
 ## Benches
 
 | bench | circuit | prints |
 |---|---|---|
-| loop | follower at 0.3 V, 10 kOhm \|\| 100 pF, two Tian probes (out to INN; v1 to M5's gate) | gain_db, ugb_mhz, pm_deg (refused unless the second probe's loop is stable too), pm_inner_deg, gm_db, the DFC node's saturation margins |
-| whole | the whole circuit with its logic: EN with CAL low, EN with CAL high at 0.3 V, then 0.2 V and a step to 0.4 V (28 us) | offset_raw_mv, cal_time_us, offset_mv (at done), code, idd_ma, settle_us, step_error_mv |
-| startup | bias block with copies of its consumers, EN step | settle_us (every branch within 2%) |
+| loop | follower at 0.3 V, 10 kOhm \|\| 100 pF, two Tian probes (out to INN; v1 to M5's gate), 100 points a decade | gain_db, ugb_mhz, pm_deg (not printed when either probe's loop fails the stability rules), pm_inner_deg, gm_db, the DFC node's saturation margins |
+| whole | the whole circuit with its logic: EN with CAL low, EN with CAL high at 0.3 V, then 0.2 V and a step to 0.4 V (28 us) | offset_raw_mv, cal_time_us, offset_mv (at done), offset_1us_mv, code, recon_out_v, idd_ma, settle_us, step_error_mv |
+| startup | bias block with its consumers (the DAC as itself), EN step | settle_us (every branch within 2%) |
 | noise | follower, .noise | vn_100k_nv, vn_1k_nv |
 | drift | follower; code found at 27 C by a .dc sweep, held at -40 and 125 C | uv_per_c (box), offsets, correction |
-| trimdac | the DAC alone, codes 0 to 63 | unit current, DNL, INL, mid-scale step, edge charge |
-| dr1, dr2, dr4, dr5 | the design review's tests (docs/review.md) | see each deck's head |
+| stage1 | the first stage alone, v1 held at d1's level | gm1_us, tail current, d1's level |
+| trimdac | the DAC alone, codes 0 to 63 | unit current, DNL, INL, mid-scale step, headroom, edge charge, pb start-up |
+| dr1, dr2, dr4, dr5 | the design review's tests (doc/design_review.rst) | see each deck |
 
 The measurement code (meas/: raw files through spicelib, the Tian loop gain, the margin
 extractor, the whole-bench reader) is tested in tests/ on inputs with known answers
 (tests/cases/).
 
-## Simulation time
+## Simulation and CI time
 
-The whole bench simulates 28 us (the limit is 30 us). One whole run alone
-(`signoff sim signoff/jindamp.toml whole --corner C --samples 0 -j 1`, wall clock, this
-machine, 8 cores otherwise idle): typical 37.2 s, slow_cold 38.3 s, slow_hot 28.4 s,
-fast_cold 31.4 s. The sign-off run has 84 whole runs (20 seeds and the nominal run at each
-corner), 44 loop runs, 20 drift runs and the startup and noise runs: its spec check took
-457 s on 8 cores (the run on commit 5f43b56), and pytest about 50 s.
+The whole bench simulates 28 us (the limit is 30 us). With the first stage and the DAC
+extracted, one whole run takes about twice what the schematic took: at slow_cold, run
+alone beside one other run, 2 min 15 s with a largest step of 5 ns and 1 min 48 s with
+20 ns, which the bench now uses (its figures agree within 0.1 uV of offset and 1 % of
+settling). The CI run of 28dd612 (largest step still 5 ns) took 40 min on 8 cores, over
+the 30-minute aim: pytest 69 s, the spec check of signoff/jindamp.toml 2231 s (84 whole
+runs, 44 loop runs, 20 drift runs and the rest), its faults 20 s, and
+signoff/jindamp_core.toml about a minute.
 
 ## Documents
 
-- docs/review.md: the project's review table, one row for each finding of the plan's
-  design review (DR-1 to DR-11) and of its second review, with its test or run and status.
-- doc/design_review.rst: the cases of the second review of the plan, in brief.
-- docs/notes/: one short note for each design failure met, with its cause and fix.
+- doc/design_review.rst: the project's review table (failing case, severity, fix, test or
+  run, status) for the plan's design review DR-1 to DR-11, R2-1, R2-2, R3-1 to R3-3 and B-1.
+- doc/crossings.md: the crossings' table, with the run that made it.
+- doc/notes/: one short note for each design failure met, with its cause and fix.
