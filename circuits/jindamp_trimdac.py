@@ -25,21 +25,23 @@ WHY = {
 }
 
 
+def why(key, first):
+    """The reason for a kind of device, said beside its first instance only."""
+    return f" ; {WHY[key]}" if first else ""
+
+
 def lines():
     out = [HEAD, "* complements of the code and of cal (the d1 switches take t<k> from the logic)"]
     for n, name in enumerate(["t5", "t4", "t3", "t2", "t1", "t0", "cal"]):
         tag = name[1] if name != "cal" else "C"
-        why_n = f" ; {WHY['inv_n']}" if n == 0 else ""
-        why_p = f" ; {WHY['inv_p']}" if n == 0 else ""
-        out.append(f"XMIN{tag} {name}b {name} vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1{why_n}")
-        out.append(f"XMIP{tag} {name}b {name} vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1{why_p}")
+        out.append(f"XMIN{tag} {name}b {name} vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1{why('inv_n', n == 0)}")
+        out.append(f"XMIP{tag} {name}b {name} vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1{why('inv_p', n == 0)}")
 
     out += ["", "* reference: 32 diode-connected units; with the 64 units in one common-centroid",
             "* array, dummy units around it (every terminal on vdd, so not listed here); from",
             "* zero, 0.64 uA alone settles pb in 1.4-1.9 us, so the bias block kicks it at start-up"]
     for i in range(32):
-        why = f" ; {WHY['ref']}" if i == 0 else ""
-        out.append(f"XMR_{i:02d} pb pb vdd vdd {UNIT}{why}")
+        out.append(f"XMR_{i:02d} pb pb vdd vdd {UNIT}{why('ref', i == 0)}")
 
     out += ["", "* bit k: 2^k units whose drain s<k> a PMOS pair steers into v1 (t<k> = 1) or d1;",
             "* d1's current leaves v1 through the first stage's mirror, so the net current into",
@@ -49,12 +51,9 @@ def lines():
         n = 2 ** k
         out += [f"* bit {k}: {n} unit{'s' if n > 1 else ''}, {20 * n} nA"]
         for i in range(n):
-            why = f" ; {WHY['unit']}" if k == 5 and i == 0 else ""
-            out.append(f"XMU{k}_{i:02d} s{k} pb vdd vdd {UNIT}{why}")
-        why_v = f" ; {WHY['sw_v']}" if k == 5 else ""
-        why_d = f" ; {WHY['sw_d']}" if k == 5 else ""
-        out.append(f"XMSV{k} v1 t{k}b s{k} vdd {SWITCH} m={n}{why_v}")
-        out.append(f"XMSD{k} d1 t{k} s{k} vdd {SWITCH} m={n}{why_d}")
+            out.append(f"XMU{k}_{i:02d} s{k} pb vdd vdd {UNIT}{why('unit', k == 5 and i == 0)}")
+        out.append(f"XMSV{k} v1 t{k}b s{k} vdd {SWITCH} m={n}{why('sw_v', k == 5)}")
+        out.append(f"XMSD{k} d1 t{k} s{k} vdd {SWITCH} m={n}{why('sw_d', k == 5)}")
 
     out += ["", "* half-LSB unit: into d1 with cal = 1 (net (2c - 64) Iu: the search's residual is",
             "* centred), dumped to vss with cal = 0, so it keeps drawing from pb and toggling cal",
