@@ -3,6 +3,7 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 Vdd   vdd 0 {vdd}
+* the 5 uA reference through 10 MOhm; EN a 0.2 ns logic edge through 1 kOhm
 Ibias vdd ibias 5u
 Rbias vdd ibias 10meg
 Ven   enx 0 pulse(0 {vdd} 0.5u 0.2n 0.2n 1 2)
@@ -45,6 +46,7 @@ let im8=i(vim8)
 let idu=i(vid1)+i(viv1)
 let ix=-i(vix)
 meas tran t_en when v(en)={vdd/2} rise=1
+* each branch's final current: its mean over the run's last 0.5 us
 foreach br it imp im10 im8 idu ix
   meas tran fin_$br avg $br from=3.5u to=4u
   let err_$br = abs($br/fin_$br - 1)
