@@ -109,7 +109,7 @@ BENCH --corner ...` on the same sources (runs of 2026-12-25, no mismatch).
      - low
      - The whole bench simulates 28 us; CI aims at 30 minutes on 8 cores.
      - One whole run per corner timed alone; .ci/run timed (README).
-     - .ci/run took 40 min on 8 cores (spec check 2231 s), over the 30-minute aim: the extracted blocks doubled each whole run; the whole bench's largest step was then raised from 5 to 20 ns (~20 % less time, the same figures); see the README
+     - .ci/run took 40 min on 8 cores (spec check 2231 s on 28dd612, 2208 s on c16da7a), over the 30-minute aim: the extracted blocks doubled each whole run; a larger step for the whole bench saved little (README); open
    * - DR-11
      - The drift stretch contradicts the trim range: the correction drifts as 1/gm1,
        3.3 uV/C per mV corrected.

@@ -85,7 +85,8 @@ The blocks' ports, in order (the levels are the typical design point):
 ## Results
 
 From the CI run (`.ci/run` on a clean clone, env -i, empty HOME) of commit 28dd612,
-2026-12-25: `signoff run signoff/jindamp.toml`. The first stage and the trim DAC are
+2026-12-25: `signoff run signoff/jindamp.toml`; the CI run of c16da7a gave the same
+figures within 0.1 uV of offset and 1.3 ns of settling. The first stage and the trim DAC are
 **extracted** (Magic, capacitance only) in every figure below; the bias, second stage,
 output stage and DFC block are **schematic** with estimated wire loads. Corners: typical
 (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 125 C), fast_cold
@@ -195,13 +196,15 @@ extractor, the whole-bench reader) is tested in tests/ on inputs with known answ
 ## Simulation and CI time
 
 The whole bench simulates 28 us (the limit is 30 us). With the first stage and the DAC
-extracted, one whole run takes about twice what the schematic took: at slow_cold, run
-alone beside one other run, 2 min 15 s with a largest step of 5 ns and 1 min 48 s with
-20 ns, which the bench now uses (its figures agree within 0.1 uV of offset and 1 % of
-settling). The CI run of 28dd612 (largest step still 5 ns) took 40 min on 8 cores, over
-the 30-minute aim: pytest 69 s, the spec check of signoff/jindamp.toml 2231 s (84 whole
-runs, 44 loop runs, 20 drift runs and the rest), its faults 20 s, and
-signoff/jindamp_core.toml about a minute.
+extracted, one whole run takes about twice what the schematic took (at typical, two runs
+side by side: 55 s on the schematic, 118 s extracted). CI, `.ci/run` on a clean clone
+with 8 cores: 40 min 4 s on 28dd612 and 39 min 54 s on c16da7a, over the 30-minute aim.
+Of the latter: pytest 71 s, the spec check of signoff/jindamp.toml 2208 s (84 whole runs,
+44 loop runs, 20 drift runs and the rest), its faults 28 s, and signoff/jindamp_core.toml
+about a minute. The whole bench's largest step went from 5 to 20 ns between the two runs
+(one slow_cold run beside another: 2 min 15 s against 1 min 48 s); in CI it saved only
+23 s of the spec check, and moved no figure by more than 0.1 uV of offset or 1.3 ns of
+settling.
 
 ## Documents
 
