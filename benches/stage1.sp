@@ -30,9 +30,9 @@ dc vid -1m 1m 0.5m
 let iout = i(vv1)
 let gm = (iout[4] - iout[0]) / 4m
 let gm1_us = gm*1e6
-let ioff_na = iout[2]*1e9
+let out_current_na = iout[2]*1e9
 echo "gm1_us = $&gm1_us"
-echo "out_current_na = $&ioff_na"
+echo "out_current_na = $&out_current_na"
 op
 let itail_ua = -i(vds1)*1e6
 let d1_v = v(d1)
