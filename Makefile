@@ -67,8 +67,29 @@ sweeps: cosim layout
 	-signoff sim sweeps/crossings.toml $(CROSS_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(CORES) --out $(BUILD)/sweeps/crossings
 	cat $(BUILD)/sweeps/crossings/spec/table.md
 
-model logic datasheet:
-	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+# the model at the four corners: block simulations, model figures and the transistor
+# loop beside them (build/model/spec; each run's model.json holds the curves)
+model: cosim layout
+	signoff sim $(CONFIG) model --corner $(CORNERS) --samples 0 -j $(CORES) --out $(BUILD)/model
+	cat $(BUILD)/model/spec/table.md
+
+# the calibration logic: self-checking bench and reset test in Icarus, then the kit's
+# stock OpenROAD flow (build/logic, build/flow)
+logic:
+	SIGNOFF_DIR=$(BUILD)/logic bash benches/logic.sh
+	bash flow/run.sh
+
+# the datasheet: its own benches at the four corners (sweeps/datasheet.toml, results
+# kept when one fails), then doc/datasheet.md and doc/datasheet_*.png from that run and
+# the last sign-off run (make signoff or make test: build/signoff/jindamp)
+DS_BENCHES := psrr slew swing settle loop_cl idd_off en_done noise_curve step_small
+HEAD_WORDS := $(shell git describe --always --dirty 2>/dev/null || echo "no git")
+SIGNOFF_RUN ?= signoff run signoff/jindamp.toml, results in $(BUILD)/signoff/jindamp
+DATASHEET_RUN ?= make datasheet on $(HEAD_WORDS), results in $(BUILD)/datasheet
+datasheet: cosim layout
+	-signoff sim sweeps/datasheet.toml $(DS_BENCHES) --corner $(CORNERS) --samples 0 -j $(CORES) --out $(BUILD)/datasheet
+	$(PYTHON) doc/datasheet.py --signoff $(BUILD)/signoff/jindamp/spec --datasheet $(BUILD)/datasheet/spec \
+	  --signoff-run "$(SIGNOFF_RUN)" --datasheet-run "$(DATASHEET_RUN)"
 
 # the small layout pictures in doc/ (committed; made from build/layout)
 layout-png: layout

@@ -2,8 +2,8 @@ jindamp: review table
 =====================
 
 One row for each finding of the plan's design review (DR-1 to DR-11), of its second
-reading (R2-1, R2-2), of the review of the first landing (R3-1 to R3-3) and of what was
-found while building (B-1). Severity: *high* where the finding, left alone, fails a
+reading (R2-1, R2-2), of the review of the first landing (R3-1 to R3-3), the model's
+agreement with the transistors (M-1), and of what was found while building (B-1 to B-3). Severity: *high* where the finding, left alone, fails a
 locked row or the chip's function; *medium* where it costs a margin or one corner;
 *low* where it costs the project's checks or its documents, not the circuit.
 
@@ -49,7 +49,7 @@ BENCH --corner ...` on the same sources (runs of 2026-12-25, no mismatch).
      - trimdac bench (net current (2c - 64) Iu with cal high, (2c - 63) Iu after);
        whole at slow_hot over 20 seeds; the logic bench's sweep of the residual in
        LSB/16 steps.
-     - half unit in the DAC (trimdac bench: cal moves the net current by -Iu); whole at slow_hot, 20 seeds: offset at done from -0.074 to 0.119 mV, mean 14 uV, sigma 55 uV, both signs; the logic bench's sweep comes with the logic (signoff/pending)
+     - half unit in the DAC (trimdac bench: cal moves the net current by -Iu); whole at slow_hot, 20 seeds: offset at done from -0.074 to 0.119 mV, mean 14 uV, sigma 55 uV, both signs; the logic bench (benches/logic.sh, in the sign-off run of 2026-12-25, 10:11 UTC): offsets from -34 to +34 LSB in LSB/16 steps at three LSBs (gm1 of 200, 196.5 and 324.8 uS), 4401 cases, 0 failures, the residual within 0.5000 LSB inside the trim range: done
    * - DR-4
      - The trim loop's sign was fixed nowhere and the readout inverts: the code would
        run to a rail and the offset end at raw -+ 6 mV.
@@ -170,6 +170,42 @@ BENCH --corner ...` on the same sources (runs of 2026-12-25, no mismatch).
      - tests/test_loop.py (unstable inner loop and swapped sign through the post;
        is_verdict on each kind of failure); the fault cm2_below_c2.
      - done
+   * - M-1
+     - A model with an idealised second stage or DFC branch misplaces the inner pole
+       pair: the Butterworth ratio k = CL/C2 holds only where gm2 = gm4/2, and the built
+       gm2 is about 14 times that (architecture, correction after the first cut).
+     - medium
+     - The model (model/) takes gm1, gm2, gmL, gm4, every node's conductance and
+       capacitance, Cm1, Cm2 and X's conductance from two-port runs of the blocks at
+       the same corner, and solves the four node equations; no Butterworth ratio.
+     - Locked row model_agreement (UGB within 15% of benches/loop.sp run in the same
+       command) and own row model_inner_damping, at every corner; tests/test_model.py
+       (a two-stage Miller case worked by hand).
+     - sign-off run of 2026-12-25 (10:11 to 11:04 UTC, the tree committed with this row): model UGB within 0.60, 0.06, 0.03 and 1.28% of the transistors' (typical, slow_cold, slow_hot, fast_cold); inner pair's damping 0.78, 0.61, 0.74, 0.77 against the own row's 0.5; model PM 75 to 79 deg against 70 to 77 deg on transistors, model gain margin 3 to 5 dB above: done
+   * - B-2
+     - The architecture's damping estimate zeta = gm4 CL / (2 sqrt(C2 CL gm2 gmL)) has
+       no Cm2 in it: under the planted Cm2 = 0.07 pF it still reads 0.77 at typical,
+       while the model's equations put the inner pair at a damping of 0.26 (model
+       runs at typical while building).
+     - medium
+     - The own row model_inner_damping reads the least damped complex pole pair of the
+       model's loop gain; the estimate is printed beside it (zeta_estimate).
+     - The fault cm2_below_c2_model (the same patch as cm2_below_c2) must fail
+       model_inner_damping.
+     - same sign-off run: cm2_below_c2_model caught, the pair's damping 0.25 to 0.30 over the corners: done
+   * - B-3
+     - comp reaches the trim flip-flops without a synchroniser (seen while timing the
+       logic in the stock flow): near balance the comparator can sit between levels at
+       a deciding edge.
+     - low
+     - None: comp changes only in answer to a code change and crosses within 0.83 us
+       (dr1_comparator) of the 2 us before the deciding edge; only a residual within the
+       comparator's resolution leaves it between levels, and then either decision ends
+       within one step of the floor rule. A flip-flop that goes metastable resolves in
+       nanoseconds, two periods before its bit is used again.
+     - The logic bench's deciding-edge cases: comp wrong at the deciding edge changes
+       that bit's decision alone, and the later bits then end on the neighbouring code.
+     - analysed, no change
 
 The second reading's two cases, in brief
 ----------------------------------------

@@ -1,0 +1,1 @@
+"""jindamp's small-signal, offset and noise model, with its parameters from block simulations."""

@@ -86,7 +86,10 @@ The blocks' ports, in order (the levels are the typical design point):
 
 From the CI run (`.ci/run` on a clean clone, env -i, empty HOME) of commit 28dd612,
 2026-12-25: `signoff run signoff/jindamp.toml`; the CI run of c16da7a gave the same
-figures within 0.1 uV of offset and 1.3 ns of settling. The first stage and the trim DAC are
+figures within 0.1 uV of offset and 1.3 ns of settling. The rows of the model, the logic
+and the flow, the model's own row and the faults come from `signoff run
+signoff/jindamp.toml` on the tree committed with them (2026-12-25, 10:11 to 11:04 UTC,
+SIGNOFF PASS), which gave every transistor row below again to the digits shown. The first stage and the trim DAC are
 **extracted** (Magic, capacitance only) in every figure below; the bias, second stage,
 output stage and DFC block are **schematic** with estimated wire loads. Corners: typical
 (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 125 C), fast_cold
@@ -105,10 +108,11 @@ seeds are the kit's mismatch draws.
 | Follower settling, 0.2 V step to 1% | <= 1 us, typical | 0.18 us | - | whole | extracted stage 1 and DAC |
 | Follower error after the step | within +-1 mV, every corner | 0.037 mV | 0.037 mV (typical) | whole | extracted stage 1 and DAC |
 | Bias start-up, every branch within 2% | <= 2 us, every corner | 1.41 us | 1.74 us (slow_hot) | startup | extracted DAC as the DAC line's load |
-| Model against transistors (UGB) | <= 15% | not built yet | | | |
+| Model against transistors (UGB) | <= 15%, every corner | 0.60% | 1.28% (fast_cold) | model | model beside the extracted stage 1 and DAC |
 | Input noise at 100 kHz (stretch) | <= 25 nV/rtHz | 17.7 nV/rtHz | 23.5 nV/rtHz (slow_hot) | noise | extracted stage 1 and DAC, .noise estimate |
 | Offset drift after calibration (stretch) | <= 5 uV/C, 20 seeds, typical | 0.07 to 4.90 uV/C | 4.90 uV/C | drift | extracted stage 1 and DAC |
-| Logic bench, reset test, stock flow | 0 failures, 0 unknowns, 0 violations, slack >= 0 | not built yet | | | |
+| Logic bench, reset test | 0 failures, 0 unknowns | 0 failures (4401 cases), 0 unknowns | - | logic | RTL in Icarus |
+| Stock flow: route, setup and hold slack at slow and fast | 0 violations, slack >= 0 | 0 violations | hold 0.12 ns (fast), setup 498.3 ns (slow) | flow | stock OpenROAD flow, routed |
 
 The project's own rows, same run: phase margin at least 68.3 deg over 10 seeds a corner
 (fast_cold); the DFC node X at least 0.22 V above M9's Vds,sat and 0.33 V below
@@ -118,12 +122,48 @@ vdd - Vsd,sat(M10) (slow_hot); the offset one microsecond after done within -0.0
 gate, which opens the Cm1 loop too, is stable at every corner and seed, with 41.9 deg at
 fast_cold and 35.9 deg in its worst seed against the own stretch goal of 45 (listed in
 signoff/pending). Gain margin of the loop gain: 14.3 dB at typical, 11.9 dB at fast_cold.
-The planted faults (tests/faults/) are each caught: Cm2 below C2/2 by phase_margin, the
-DAC's steering pairs swapped by trim_polarity_ones, one DAC unit wired to the wrong bit by
-lvs.
+The model's inner pole pair has a damping of at least 0.61 (slow_cold) against the own
+row's 0.5. The planted faults (tests/faults/) are each caught: Cm2 below C2/2 by
+phase_margin and, the same patch, by the model's model_inner_damping (0.25 to 0.30 over the corners);
+the DAC's steering pairs swapped by trim_polarity_ones; one DAC unit wired to the wrong bit
+by lvs; the search keeping a bit on comp = 1 by logic_bench.
 
 Crossings of the ranges (fast and hot at 1.08 V, slow and cold at 1.32 V, passives
 against transistors): every row holds, on the schematic before drawing (doc/crossings.md).
+
+## Model
+
+model/ is the follower's model, written as its equations read: model/loop.py holds the
+four node equations (v1, v2, out and the DFC node X) with the three stages'
+transconductances, Cm1, the DFC branch (gm4 = gm9, Cm2 and X's conductance through Rx),
+the node capacitances, RL, CL and the output conductances, and gives the loop gain's
+poles and zeros, unity-gain frequency, phase and gain margins and the follower's step
+(python-control); model/offset.py runs the search as rtl/jindamp_cal.sv does (MSB first,
+a bit kept while comp = 0, the half-LSB unit on during the search) over 10,000 seeds a
+corner; model/noise.py sums every device's contribution of the follower's .noise. Its
+parameters come from block simulations at the same corner, in the one command bench
+`model` (model/bench.py, decks in model/decks.py): the follower's operating point, each
+stage as a two-port at that point (Y-parameters at 1 kHz and 1 MHz), the DFC block driven
+at v2, the 64 trim codes' currents, 20 mismatch seeds of the raw offset, and the
+follower's .noise. The same command then runs benches/loop.sp on the same netlists, and
+compares. Every figure in this table comes from the **model**, except the transistor
+column (**extracted** first stage and DAC, the other blocks schematic); sign-off run of
+2026-12-25 in the working tree (`signoff run signoff/jindamp.toml`, the tree as
+committed with this table).
+
+| corner | UGB, model | UGB, transistors | error | PM, model | GM, model | inner pair: damping, frequency | LSB | share within +-0.6 mV (10,000 seeds) | input noise, 100 kHz |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | 3.69 MHz | 3.72 MHz | 0.60% | 77.3 deg | 19.1 dB | 0.78, 29.7 MHz | 0.135 mV | 100% (largest 0.067 mV) | 17.7 nV/rtHz |
+| slow_cold | 3.90 MHz | 3.90 MHz | 0.06% | 78.9 deg | 16.7 dB | 0.61, 28.1 MHz | 0.082 mV | 100% (largest 0.041 mV) | 15.2 nV/rtHz |
+| slow_hot | 2.41 MHz | 2.41 MHz | 0.03% | 78.5 deg | 19.4 dB | 0.74, 20.9 MHz | 0.168 mV | 100% (largest 0.084 mV) | 23.5 nV/rtHz |
+| fast_cold | 5.52 MHz | 5.60 MHz | 1.28% | 75.2 deg | 17.6 dB | 0.77, 36.3 MHz | 0.122 mV | 100% (largest 0.061 mV) | 13.9 nV/rtHz |
+
+The model's phase and gain margins read 2 to 5 deg and 3 to 5 dB above the transistor
+loop's (73.5 deg and 14.3 dB at typical): its stages are single-pole two-ports, without
+the mirror's pole in the second stage or the switches' resistance in series with Cm1 and
+Cm2. Its offset record leaves out the DAC units' mismatch (the codes' currents are taken
+at the corner without mismatch) and the comparator mode's difference from the follower
+(about 0.1 mV, design review DR-1). The first stage gives 96 to 98% of the noise.
 
 ## Layout
 
@@ -153,7 +193,9 @@ The pictures are made by `make layout-png` (layout/render.py) from the built GDS
 | typ, corner, mc | every bench at typical with its seeds; every bench at the four corners without mismatch; the whole bench over 20 seeds at typical |
 | sweeps | the crossings (sweeps/crossings.toml), results kept in build/sweeps/ when a row fails |
 | layout-png | the layout pictures in doc/ |
-| model, logic, datasheet | not built yet: they fail with a message saying so |
+| model | the model's command bench at the four corners (build/model/spec): block simulations, the model's figures, and the transistor loop beside them |
+| logic | the logic's self-checking bench and reset test in Icarus (build/logic), then the stock OpenROAD flow (build/flow) |
+| datasheet | the datasheet's own benches at the four corners (sweeps/datasheet.toml, results kept in build/datasheet when one fails), then doc/datasheet.md and doc/datasheet_*.png from that run and the last sign-off run (build/signoff/jindamp, from `make test` or `make signoff`) |
 
 `.ci/run` installs what it uses (a Python virtual environment under build/ for
 requirements.txt), builds the logic and the layouts, runs `make test`, and prints
@@ -166,15 +208,20 @@ signoff/pending.
 - Magic 8.3 with the kit's device generators, and Netgen and KLayout through `signoff`;
 - the IHP SG13G2 kit under $PDK_ROOT (ihp-sg13g2: sg13_lv models, cap_cmim, rppd, the
   standard cells' SPICE, the magic and klayout folders);
-- Python with numpy, scipy, spicelib and pytest (requirements.txt), and $PYTHON_EXE's
-  klayout module for the layout pictures;
+- Icarus Verilog 13 (iverilog -g2012, vvp) for the logic's bench and reset test;
+- the kit's stock OpenROAD flow ($FLOW_HOME, default /opt/orfs/flow, platform
+  ihp-sg13g2) with Yosys (its built-in slang front end) and OpenROAD;
+- Python with numpy, scipy, spicelib, control, matplotlib and pytest
+  (requirements.txt), and $PYTHON_EXE's klayout module for the layout pictures;
 - `signoff`, the machine's sign-off command, which the project needs: it runs the benches
   at the corners and mismatch seeds of the locked limits (signoff/jindamp.limits.toml and
   signoff/jindamp_core.limits.toml, equal copies of the locked files), checks the drawn
   blocks (drc, lvs, pex), plants the faults, and judges every row. Only a last line of
-  SIGNOFF PASS from `signoff run` is signed off. jindamp_core ends with SIGNOFF PASS;
-  jindamp ends with SIGNOFF OPEN until every row is built and met: the rows whose parts
-  are not built yet, and every figure not met, stand in signoff/pending, which CI prints.
+  SIGNOFF PASS from `signoff run` is signed off. jindamp_core ends with SIGNOFF PASS, and
+  so did jindamp in the sign-off run of 2026-12-25 (10:11 UTC): every locked row is
+  built and met and the four planted faults are caught. The project's own open items
+  (the later 1 nF variant, the stretch goal not met, the listed misses) stand in
+  signoff/pending, which CI prints; signoff does not read those rows.
 
 ## Benches
 
@@ -187,6 +234,9 @@ signoff/pending.
 | drift | follower; code found at 27 C by a .dc sweep, held at -40 and 125 C | uv_per_c (box), offsets, correction |
 | stage1 | the first stage alone, v1 held at d1's level | gm1_us, tail current, d1's level |
 | trimdac | the DAC alone, codes 0 to 63 | unit current, DNL, INL, mid-scale step, headroom, edge charge, pb start-up |
+| model (command) | model/bench.py: the follower's operating point, each stage as a two-port (first stage with the DAC, second stage, output stage with Cm1), the DFC block driven at v2, 20 mismatch seeds of the raw offset, the follower's .noise with every device's contribution, then benches/loop.sp on the same corner | ugb_error_pct, ugb_mhz, ugb_tran_mhz, gain_db, pm_deg, gm_db, zeta_inner, inner_pair_mhz, zeta_estimate, step_overshoot_pct, offset_raw_sigma_mv, offset_lsb_mv, offset_dnl_max_lsb, offset_cal_max_mv, offset_share, noise_100k_nv, noise_stage1_share |
+| logic (command, no corner) | benches/logic.sh: rtl/tb/jindamp_cal_tb.sv (self-checking, around a model of the comparator and DAC) and rtl/tb/jindamp_cal_reset_tb.sv (four-state reset test) in Icarus | failures, residual_max_lsb, unknown_outputs, cases |
+| flow (command, no corner) | flow/run.sh: jindamp_cal through the stock OpenROAD flow (CORNERS = slow fast, 5% derate, 1 MHz), then one OpenROAD session a corner on the routed design | route_violations, setup and hold slack at slow and fast |
 | dr1, dr2, dr4, dr5 | the design review's tests (doc/design_review.rst) | see each deck |
 
 The measurement code (meas/: raw files through spicelib, the Tian loop gain, the margin
@@ -208,7 +258,11 @@ settling.
 
 ## Documents
 
+- doc/datasheet.md: the datasheet (features, pins, operating conditions, one table of
+  every figure with its conditions, source and run, then the curves), generated by
+  doc/datasheet.py from doc/datasheet.in.md (`make datasheet`).
 - doc/design_review.rst: the project's review table (failing case, severity, fix, test or
-  run, status) for the plan's design review DR-1 to DR-11, R2-1, R2-2, R3-1 to R3-3 and B-1.
+  run, status) for the plan's design review DR-1 to DR-11, R2-1, R2-2, R3-1 to R3-3, the
+  model's agreement M-1, and B-1 to B-3.
 - doc/crossings.md: the crossings' table, with the run that made it.
 - doc/notes/: one short note for each design failure met, with its cause and fix.
