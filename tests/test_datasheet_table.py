@@ -60,3 +60,8 @@ def test_load_margin_reads_margins_and_verdicts(tmp_path):
     assert pairs == [] and unstable == list(gen.CORNERS)
     with pytest.raises(gen.Missing):      # neither a margin nor a verdict
         runs.load_margin("220p")
+
+
+def test_span_reads_signoff_sample_names():
+    pairs = [("typical sample 1", 0.1), ("typical sample 2", 0.3), ("slow_hot sample 1", 0.5)]
+    assert gen.span(pairs) == (0.1, pytest.approx(0.2), 0.5)

@@ -1,0 +1,398 @@
+#!/usr/bin/env python3
+"""Writes doc/datasheet.md and its curves (doc/datasheet_*.png) from one sign-off run and one datasheet run."""
+import argparse
+import csv
+import json
+import math
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from meas.loop import read_tian, tian_gain  # noqa: E402,F401
+from meas.printed import PrintedError, read_printed  # noqa: E402
+from meas.raw import read_raw  # noqa: E402
+
+CORNERS = ("typical", "slow_cold", "slow_hot", "fast_cold")
+CORNER_WORDS = {
+    "typical": "tt, 1.2 V, 27 C",
+    "slow_cold": "ss, 1.08 V, -40 C",
+    "slow_hot": "ss, 1.08 V, 125 C",
+    "fast_cold": "ff, 1.32 V, -40 C",
+}
+EXT = "ext."      # the drawn first stage and trim DAC extracted, the other blocks schematic
+MODEL = "model"
+
+
+class Missing(Exception):
+    """A figure that the datasheet needs is not in the runs."""
+
+
+class Runs:
+    """The two runs that the datasheet reads: the sign-off run (signoff run
+    signoff/jindamp.toml) and the datasheet run (signoff sim sweeps/datasheet.toml)."""
+
+    def __init__(self, signoff_spec: Path, datasheet_spec: Path):
+        self.s = signoff_spec
+        self.d = datasheet_spec
+        self.rows = {}
+        with open(self.s / "values.csv", newline="") as fh:
+            for r in csv.DictReader(fh):
+                self.rows.setdefault(r["row"], []).append((r["where"], float(r["value"])))
+
+    def row(self, name):
+        """(where, value) of a sign-off row over corners and seeds."""
+        if name not in self.rows:
+            raise Missing(f"row {name} is not in the sign-off run")
+        return self.rows[name]
+
+    def load_margin(self, cl):
+        """The phase margin with load cl at each corner where the loop passes the
+        stability rules, and the corners where loop_cl's post says that it fails them."""
+        pairs, unstable = [], []
+        for c in CORNERS:
+            d = self.d / "loop_cl" / c
+            try:
+                figs = read_printed(d)
+            except PrintedError as exc:
+                raise Missing(str(exc)) from None
+            if f"pm_cl{cl}_deg" in figs:
+                pairs.append((c, figs[f"pm_cl{cl}_deg"]))
+            elif f"CL {cl}: loop fails the stability rules" in (d / "post.log").read_text():
+                unstable.append(c)
+            else:
+                raise Missing(f"loop_cl at {c}: no margin and no verdict for {cl}")
+        return pairs, unstable
+
+    def printed(self, spec, bench, name, corners=CORNERS):
+        out = []
+        for c in corners:
+            try:
+                figs = read_printed(spec / bench / c)
+            except PrintedError as exc:
+                raise Missing(str(exc)) from None
+            if name not in figs:
+                raise Missing(f"{bench} at {c}: {name} was not printed")
+            out.append((c, figs[name]))
+        return out
+
+
+LOADS = ("47p", "100p", "220p", "470p")
+
+
+def span(pairs):
+    """min, typical (the typical corner, or the mean of its seeds), max."""
+    vals = [v for _, v in pairs]
+    typ = [v for w, v in pairs if w == "typical" or w.startswith(("typical_sample", "typical sample"))]
+    t = float(np.mean(typ)) if typ else None
+    return min(vals), t, max(vals)
+
+
+def fmt(v, digits=3):
+    if v is None:
+        return "-"
+    if v == 0:
+        return "0"
+    if abs(v) >= 1000 or abs(v) < 0.01:
+        return f"{v:.{digits}g}"
+    return f"{v:.{digits}g}"
+
+
+def table(runs: Runs):
+    """The characteristics: (group, parameter, conditions, min, typ, max, unit, source, run)."""
+    S, D = runs.s, runs.d
+    rs, rd = "sign-off", "datasheet"
+    out = []
+
+    def add(group, par, cond, pairs, unit, src, run, scale=1.0, only=None):
+        lo, t, hi = span([(w, v * scale) for w, v in pairs])
+        if only == "typ":
+            lo = hi = None
+        out.append((group, par, cond, lo, t, hi, unit, src, run))
+
+    follower = "follower, 10 kOhm || 100 pF to 0.3 V"
+    add("Open loop and stability", "DC open-loop gain", follower, runs.row("dc_gain"), "dB", EXT, rs)
+    add("Open loop and stability", "Unity-gain bandwidth", follower, runs.row("unity_gain_bw"), "MHz", EXT, rs)
+    add("Open loop and stability", "Phase margin", follower, runs.row("phase_margin"), "deg", EXT, rs)
+    add("Open loop and stability", "Phase margin, 10 seeds a corner", follower,
+        runs.row("phase_margin_mismatch"), "deg", EXT, rs)
+    add("Open loop and stability", "Gain margin", follower, runs.printed(S, "loop", "gm_db"), "dB", EXT, rs)
+    for cl in LOADS:
+        pairs, unstable = runs.load_margin(cl)
+        if pairs:
+            add("Open loop and stability", f"Phase margin, CL = {cl[:-1]} pF", "follower, 10 kOhm",
+                pairs, "deg", EXT, rd)
+        if unstable:
+            out.append(("Open loop and stability", f"Phase margin, CL = {cl[:-1]} pF",
+                        "follower, 10 kOhm: fails the stability rules (the loop broken at "
+                        "M5's gate) at " + ", ".join(unstable), None, None, None, "deg", EXT, rd))
+    add("Open loop and stability", "Supply rejection (PSRR), DC", "follower, referred to the input",
+        runs.printed(D, "psrr", "psrr_1_db"), "dB", EXT, rd)
+    add("Open loop and stability", "Supply rejection (PSRR), 100 kHz", "follower, referred to the input",
+        runs.printed(D, "psrr", "psrr_100k_db"), "dB", EXT, rd)
+    add("Open loop and stability", "Common-mode rejection (CMRR), DC", "open loop at 0.3 V",
+        runs.printed(D, "psrr", "cmrr_1_db"), "dB", EXT, rd)
+    add("Open loop and stability", "Common-mode rejection (CMRR), 100 kHz", "open loop at 0.3 V",
+        runs.printed(D, "psrr", "cmrr_100k_db"), "dB", EXT, rd)
+
+    add("Output", "Output swing, low", "10 kOhm to 0.3 V, gain 6 dB below its 0.3 V value",
+        runs.printed(D, "swing", "swing_low_v"), "V", EXT, rd)
+    add("Output", "Output swing, high", "10 kOhm to 0.3 V, gain 6 dB below its 0.3 V value",
+        runs.printed(D, "swing", "swing_high_v"), "V", EXT, rd)
+    add("Output", "Slew rate, rising", "follower, 0.2 to 0.4 V, 10% to 90%",
+        runs.printed(D, "slew", "slew_rise_v_us"), "V/us", EXT, rd)
+    add("Output", "Slew rate, falling", "follower, 0.4 to 0.2 V, 90% to 10%",
+        runs.printed(D, "slew", "slew_fall_v_us"), "V/us", EXT, rd)
+    add("Output", "Settling to 1%, 0.2 V step", follower + ", typical corner",
+        runs.row("follower_settling"), "us", EXT, rs, only="typ")
+    for tag, words in (("0p1", "0.1%"), ("0p01", "0.01%")):
+        for edge in ("rise", "fall"):
+            add("Output", f"Settling to {words}, 0.2 V step, {'rising' if edge == 'rise' else 'falling'}",
+                follower, runs.printed(D, "settle", f"settle_{edge}_{tag}_us"), "us", EXT, rd)
+    add("Output", "Overshoot, 10 mV step", follower, runs.printed(D, "step_small", "overshoot_pct"),
+        "%", EXT, rd)
+    add("Output", "Overshoot, 10 mV step, CL = 470 pF", "follower, 10 kOhm",
+        runs.printed(D, "step_small", "overshoot_470p_pct"), "%", EXT, rd)
+    add("Output", "Error after the 0.2 V step", follower, runs.row("follower_error"), "mV", EXT, rs)
+
+    add("Offset and trim", "Input offset before trim", "follower at 0.3 V, 80 seeds",
+        runs.row("offset_untrimmed"), "mV", EXT, rs)
+    add("Offset and trim", "Input offset after calibration", "follower at 0.3 V, 80 seeds",
+        runs.row("offset_calibrated"), "mV", EXT, rs)
+    add("Offset and trim", "Offset drift after calibration", "27 C trim, -40 to 125 C, 20 seeds",
+        runs.row("offset_drift"), "uV/C", EXT, rs)
+    add("Offset and trim", "Share of seeds within +-0.6 mV after calibration",
+        "10,000 seeds a corner", runs.printed(S, "model", "offset_share"), "%", MODEL, rs, scale=100)
+    add("Offset and trim", "Trim step (LSB), input-referred", "6-bit DAC, 64 codes",
+        runs.printed(S, "model", "offset_lsb_mv"), "mV", MODEL, rs)
+    add("Offset and trim", "Calibration time, EN to DONE", "1 MHz clock, CAL_EN high, EN 0.2 us before a CLK edge, 80 seeds",
+        runs.row("calibration_time"), "us", EXT, rs)
+    add("Offset and trim", "EN to DONE, EN rising just after a CLK edge", "1 MHz clock, CAL_EN high",
+        runs.printed(D, "en_done", "en_done_cal_us"), "us", EXT, rd)
+    add("Offset and trim", "EN to DONE without calibration", "1 MHz clock, CAL_EN low",
+        runs.printed(D, "en_done", "en_done_us"), "us", EXT, rd)
+
+    add("Noise", "Input noise density, 1 kHz", "follower, .noise estimate",
+        runs.printed(D, "noise_curve", "vn_1k_nv"), "nV/rtHz", EXT, rd)
+    add("Noise", "Input noise density, 100 kHz", "follower, .noise estimate",
+        runs.row("input_noise"), "nV/rtHz", EXT, rs)
+
+    add("Supply", "Supply current", "EN high, follower at 0.3 V, typical corner",
+        runs.row("supply_current"), "mA", EXT, rs, only="typ")
+    add("Supply", "Supply current, EN low", "every branch off",
+        runs.printed(D, "idd_off", "idd_off_na"), "nA", EXT, rd)
+    add("Supply", "Current into IBIAS, EN low", "the 5 uA reference left on",
+        runs.printed(D, "idd_off", "ibias_pin_ua"), "uA", EXT, rd)
+    add("Supply", "Bias start-up, every branch within 2%", "EN step",
+        runs.row("bias_startup"), "us", EXT, rs)
+
+    add("Model", "Unity-gain bandwidth (model)", follower, runs.printed(S, "model", "ugb_mhz"),
+        "MHz", MODEL, rs)
+    add("Model", "Model against transistors, unity-gain bandwidth", "absolute error",
+        runs.row("model_agreement"), "%", MODEL, rs)
+    add("Model", "Phase margin (model)", follower, runs.printed(S, "model", "pm_deg"), "deg", MODEL, rs)
+    add("Model", "Damping of the inner pole pair (model)", follower, runs.row("model_inner_damping"),
+        "", MODEL, rs)
+
+    add("Logic", "Self-checking bench, failed checks", "RTL in Icarus, offsets in LSB/16 steps",
+        runs.row("logic_bench"), "", "RTL", rs, only="typ")
+    add("Logic", "Reset test, unknown outputs", "RTL in Icarus, four-state",
+        runs.row("logic_reset"), "", "RTL", rs, only="typ")
+    add("Logic", "Routing violations", "stock OpenROAD flow", runs.row("flow_route"), "", "flow", rs,
+        only="typ")
+    for row, words in (("flow_setup_slow", "Setup slack, slow (1.08 V, 125 C)"),
+                       ("flow_hold_slow", "Hold slack, slow (1.08 V, 125 C)"),
+                       ("flow_setup_fast", "Setup slack, fast (1.32 V, -40 C)"),
+                       ("flow_hold_fast", "Hold slack, fast (1.32 V, -40 C)")):
+        add("Logic", words, "1 MHz clock, 5% derate", runs.row(row), "ns", "flow", rs, only="typ")
+    return out
+
+
+# ---------------------------------------------------------------- curves
+
+def _save(fig, path):
+    fig.tight_layout()
+    fig.savefig(path, dpi=80)
+    plt.close(fig)
+
+
+def curve_loop(runs: Runs, path: Path):
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
+    for c in CORNERS:
+        d = runs.s / "loop" / c
+        f, T = read_tian(d / "loop_out_v.raw", d / "loop_out_i.raw", "fb", "vtpo")
+        a1.semilogx(f, 20 * np.log10(np.abs(T)), label=c)
+        a2.semilogx(f, np.degrees(np.unwrap(np.angle(T))), label=c)
+    m = json.loads((runs.s / "model" / "typical" / "model.json").read_text())
+    if m.get("margins"):
+        a1.axvline(m["margins"]["ugb_hz"], color="k", ls=":", lw=1, label="model UGB, typical")
+    a1.axhline(0, color="grey", lw=0.5)
+    a1.set_ylabel("loop gain (dB)")
+    a1.legend(fontsize=7)
+    a1.set_ylim(-60, 110)
+    a2.axhline(-180, color="grey", lw=0.5)
+    a2.set_ylabel("phase (deg)")
+    a2.set_xlabel("frequency (Hz)")
+    a1.set_title("Loop gain of the follower (transistors, extracted core blocks)", fontsize=9)
+    _save(fig, path)
+
+
+def curve_step(runs: Runs, path: Path):
+    """The rising edges, from 0.2 us before the input's step to 2 us after it."""
+    fig, (a1, a2) = plt.subplots(1, 2, figsize=(7.5, 3.2))
+    tr = read_raw(runs.d / "settle" / "typical" / "settle.raw", ["v(inp)", "v(out)"], "time")
+    inp = tr["v(inp)"]
+    t0 = tr.axis[np.argmax(inp > 0.5 * (inp.min() + inp.max()))]
+    w = (tr.axis > t0 - 0.2e-6) & (tr.axis < t0 + 2e-6)
+    a1.plot((tr.axis[w] - t0) * 1e6, inp[w], lw=0.8, label="inp")
+    a1.plot((tr.axis[w] - t0) * 1e6, tr["v(out)"][w], lw=1.0, label="out")
+    a1.set_xlabel("time from the input's step (us)")
+    a1.set_ylabel("V")
+    a1.set_title("0.2 V step, 100 pF, typical", fontsize=9)
+    a1.legend(fontsize=7)
+    for name, label in (("step_small.raw", "out, 100 pF"), ("step_small_470p.raw", "out, 470 pF")):
+        tr = read_raw(runs.d / "step_small" / "typical" / name, ["v(inp)", "v(out)"], "time")
+        inp = tr["v(inp)"]
+        t0 = tr.axis[np.argmax(inp > 0.305)]
+        w = (tr.axis > t0 - 0.2e-6) & (tr.axis < t0 + 2e-6)
+        if label.endswith("100 pF"):
+            a2.plot((tr.axis[w] - t0) * 1e6, 1e3 * (inp[w] - 0.3), lw=0.8, label="inp")
+        a2.plot((tr.axis[w] - t0) * 1e6, 1e3 * (tr["v(out)"][w] - 0.3), lw=1.0, label=label)
+    a2.set_xlabel("time from the input's step (us)")
+    a2.set_ylabel("mV from 0.3 V")
+    a2.set_title("10 mV step, typical", fontsize=9)
+    a2.legend(fontsize=7)
+    _save(fig, path)
+
+
+def curve_offset(runs: Runs, path: Path):
+    fig, (a1, a2) = plt.subplots(1, 2, figsize=(7.5, 3.2))
+    raw = [v for _, v in runs.row("offset_untrimmed")]
+    cal = [v for _, v in runs.row("offset_calibrated")]
+    a1.hist(raw, bins=20, alpha=0.6, label="before trim")
+    a1.hist(cal, bins=20, alpha=0.8, label="after calibration")
+    a1.set_xlabel("input offset (mV)")
+    a1.set_ylabel("seeds")
+    a1.set_title(f"Transistors: {len(raw)} seeds, four corners", fontsize=9)
+    a1.legend(fontsize=7)
+    for c in CORNERS:
+        m = json.loads((runs.s / "model" / c / "model.json").read_text())
+        a2.hist(m["record_after_mv"], bins=40, histtype="step", label=c)
+    a2.axvline(-0.6, color="k", lw=0.8, ls="--")
+    a2.axvline(0.6, color="k", lw=0.8, ls="--")
+    a2.set_xlabel("offset after calibration (mV)")
+    a2.set_title("Model: 2,000 of its 10,000 seeds a corner", fontsize=9)
+    a2.legend(fontsize=7)
+    _save(fig, path)
+
+
+def curve_noise(runs: Runs, path: Path):
+    fig, a = plt.subplots(figsize=(6.4, 3.4))
+    for c in CORNERS:
+        tr = read_raw(runs.d / "noise_curve" / c / "noise_curve.raw", ["inoise_spectrum"], "frequency")
+        a.loglog(np.real(tr.axis), 1e9 * np.abs(tr["inoise_spectrum"]), label=c)
+    a.axhline(25, color="k", lw=0.8, ls="--")
+    a.set_xlabel("frequency (Hz)")
+    a.set_ylabel("input noise (nV/rtHz)")
+    a.set_title("Input noise density, follower (.noise estimate)", fontsize=9)
+    a.legend(fontsize=7)
+    _save(fig, path)
+
+
+def curve_calibration(runs: Runs, path: Path):
+    names = ["v(en)", "v(done)", "v(out)", "v(t5)", "v(t4)", "v(t3)", "v(t2)", "v(t1)", "v(t0)",
+             "v(xj.cal)"]
+    tr = read_raw(runs.s / "whole" / "typical_sample_1" / "whole.raw", names, "time")
+    vdd = 1.2
+    code = sum((tr[f"v(t{k})"] > vdd / 2).astype(int) << k for k in range(6))
+    t = tr.axis * 1e6
+    fig, (a1, a2, a3) = plt.subplots(3, 1, figsize=(6.4, 5.0), sharex=True)
+    a1.plot(t, tr["v(out)"], lw=0.8)
+    a1.set_ylabel("out (V)")
+    a2.step(t, code, where="post", lw=0.8)
+    a2.set_ylabel("code")
+    a3.plot(t, tr["v(en)"], lw=0.8, label="en")
+    a3.plot(t, tr["v(xj.cal)"], lw=0.8, label="cal")
+    a3.plot(t, tr["v(done)"], lw=0.8, label="done")
+    a3.set_ylabel("V")
+    a3.set_xlabel("time (us)")
+    a3.legend(fontsize=7)
+    a1.set_title("Calibration at enable, typical corner, seed 1 (whole bench)", fontsize=9)
+    _save(fig, path)
+
+
+def curve_pm_load(runs: Runs, path: Path):
+    fig, a = plt.subplots(figsize=(5.0, 3.2))
+    margins = {cl: dict(runs.load_margin(cl)[0]) for cl in LOADS}
+    for c in CORNERS:
+        pts = [(float(cl[:-1]), margins[cl][c]) for cl in LOADS if c in margins[cl]]
+        a.semilogx([p for p, _ in pts], [m for _, m in pts], "o-", label=c)
+    failed = [cl for cl in LOADS if not margins[cl]]
+    if failed:
+        a.set_title("not shown: " + ", ".join(failed) + " (the loop fails the stability rules)",
+                    fontsize=8)
+    a.axhline(50, color="k", lw=0.8, ls="--")
+    a.set_xlabel("load capacitance (pF), with 10 kOhm")
+    a.set_ylabel("phase margin (deg)")
+    a.legend(fontsize=7)
+    _save(fig, path)
+
+
+# ---------------------------------------------------------------- text
+
+def write(runs: Runs, labels: dict, doc: Path):
+    rows = table(runs)
+    curves = {
+        "datasheet_loop_gain.png": curve_loop,
+        "datasheet_step.png": curve_step,
+        "datasheet_offset.png": curve_offset,
+        "datasheet_noise.png": curve_noise,
+        "datasheet_calibration.png": curve_calibration,
+        "datasheet_pm_load.png": curve_pm_load,
+    }
+    for name, fn in curves.items():
+        fn(runs, doc / name)
+    text = (doc / "datasheet.in.md").read_text()
+    lines = ["| parameter | conditions | min | typ | max | unit | source | run |",
+             "|---|---|---|---|---|---|---|---|"]
+    group = None
+    for g, par, cond, lo, t, hi, unit, src, run in rows:
+        if g != group:
+            lines.append(f"| **{g}** | | | | | | | |")
+            group = g
+        cond = cond.replace("|", "\\|")
+        lines.append(f"| {par} | {cond} | {fmt(lo)} | {fmt(t)} | {fmt(hi)} | {unit} | {src} | {run} |")
+    text = text.replace("@TABLE@", "\n".join(lines))
+    for k, v in labels.items():
+        text = text.replace(f"@{k.upper()}@", v)
+    head = ("<!-- Generated by doc/datasheet.py from doc/datasheet.in.md and the runs named "
+            "below; do not edit by hand: run `make datasheet`. -->\n")
+    (doc / "datasheet.md").write_text(head + text)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--signoff", type=Path, default=ROOT / "build/signoff/jindamp/spec")
+    ap.add_argument("--datasheet", type=Path, default=ROOT / "build/datasheet/spec")
+    ap.add_argument("--signoff-run", required=True, help="words naming the sign-off run")
+    ap.add_argument("--datasheet-run", required=True, help="words naming the datasheet run")
+    ap.add_argument("--doc", type=Path, default=ROOT / "doc")
+    a = ap.parse_args(argv)
+    try:
+        runs = Runs(a.signoff, a.datasheet)
+        write(runs, {"signoff": a.signoff_run, "datasheet": a.datasheet_run}, a.doc)
+    except (Missing, OSError, KeyError, ValueError) as exc:
+        print(f"datasheet: {type(exc).__name__}: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

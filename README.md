@@ -128,6 +128,13 @@ phase_margin and, the same patch, by the model's model_inner_damping (0.25 to 0.
 the DAC's steering pairs swapped by trim_polarity_ones; one DAC unit wired to the wrong bit
 by lvs; the search keeping a bit on comp = 1 by logic_bench.
 
+The datasheet (doc/datasheet.md) adds the figures that an integrator looks for (PSRR,
+CMRR, slew rate, swing, settling to 0.1% and 0.01%, phase margin against load, supply
+current with EN low, EN to DONE, noise density), from its own benches. One of them bounds
+the load: with 470 pF beside 10 kOhm the loop broken at M5's gate fails the stability rule
+at every corner and a 10 mV step overshoots by 19 to 33%; from 47 to 220 pF the phase
+margin is 56 deg or more.
+
 Crossings of the ranges (fast and hot at 1.08 V, slow and cold at 1.32 V, passives
 against transistors): every row holds, on the schematic before drawing (doc/crossings.md).
 

@@ -1,0 +1,146 @@
+# jindamp: three-stage CMOS operational amplifier with self-trimmed offset, IHP SG13G2
+
+## Features
+
+- Unity-gain follower for 10 kOhm in parallel with 100 pF; phase margin 56 deg or more
+  from 47 pF to 220 pF
+- Unity-gain bandwidth 2.4 MHz or more over process, 1.08 to 1.32 V and -40 to 125 C
+- Offset trimmed at every enable: a 6-bit current DAC set by an on-chip successive-
+  approximation search, about 0.13 mV a step at 27 C; 17 clock periods from EN to DONE
+- Damping-factor-control (DFCFC) frequency compensation: 11.7 pF and 8 pF of MIM capacitance
+- 0.6 mA from a 1.2 V supply; every branch off with EN low
+- sg13_lv MOS, cap_cmim and rppd only; the input stage and the trim DAC drawn in
+  common centroid
+
+## Description
+
+jindamp is an operational amplifier IP for the analog pins of a microcontroller. Three
+gain stages (a PMOS input pair into a self-cascode NMOS load, a non-inverting second
+stage, an NMOS common-source output stage against a 0.5 mA PMOS source) are compensated
+by a nested Miller capacitor Cm1 and a damping-factor-control branch (a replica of the
+output stage at 1/100 with Cm2 and Rx) that damps the inner pole pair. When EN rises, a
+small synchronous block (SystemVerilog, kit standard cells) runs the amplifier open loop
+as a comparator and searches the code of a 6-bit current DAC in the first stage's load,
+MSB first; it then closes the loop and raises DONE. The amplifier's input offset after
+calibration is a fraction of one DAC step.
+
+## Block diagram
+
+```
+                                +---- S1 ---- Cm1 11.7 pF -------------------------------+
+                                |     (in cal: S1 open, Cm1's freed plate tied to v1)     |
+ INP --Sp--+------------------+ |                                                         |
+           |  STAGE 1         | | v1   STAGE 2                 v2  STAGE 3                 |
+ INN --Sn--+-> PMOS pair M1/M2+-+----> NMOS CS M5 -> PMOS ----+---> NMOS CS ML ----------+--> OUT
+      (Ss ties M1's gate to INP)      mirror M6/M7 (1:2)       |    PMOS source MP 0.5 mA |
+           self-cascode NMOS load     (non-inverting, +gm2)    |    (inverting, -gmL)     |
+                 ^ d1       ^ v1                               +-- S2 -- Cm2 8 pF -- X <- DFC: M9 (gate v2),
+                 |          |                                                           M10, Rx to xb
+     TRIM DAC: 64 units of 20 nA, bit k = 2^k units steered to v1 (1) or d1 (0);
+               a half-LSB unit into d1 only during the search
+ IBIAS (5 uA) -> BIAS -> every gate line;  EN low: every branch off
+ CLK, EN, CAL_EN -> CALIBRATION LOGIC (successive approximation) -> cal, TRIM[5:0], DONE
+                 COMP <- NAND(OUT, cal)
+```
+
+## Pin description
+
+| pin | type | direction | level or range | function |
+|---|---|---|---|---|
+| VDD | supply | - | 1.08 to 1.32 V | supply |
+| VSS | ground | - | 0 V | ground and substrate |
+| INP | analog | in | 0.2 to 0.4 V | non-inverting input |
+| INN | analog | in | 0.2 to 0.4 V | inverting input (tied to OUT in the follower) |
+| OUT | analog | out | 0.2 to 0.4 V in the follower | output |
+| IBIAS | analog | in | 5 uA into the pin | bias reference from the microcontroller |
+| EN | digital | in | VSS / VDD | enable; low: every bias branch off, the logic reset (code 100000, DONE low) |
+| CLK | digital | in | 1 MHz, VSS / VDD | calibration clock; without it DONE never rises |
+| CAL_EN | digital | in | VSS / VDD | high at EN's rise: calibrate; low: keep mid-scale 100000 |
+| DONE | digital | out | VSS / VDD | high once the amplifier is trimmed and compensated again |
+| TRIM[5:0] | digital | out | VSS / VDD | the trim code, for observation |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| Supply voltage VDD | 1.08 | 1.2 | 1.32 | V |
+| Junction temperature | -40 | 27 | 125 | C |
+| Input common mode (follower) | 0.2 | 0.3 | 0.4 | V |
+| Load resistance, to 0.3 V | 10 | | | kOhm |
+| Load capacitance (with 10 kOhm) | 47 | 100 | 220 | pF |
+| Bias current into IBIAS | | 5 | | uA |
+| Calibration clock CLK | | 1 | | MHz |
+
+## Electrical characteristics
+
+Each figure is the least, typical-corner and greatest value over the four corners
+typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 125 C)
+and fast_cold (ff, 1.32 V, -40 C), with the passives following the transistors; where
+the conditions name seeds, over the kit's mismatch draws at every corner too (typ: the
+mean of the typical corner's seeds). Source: **ext.** = a transistor-level bench in
+ngspice with the drawn first stage and trim DAC extracted (Magic, capacitance only) and
+the bias, second stage, output stage and DFC block as schematics; **model** = the Python
+model (model/), its parameters from block simulations at the same corner; **RTL** = the
+logic's bench in Icarus; **flow** = the kit's stock OpenROAD flow. Runs: **sign-off** =
+@SIGNOFF@; **datasheet** = @DATASHEET@.
+
+@TABLE@
+
+Not run for this table: mismatch seeds in the datasheet run's benches (corners only);
+periodic or transient noise (ngspice has none: the noise figures are .noise estimates of
+the follower with the logic idle); the crossings of the ranges beyond the four corners,
+which doc/crossings.md reports for the rows of the specification on the schematic.
+
+## Typical performance curves
+
+Loop gain at the four corners (sign-off run; the dotted line: the model's unity-gain
+frequency at typical):
+
+![loop gain](datasheet_loop_gain.png)
+
+The follower's 0.2 V step and 10 mV step at the typical corner (datasheet run):
+
+![steps](datasheet_step.png)
+
+Offset before and after calibration: the transistor seeds of the sign-off run, and the
+model's long record at each corner:
+
+![offset](datasheet_offset.png)
+
+Input noise density at the four corners (datasheet run, .noise estimate); the dashed
+line is the specification's 25 nV/rtHz at 100 kHz:
+
+![noise](datasheet_noise.png)
+
+Phase margin against load capacitance, with 10 kOhm (datasheet run). With 470 pF the
+loop broken at M5's gate (Cm1's loop around the second and output stages) fails the
+project's stability rule at every corner, and the follower overshoots a 10 mV step by 19
+to 33% (table): 470 pF is outside the operating conditions.
+
+![phase margin against load](datasheet_pm_load.png)
+
+The calibration sequence at enable: OUT, the trim code and EN, cal and DONE against time
+(sign-off run, whole bench, typical corner, mismatch seed 1):
+
+![calibration](datasheet_calibration.png)
+
+## Calibration sequence
+
+EN rises; two CLK edges synchronise it. cal rises: the amplifier runs open loop as a
+comparator (Cm1 and Cm2 lifted, INN disconnected, M1's gate tied to INP), and the
+half-LSB unit is on. Each bit, MSB first, is set on trial and decided two periods later
+from COMP = NAND(OUT, cal): kept while COMP = 0 (the correction still short), cleared on
+COMP = 1. After bit 0, cal falls (loop closed, half unit off) and DONE rises two periods
+later: 17 periods from EN to DONE (5 with CAL_EN low). Hold INP at the operating common
+mode while cal is high; the offset after calibration then lies within half a step of
+zero, plus the comparator's difference from the follower (about 0.1 mV).
+
+## Layout
+
+| block | size |
+|---|---|
+| first stage (input pair, mirror, switches) | 55.6 x 31.4 um |
+| trim DAC (64 units, 32-unit reference, half unit, switches) | 71.2 x 68.3 um |
+
+![first stage](layout_jindamp_stage1.png)
+![trim DAC](layout_jindamp_trimdac.png)
