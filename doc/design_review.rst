@@ -109,7 +109,7 @@ BENCH --corner ...` on the same sources (runs of 2026-12-25, no mismatch).
      - low
      - The whole bench simulates 28 us; CI aims at 30 minutes on 8 cores.
      - One whole run per corner timed alone; .ci/run timed (README).
-     - .ci/run took 40 min on 8 cores (spec check 2231 s on 28dd612, 2208 s on c16da7a), over the 30-minute aim: the extracted blocks doubled each whole run; a larger step for the whole bench saved little (README); open
+     - .ci/run took 20 min 23 s on 8 cores on 80be087 (spec check 964 s, faults 159 s), within the 30-minute aim; on the machine used before it took 40 min (spec check 2231 s on 28dd612, 2208 s on c16da7a, before the model, logic and flow), where the extracted blocks doubled each whole run (README); done on this machine
    * - DR-11
      - The drift stretch contradicts the trim range: the correction drifts as 1/gm1,
        3.3 uV/C per mV corrected.

@@ -89,7 +89,7 @@ From the CI run (`.ci/run` on a clean clone, env -i, empty HOME) of commit 28dd6
 figures within 0.1 uV of offset and 1.3 ns of settling. The rows of the model, the logic
 and the flow, the model's own row and the faults come from `signoff run
 signoff/jindamp.toml` on the tree committed with them (2026-12-25, 10:11 to 11:04 UTC,
-SIGNOFF PASS), which gave every transistor row below again to the digits shown. The first stage and the trim DAC are
+SIGNOFF PASS), which gave every transistor row below again to the digits shown. The CI run of 80be087 (2026-12-25, 12:10 to 12:31 UTC, SIGNOFF PASS on both configurations) gave every figure of this table again to the digits shown. The first stage and the trim DAC are
 **extracted** (Magic, capacitance only) in every figure below; the bias, second stage,
 output stage and DFC block are **schematic** with estimated wire loads. Corners: typical
 (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 125 C), fast_cold
@@ -255,10 +255,14 @@ extractor, the whole-bench reader) is tested in tests/ on inputs with known answ
 The whole bench simulates 28 us (the limit is 30 us). With the first stage and the DAC
 extracted, one whole run takes about twice what the schematic took (at typical, two runs
 side by side: 55 s on the schematic, 118 s extracted). CI, `.ci/run` on a clean clone
-with 8 cores: 40 min 4 s on 28dd612 and 39 min 54 s on c16da7a, over the 30-minute aim.
-Of the latter: pytest 71 s, the spec check of signoff/jindamp.toml 2208 s (84 whole runs,
-44 loop runs, 20 drift runs and the rest), its faults 28 s, and signoff/jindamp_core.toml
-about a minute. The whole bench's largest step went from 5 to 20 ns between the two runs
+with 8 cores, env -i and an empty HOME: 20 min 23 s on 80be087 (2026-12-25, 12:10 to
+12:31 UTC, rc 0), within the 30-minute aim. Of it: pytest 50 s, the spec check of
+signoff/jindamp.toml 964 s (84 whole runs, 44 loop runs, 20 drift runs, the model at four
+corners, the logic, the flow and the rest), its four faults 159 s (the model's fault runs
+the model at four corners), and signoff/jindamp_core.toml 29 s. The spec check before the model,
+the logic and the flow were added took 2208 s on c16da7a and 2231 s on 28dd612 on the machine used before (`.ci/run` 39 min 54 s
+and 40 min 4 s), with 8 cores too: CI's time depends on the machine, and the earlier
+figures are over the aim. The whole bench's largest step went from 5 to 20 ns between those two runs
 (one slow_cold run beside another: 2 min 15 s against 1 min 48 s); in CI it saved only
 23 s of the spec check, and moved no figure by more than 0.1 uV of offset or 1.3 ns of
 settling.
