@@ -4,7 +4,7 @@ set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 flow_home=${FLOW_HOME:-/opt/orfs/flow}
-python=${PYTHON:-$root/build/venv/bin/python3}
+python=${PYTHON:-python3}   # figures.py needs only the standard library
 work=$root/build/flow
 config=$root/flow/jindamp_cal/config.mk
 : "${PDK_ROOT:?PDK_ROOT is not set}"

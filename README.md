@@ -207,6 +207,11 @@ The pictures are made by `make layout-png` (layout/render.py) from the built GDS
 `.ci/run` installs what it uses (a Python virtual environment under build/ for
 requirements.txt), builds the logic and the layouts, runs `make test`, and prints
 signoff/pending.
+Outside CI, make the same environment first and put it first on PATH, as `.ci/run`
+does; the targets that run the model or the sign-off command need it:
+
+    python3 -m venv build/venv && build/venv/bin/pip install -r requirements.txt
+    export PATH=$PWD/build/venv/bin:$PATH
 
 ## Tools
 
