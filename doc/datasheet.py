@@ -16,8 +16,9 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from meas.loop import read_tian, tian_gain  # noqa: E402,F401
-from meas.printed import PrintedError, read_printed  # noqa: E402
+from benches.loop_post import OUT_PROBE  # noqa: E402
+from meas.loop import read_tian  # noqa: E402
+from meas.printed import PrintedError, figure, read_printed  # noqa: E402
 from meas.raw import read_raw  # noqa: E402
 
 CORNERS = ("typical", "slow_cold", "slow_hot", "fast_cold")
@@ -75,12 +76,9 @@ class Runs:
         out = []
         for c in corners:
             try:
-                figs = read_printed(spec / bench / c)
+                out.append((c, figure(spec, bench, c, name)))
             except PrintedError as exc:
                 raise Missing(str(exc)) from None
-            if name not in figs:
-                raise Missing(f"{bench} at {c}: {name} was not printed")
-            out.append((c, figs[name]))
         return out
 
 
@@ -100,8 +98,6 @@ def fmt(v, digits=3):
         return "-"
     if v == 0:
         return "0"
-    if abs(v) >= 1000 or abs(v) < 0.01:
-        return f"{v:.{digits}g}"
     return f"{v:.{digits}g}"
 
 
@@ -227,7 +223,8 @@ def curve_loop(runs: Runs, path: Path):
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
     for c in CORNERS:
         d = runs.s / "loop" / c
-        f, T = read_tian(d / "loop_out_v.raw", d / "loop_out_i.raw", "fb", "vtpo")
+        vf, jf, node, src = OUT_PROBE
+        f, T = read_tian(d / vf, d / jf, node, src)
         a1.semilogx(f, 20 * np.log10(np.abs(T)), label=c)
         a2.semilogx(f, np.degrees(np.unwrap(np.angle(T))), label=c)
     m = json.loads((runs.s / "model" / "typical" / "model.json").read_text())

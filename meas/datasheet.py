@@ -22,6 +22,8 @@ from pathlib import Path
 
 import numpy as np
 
+from meas.whole import window_mean
+
 FINAL_WINDOW = 1e-6     # s, before the next step: v_final
 FLOOR_SHARE = 0.25      # largest out peak-to-peak there, of the tightest band
 MIN_STEP_V = 10e-3      # a smaller input swing is not a step
@@ -72,14 +74,6 @@ def _check_trace(t, *vs):
     return (t, *out)
 
 
-def _mean(t, v, a, b):
-    inside = (t > a) & (t < b)
-    tt = np.concatenate(([a], t[inside], [b]))
-    vv = np.concatenate(([np.interp(a, t, v)], v[inside],
-                         [np.interp(b, t, v)]))
-    return float(np.trapezoid(vv, tt) / (b - a))
-
-
 def _crossings(t, v, level):
     """(time, rising) of every crossing of level, interpolated."""
     hi = v >= level
@@ -123,11 +117,11 @@ def settle_times(t, vin, vout, bands=(1e-3, 1e-4)) -> list[Step]:
         if a <= t_mid:
             raise BadInput(f"the step at {t_mid * 1e6:.3f} us is held less "
                            f"than the {FINAL_WINDOW * 1e6:.1f} us final window")
-        size = _mean(t, vin, a, t_end) - float(np.interp(t_start, t, vin))
+        size = window_mean(t, vin, a, t_end) - float(np.interp(t_start, t, vin))
         if abs(size) < MIN_STEP_V or (size > 0) != rising:
             raise BadInput(f"the input's step at {t_mid * 1e6:.3f} us is "
                            f"{1e3 * size:.2f} mV")
-        v_final = _mean(t, vout, a, t_end)
+        v_final = window_mean(t, vout, a, t_end)
         moved = v_final - float(np.interp(t_start, t, vout))
         if not 0.5 < moved / size < 1.5:
             raise BadInput(f"out moves {1e3 * moved:.2f} mV for a "

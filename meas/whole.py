@@ -96,14 +96,20 @@ def _at(t, v, tx):
     return float(np.interp(tx, t, v))
 
 
-def _mean(t, v, a, b, what):
-    if not (t[0] <= a < b <= t[-1]):
-        raise BadSignal(f"{what}: window {a * 1e6:.3f}..{b * 1e6:.3f} us is "
-                        f"outside the run {t[0] * 1e6:.3f}..{t[-1] * 1e6:.3f} us")
+def window_mean(t, v, a, b):
+    """The time-weighted mean of v over a..b (a < b, inside the run), with the
+    window's ends interpolated."""
     inside = (t > a) & (t < b)
     tt = np.concatenate(([a], t[inside], [b]))
     vv = np.concatenate(([_at(t, v, a)], v[inside], [_at(t, v, b)]))
     return float(np.trapezoid(vv, tt) / (b - a))
+
+
+def _mean(t, v, a, b, what):
+    if not (t[0] <= a < b <= t[-1]):
+        raise BadSignal(f"{what}: window {a * 1e6:.3f}..{b * 1e6:.3f} us is "
+                        f"outside the run {t[0] * 1e6:.3f}..{t[-1] * 1e6:.3f} us")
+    return window_mean(t, v, a, b)
 
 
 def _check_vdd(vdd):

@@ -10,9 +10,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from meas.loop import margins as tian_margins  # noqa: E402
 from benches.loop_post import IN_PROBE, OUT_PROBE  # noqa: E402
 from meas.loop import LoopError, is_verdict, read_tian  # noqa: E402
+from meas.loop import margins as tian_margins  # noqa: E402
 from meas.raw import RawError  # noqa: E402
 from model import decks, noise, offset  # noqa: E402
 from model.loop import follower_step, least_damped_pair, margins  # noqa: E402
