@@ -2,9 +2,15 @@
 
 BUILD   ?= build
 PYTHON  ?= python3
+VENV    := $(BUILD)/venv
+# The project's Python packages (requirements.txt) live in a virtual environment
+# under build/, first on PATH for every recipe: pytest, the benches' post
+# scripts, the model and the datasheet run in it. The system's Python is
+# externally managed and refuses pip.
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG  := signoff/jindamp.toml
 CORE    := signoff/jindamp_core.toml
-BENCHES := loop whole startup noise drift
+BENCHES := loop whole startup noise drift loop_hl bias_hl
 CORNERS := typical,slow_cold,slow_hot,fast_cold
 CORES   ?= $(shell nproc)
 PYTHON_EXE ?= /opt/eda/bin/python3
@@ -17,9 +23,19 @@ CROSS_BENCHES := loop startup noise trimdac stage1 dr1_comparator dr4_polarity w
 
 include rtl/rtl.mk
 
-.PHONY: all typ test pytest signoff corner mc layout layout-png lvs pex sweeps model logic datasheet
+.PHONY: all venv typ test pytest signoff corner mc layout layout-png lvs pex sweeps model logic datasheet
 
-all: cosim layout
+all: cosim layout venv
+
+venv: $(VENV)/installed
+
+# made afresh whenever requirements.txt changes; python3 here is the system's,
+# since the environment's bin is not there yet
+$(VENV)/installed: requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # Magic draws each block from the kit's device generators; a script that
 # fails leaves no GDS behind.
@@ -32,25 +48,25 @@ $(BUILD)/layout/%.gds: layout/%.tcl circuits/%.sp
 	  || { tail -20 $(BUILD)/layout/$*.log; exit 1; }
 	@test -s $@ || { tail -20 $(BUILD)/layout/$*.log; echo "magic wrote no $@"; exit 1; }
 
-typ: cosim layout
+typ: cosim layout venv
 	signoff sim $(CONFIG) $(BENCHES) --corner typical -j $(CORES) --out $(BUILD)/typ
 	cat $(BUILD)/typ/spec/table.md
 
-pytest: cosim
+pytest: cosim venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim layout
+signoff: cosim layout venv
 	@set -e; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c; done
 
 test: pytest signoff
 
-corner: cosim layout
+corner: cosim layout venv
 	-signoff sim $(CONFIG) $(BENCHES) --corner $(CORNERS) --samples 0 -j $(CORES) --out $(BUILD)/corner
 	cat $(BUILD)/corner/spec/table.md
 
-mc: cosim layout
+mc: cosim layout venv
 	-signoff sim $(CONFIG) whole --corner typical --samples 20 -j $(CORES) --out $(BUILD)/mc
 	cat $(BUILD)/mc/spec/table.md
 
@@ -62,15 +78,19 @@ lvs: layout
 pex: layout
 	signoff extract $(CORE) $(DRAWN)
 
-# outside CI; results are kept when a bench fails (build/sweeps/*/spec)
-sweeps: cosim layout
+# outside CI; results are kept when a bench fails (build/sweeps/*/spec): the
+# crossings, and the heavy-load mode's whole bench over 10 seeds a corner
+sweeps: cosim layout venv
 	-signoff sim sweeps/crossings.toml $(CROSS_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(CORES) --out $(BUILD)/sweeps/crossings
 	cat $(BUILD)/sweeps/crossings/spec/table.md
+	-signoff sim $(CONFIG) whole --corner $(CORNERS) --samples 10 --at hl=1 --at cl=1n -j $(CORES) --out $(BUILD)/sweeps/heavy_load
+	cat $(BUILD)/sweeps/heavy_load/spec/table.md
 
-# the model at the four corners: block simulations, model figures and the transistor
-# loop beside them (build/model/spec; each run's model.json holds the curves)
-model: cosim layout
-	signoff sim $(CONFIG) model --corner $(CORNERS) --samples 0 -j $(CORES) --out $(BUILD)/model
+# the model at the four corners, in the normal and the heavy-load mode: block
+# simulations, model figures and the transistor loop beside them (build/model/spec;
+# each run's model.json holds the curves)
+model: cosim layout venv
+	signoff sim $(CONFIG) model model_hl --corner $(CORNERS) --samples 0 -j $(CORES) --out $(BUILD)/model
 	cat $(BUILD)/model/spec/table.md
 
 # the calibration logic: self-checking bench and reset test in Icarus, then the kit's
@@ -79,16 +99,19 @@ logic:
 	SIGNOFF_DIR=$(BUILD)/logic bash benches/logic.sh
 	bash flow/run.sh
 
-# the datasheet: its own benches at the four corners (sweeps/datasheet.toml, results
-# kept when one fails), then doc/datasheet.md and doc/datasheet_*.png from that run and
-# the last sign-off run (make signoff or make test: build/signoff/jindamp)
-DS_BENCHES := psrr slew swing settle loop_cl idd_off en_done noise_curve step_small
+# the datasheet: its own benches at the four corners in both modes (sweeps/datasheet.toml;
+# results kept when one fails), then doc/datasheet.md and doc/datasheet_*.png from those
+# runs and the last sign-off run (make signoff or make test: build/signoff/jindamp)
+DS_BENCHES := psrr slew swing settle loop_cl idd_off en_done noise_curve step_small recon dr1_comparator
+DS_HL_BENCHES := slew settle loop_cl_hl en_done noise_curve recon dr1_comparator
 HEAD_WORDS := $(shell git describe --always --dirty 2>/dev/null || echo "no git")
 SIGNOFF_RUN ?= signoff run signoff/jindamp.toml, results in $(BUILD)/signoff/jindamp
-DATASHEET_RUN ?= make datasheet on $(HEAD_WORDS), results in $(BUILD)/datasheet
-datasheet: cosim layout
+DATASHEET_RUN ?= make datasheet on $(HEAD_WORDS), results in $(BUILD)/datasheet and $(BUILD)/datasheet_hl
+datasheet: cosim layout venv
 	-signoff sim sweeps/datasheet.toml $(DS_BENCHES) --corner $(CORNERS) --samples 0 -j $(CORES) --out $(BUILD)/datasheet
+	-signoff sim sweeps/datasheet.toml $(DS_HL_BENCHES) --corner $(CORNERS) --samples 0 --at hl=1 --at cl=1n -j $(CORES) --out $(BUILD)/datasheet_hl
 	$(PYTHON) doc/datasheet.py --signoff $(BUILD)/signoff/jindamp/spec --datasheet $(BUILD)/datasheet/spec \
+	  --datasheet-hl $(BUILD)/datasheet_hl/spec \
 	  --signoff-run "$(SIGNOFF_RUN)" --datasheet-run "$(DATASHEET_RUN)"
 
 # the small layout pictures in doc/ (committed; made from build/layout)

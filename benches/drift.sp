@@ -17,7 +17,7 @@ Bt3  t3 0 V = {vdd}*(floor(v(code)/8) - 2*floor(v(code)/16))
 Bt2  t2 0 V = {vdd}*(floor(v(code)/4) - 2*floor(v(code)/8))
 Bt1  t1 0 V = {vdd}*(floor(v(code)/2) - 2*floor(v(code)/4))
 Bt0  t0 0 V = {vdd}*(floor(v(code)) - 2*floor(v(code)/2))
-XDUT vdd 0 cm out out ibias en cal t5 t4 t3 t2 t1 t0 comp jindamp_core
+XDUT vdd 0 cm out out ibias en 0 cal t5 t4 t3 t2 t1 t0 comp jindamp_core
 RL   out cm 10k
 CL   out cm 100p
 

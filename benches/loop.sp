@@ -1,4 +1,4 @@
-* loop: loop gain of the follower (10 kOhm || 100 pF at 0.3 V) from two Tian probes; post: benches/loop_post.py
+* loop: loop gain of the follower (10 kOhm || 100 pF at 0.3 V; hl = 1 and 1 nF for the heavy-load mode) from two Tian probes; post: benches/loop_post.py
 
 .include ../circuits/jindamp_core.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -9,12 +9,15 @@ Vcm  cm  0 0.3
 Ibias vdd ibias 5u
 Rbias vdd ibias 10meg
 Ven  en  0 {vdd}
+* the mode pin as the logic's latched copy, and the load beside 10 kOhm
+.param hl=0 cl=100p
+Vhl  hl  0 {hl*vdd}
 Vcal cal 0 0
 Vt5  t5  0 {vdd}
 Vt0  t0  0 0
-XDUT vdd 0 cm fb out ibias en cal t5 t0 t0 t0 t0 t0 comp v1 v1g jindamp_core_split
+XDUT vdd 0 cm fb out ibias en hl cal t5 t0 t0 t0 t0 t0 comp v1 v1g jindamp_core_split
 RL   out cm 10k
-CL   out cm 100p
+CL   out cm {cl}
 
 * each probe: Vtp a b (series, ac in run 1) and Itp 0 b (shunt, ac in run 2)
 * probe out: the follower's feedback wire, out (which keeps its load) to fb

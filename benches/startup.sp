@@ -8,7 +8,10 @@ Ibias vdd ibias 5u
 Rbias vdd ibias 10meg
 Ven   enx 0 pulse(0 {vdd} 0.5u 0.2n 0.2n 1 2)
 Ren   enx en 1k
-XB vdd 0 ibias en nb pb1 pbo pbx pbd xb jindamp_bias
+* the mode pin as the logic's latched copy: hl = 1 for the heavy-load mode
+.param hl=0
+Vhl   hl 0 {hl*vdd}
+XB vdd 0 ibias en hl nb pb1 pbo pbx pbd xb jindamp_bias
 
 * consumers, held at their operating drain levels
 * stage 1 tail (into the pair's common source, ~0.65 V)
@@ -36,9 +39,14 @@ Viv1 dv1 0 0.33
 XRX  xl xb 0 rppd w=0.5u l=115u b=0
 Vix  xl 0 0.45
 
+* the heavy-load mode's DAC line settles slowly at 1/8 (80 nA into ~3.5 pF):
+* a longer run there, read over its last 0.5 us as before
+.csparam tstop={4u + hl*16u}
+
 .control
 set num_threads=1
-tran 2n 4u
+let tfin = tstop - 0.5u
+tran 2n $&tstop
 let it=i(vit)
 let imp=i(vimp)
 let im10=i(vim10)
@@ -48,7 +56,7 @@ let ix=-i(vix)
 meas tran t_en when v(en)={vdd/2} rise=1
 * each branch's final current: its mean over the run's last 0.5 us
 foreach br it imp im10 im8 idu ix
-  meas tran fin_$br avg $br from=3.5u to=4u
+  meas tran fin_$br avg $br from=$&tfin to=$&tstop
   let err_$br = abs($br/fin_$br - 1)
   meas tran ts_$br when err_$br=0.02 fall=last
 end

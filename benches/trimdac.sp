@@ -128,8 +128,6 @@ let thr = 0.99 * i(vd1)[30]
 meas dc vsat_d1_v when i(vd1) = $&thr fall = 1
 echo "vsat_d1_v = $&vsat_d1_v"
 
-alter vd1 dc = 0.45
-alter vv1 dc = 0.45
 alter vcal dc = 0
 
 * --- glitch: 31 -> 32 at 0.5 us, 32 -> 31 at 1.5 us (the decoder flips 25 ns later):

@@ -1,22 +1,68 @@
 * jindamp_bias: one gate line a consumer from the 5 uA reference through simple mirrors; EN low turns every branch off
-.subckt jindamp_bias vdd vss ibias en nb pb1 pbo pbx pbd xb
+* jindamp_bias_leg3: three of the DAC branch's 0.5u/2u devices in series, 1/3 of
+* one device's current at the same gate (the heavy-load mode's legs)
+.subckt jindamp_bias_leg3 d g s b
+XU1  d    g    n1   b    sg13_lv_nmos w=0.5u l=2u
+XU2  n1   g    n2   b    sg13_lv_nmos w=0.5u l=2u
+XU3  n2   g    s    b    sg13_lv_nmos w=0.5u l=2u
+.ends jindamp_bias_leg3
+
+.subckt jindamp_bias vdd vss ibias en hl nb pb1 pbo pbx pbd xb
 * enable inverter (transistors): enb drives the NMOS pull-down of the reference
 XIP  enb  en   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u
 XIN  enb  en   vss  vss  sg13_lv_nmos w=0.3u l=0.13u
+* mode inverter: hl is the logic's copy of heavy_load, latched at EN's rise
+XHP  hlb  hl   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u
+XHN  hlb  hl   vss  vss  sg13_lv_nmos w=0.3u l=0.13u
 * reference diode: 5 uA, W/L 4u/2u, Vgs ~ 0.42 V; L 2u for mirror accuracy
 XMB0 ibias ibias vss vss sg13_lv_nmos w=4u l=2u
 * EN low: the bench current is sunk here, the reference node sits at 0 V
 XMEN ibias enb  vss  vss  sg13_lv_nmos w=1u l=0.13u
 * nb: stage 2's own line, 10 kOhm of rppd from the reference node; with M8's
 * gate it filters the line and keeps a fault on it off the other branches
-XRNB ibias nb   vss  rppd w=0.5u l=19u b=0
+XRNB nbs  nb   vss  rppd w=0.5u l=19u b=0
+* In the heavy-load mode stage 2's sink runs at about 0.6 of its current, so
+* that M5's density, and with it v1, comes nearer the mirror M3/M4's (at 1/8):
+* with M5 at full current v1 stood ~0.1 V above d1, which took M2 out of
+* saturation at 0.2 V in at slow_hot. At 1/8, as the mirror, the inner pole
+* pair fell near the unity-gain frequency (phase margin 28 deg at fast_cold);
+* here it keeps 64 deg. nb then comes from a diode of a quarter of the
+* reference's width, fed by a copy of pb1's diode (0.625 uA in the mode),
+* switched on in the mode only.
+XSNN nbs  hlb  ibias vss  sg13_lv_nmos w=0.5u l=0.13u
+XSNH nbs  hl   nh   vss  sg13_lv_nmos w=0.5u l=0.13u
+XSPH ph   hlb  vdd  vdd  sg13_lv_pmos w=2u l=0.13u
+XPNH nh   pb1  ph   vdd  sg13_lv_pmos w=4u l=1u
+XMNH nh   nh   vss  vss  sg13_lv_nmos w=1u l=2u
+* the heavy-load mode's legs: pb1, pbd and the kick's detector sink each have a
+* normal leg on gn and a mode leg on gh, each device of the normal leg there
+* several times in series: eight for the tail (1/8), three for the DAC line
+* and the detector sink (1/3). With the DAC at 1/8 too, the trim range (31.5
+* steps of 2 Iu/gm1, 1.9 mV at slow_cold) fell short of the mode's raw offset
+* (0.6 mV mean, 1 mV sigma there). The switches steer gates only: no current
+* flows through them, and the normal legs are the devices they were before
+* the mode. Off legs have their gate at vss.
+XGN  gn   hlb  ibias vss  sg13_lv_nmos w=0.5u l=0.13u
+XGNL gn   hl   vss  vss  sg13_lv_nmos w=0.3u l=0.13u
+XGH  gh   hl   ibias vss  sg13_lv_nmos w=0.5u l=0.13u
+XGHL gh   hlb  vss  vss  sg13_lv_nmos w=0.3u l=0.13u
 * NMOS mirrors, 1:1 (5 uA each), into the PMOS diodes
-XMN1 pb1  ibias vss  vss  sg13_lv_nmos w=4u l=2u
+XMN1 pb1  gn   vss  vss  sg13_lv_nmos w=4u l=2u
 XMN2 pbo  ibias vss  vss  sg13_lv_nmos w=4u l=2u
 XMN3 pbx  ibias vss  vss  sg13_lv_nmos w=4u l=2u
+* pb1's mode leg: 0.625 uA, the tail at 1/8
+XMH1A pb1 gh   h1a  vss  sg13_lv_nmos w=4u l=2u
+XMH1B h1a gh   h1b  vss  sg13_lv_nmos w=4u l=2u
+XMH1C h1b gh   h1c  vss  sg13_lv_nmos w=4u l=2u
+XMH1D h1c gh   h1d  vss  sg13_lv_nmos w=4u l=2u
+XMH1E h1d gh   h1e  vss  sg13_lv_nmos w=4u l=2u
+XMH1F h1e gh   h1f  vss  sg13_lv_nmos w=4u l=2u
+XMH1G h1f gh   h1g  vss  sg13_lv_nmos w=4u l=2u
+XMH1H h1g gh   vss  vss  sg13_lv_nmos w=4u l=2u
 * DAC branch: 1/8 of a 5 uA mirror, ~0.64 uA into the trim DAC's reference
-* diode (32 units of 20 nA, in jindamp_trimdac's array)
-XMN4 pbd  ibias vss  vss  sg13_lv_nmos w=0.5u l=2u
+* diode (32 units of 20 nA, in jindamp_trimdac's array); in the mode 0.21 uA
+XMN4 pbd  gn   vss  vss  sg13_lv_nmos w=0.5u l=2u
+XMHD pbd  gh   vss  vss  jindamp_bias_leg3
 * cascode-free simple mirrors: each PMOS diode sets one consumer's line
 * pb1: 5 uA in W 4u L 1u; the tail is 4 copies (20 uA)
 XPD1 pb1  pb1  vdd  vdd  sg13_lv_pmos w=4u l=1u
@@ -35,11 +81,16 @@ XMKS kd   ibias vss  vss  sg13_lv_nmos w=4u l=2u
 XMKW pbd  kg   kd   vss  sg13_lv_nmos w=1u l=0.13u
 XMDT det  pbd  vdd  vdd  sg13_lv_pmos w=0.5u l=10u m=16
 * detector sink: XMN4's device four times in series, ~1/4 of its 0.64 uA
-* (8 Iu), so its ratio to the detector's 16 Iu holds over corners
-XMS1 det  ibias s1   vss  sg13_lv_nmos w=0.5u l=2u
-XMS2 s1   ibias s2   vss  sg13_lv_nmos w=0.5u l=2u
-XMS3 s2   ibias s3   vss  sg13_lv_nmos w=0.5u l=2u
-XMS4 s3   ibias vss  vss  sg13_lv_nmos w=0.5u l=2u
+* (8 Iu), so its ratio to the detector's 16 Iu holds over corners; its mode
+* leg is four three-device legs in series (8 of the mode's Iu)
+XMS1 det  gn   s1   vss  sg13_lv_nmos w=0.5u l=2u
+XMS2 s1   gn   s2   vss  sg13_lv_nmos w=0.5u l=2u
+XMS3 s2   gn   s3   vss  sg13_lv_nmos w=0.5u l=2u
+XMS4 s3   gn   vss  vss  sg13_lv_nmos w=0.5u l=2u
+XMHS1 det gh   hs1  vss  jindamp_bias_leg3
+XMHS2 hs1 gh   hs2  vss  jindamp_bias_leg3
+XMHS3 hs2 gh   hs3  vss  jindamp_bias_leg3
+XMHS4 hs3 gh   vss  vss  jindamp_bias_leg3
 * EN low: det held low, so no gate input floats
 XMDL det  enb  vss  vss  sg13_lv_nmos w=0.3u l=0.13u
 * latch, in transistors (minimum devices; each node drives two or three

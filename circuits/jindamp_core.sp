@@ -3,8 +3,8 @@
 * jindamp_core_split: the core with the wire from v1 to the second stage's
 * input (M5's gate, v1g) brought out, so that the loop bench can break the
 * loop there (a break that opens the Cm1 loop as well as the outer one)
-.subckt jindamp_core_split vdd vss inp inn out ibias en cal t5 t4 t3 t2 t1 t0 comp v1 v1g
-XBIAS vdd vss ibias en nb pb1 pbo pbx pbd xb jindamp_bias
+.subckt jindamp_core_split vdd vss inp inn out ibias en hl cal t5 t4 t3 t2 t1 t0 comp v1 v1g
+XBIAS vdd vss ibias en hl nb pb1 pbo pbx pbd xb jindamp_bias
 XS1   vdd vss inp inn cal calb pb1 v1 d1 jindamp_stage1
 XDAC  vdd vss pbd t5 t4 t3 t2 t1 t0 cal d1 v1 jindamp_trimdac
 XS2   vdd vss v1g nb v2 jindamp_stage2
@@ -23,6 +23,6 @@ CW2   v2  vss 30f
 CWO   out vss 50f
 .ends jindamp_core_split
 
-.subckt jindamp_core vdd vss inp inn out ibias en cal t5 t4 t3 t2 t1 t0 comp
-XC vdd vss inp inn out ibias en cal t5 t4 t3 t2 t1 t0 comp v1 v1 jindamp_core_split
+.subckt jindamp_core vdd vss inp inn out ibias en hl cal t5 t4 t3 t2 t1 t0 comp
+XC vdd vss inp inn out ibias en hl cal t5 t4 t3 t2 t1 t0 comp v1 v1 jindamp_core_split
 .ends jindamp_core

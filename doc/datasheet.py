@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes doc/datasheet.md and its curves (doc/datasheet_*.png) from one sign-off run and one datasheet run."""
+"""Writes doc/datasheet.md and its curves (doc/datasheet_*.png) from one sign-off run and the datasheet runs of both modes."""
 import argparse
 import csv
 import json
@@ -16,9 +16,9 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.loop_post import OUT_PROBE  # noqa: E402
 from meas.loop import read_tian  # noqa: E402
 from meas.printed import PrintedError, figure, read_printed  # noqa: E402
+from meas.probes import OUT_PROBE  # noqa: E402
 from meas.raw import read_raw  # noqa: E402
 
 CORNERS = ("typical", "slow_cold", "slow_hot", "fast_cold")
@@ -36,13 +36,27 @@ class Missing(Exception):
     """A figure that the datasheet needs is not in the runs."""
 
 
-class Runs:
-    """The two runs that the datasheet reads: the sign-off run (signoff run
-    signoff/jindamp.toml) and the datasheet run (signoff sim sweeps/datasheet.toml)."""
+def corner_folder(spec: Path, bench: str, corner: str) -> str:
+    """The run folder's name of BENCH at CORNER: the corner itself, or the corner
+    with the run's parameters (typical_cl_1n_hl_1.0 for --at hl=1 --at cl=1n)."""
+    if (Path(spec) / bench / corner).is_dir():
+        return corner
+    found = sorted(d.name for d in (Path(spec) / bench).glob(f"{corner}_*")
+                   if d.is_dir() and "sample" not in d.name)
+    if len(found) != 1:
+        raise Missing(f"{bench} at {corner}: {len(found)} run folders in {spec}")
+    return found[0]
 
-    def __init__(self, signoff_spec: Path, datasheet_spec: Path):
+
+class Runs:
+    """The runs that the datasheet reads: the sign-off run (signoff run
+    signoff/jindamp.toml) and the datasheet runs (signoff sim sweeps/datasheet.toml),
+    in the normal mode (d) and in the heavy-load mode (dh, hl = 1 with 1 nF)."""
+
+    def __init__(self, signoff_spec: Path, datasheet_spec: Path, heavy_spec: Path = None):
         self.s = signoff_spec
         self.d = datasheet_spec
+        self.dh = heavy_spec
         self.rows = {}
         with open(self.s / "values.csv", newline="") as fh:
             for r in csv.DictReader(fh):
@@ -54,12 +68,14 @@ class Runs:
             raise Missing(f"row {name} is not in the sign-off run")
         return self.rows[name]
 
-    def load_margin(self, cl):
+    def load_margin(self, cl, heavy=False):
         """The phase margin with load cl at each corner where the loop passes the
-        stability rules, and the corners where loop_cl's post says that it fails them."""
+        stability rules, and the corners where loop_cl's post says that it fails them
+        (heavy: the heavy-load mode's run, bench loop_cl_hl)."""
+        spec, bench = (self.dh, "loop_cl_hl") if heavy else (self.d, "loop_cl")
         pairs, unstable = [], []
         for c in CORNERS:
-            d = self.d / "loop_cl" / c
+            d = spec / bench / corner_folder(spec, bench, c)
             try:
                 figs = read_printed(d)
             except PrintedError as exc:
@@ -69,26 +85,28 @@ class Runs:
             elif f"CL {cl}: loop fails the stability rules" in (d / "post.log").read_text():
                 unstable.append(c)
             else:
-                raise Missing(f"loop_cl at {c}: no margin and no verdict for {cl}")
+                raise Missing(f"{bench} at {c}: no margin and no verdict for {cl}")
         return pairs, unstable
 
     def printed(self, spec, bench, name, corners=CORNERS):
         out = []
         for c in corners:
             try:
-                out.append((c, figure(spec, bench, c, name)))
+                out.append((c, figure(spec, bench, corner_folder(spec, bench, c), name)))
             except PrintedError as exc:
                 raise Missing(str(exc)) from None
         return out
 
 
-LOADS = ("47p", "100p", "220p", "470p")
+LOADS = ("47p", "100p", "220p", "470p", "1n", "2n2")     # as loop_cl_post names them
+LOAD_PF = {"47p": 47, "100p": 100, "220p": 220, "470p": 470, "1n": 1000, "2n2": 2200}
 
 
 def span(pairs):
     """min, typical (the typical corner, or the mean of its seeds), max."""
     vals = [v for _, v in pairs]
-    typ = [v for w, v in pairs if w == "typical" or w.startswith(("typical_sample", "typical sample"))]
+    typ = [v for w, v in pairs
+           if w.split()[0] == "typical" or w.startswith(("typical_sample", "typical sample"))]
     t = float(np.mean(typ)) if typ else None
     return min(vals), t, max(vals)
 
@@ -120,15 +138,18 @@ def table(runs: Runs):
     add("Open loop and stability", "Phase margin, 10 seeds a corner", follower,
         runs.row("phase_margin_mismatch"), "deg", EXT, rs)
     add("Open loop and stability", "Gain margin", follower, runs.printed(S, "loop", "gm_db"), "dB", EXT, rs)
-    for cl in LOADS:
-        pairs, unstable = runs.load_margin(cl)
-        if pairs:
-            add("Open loop and stability", f"Phase margin, CL = {cl[:-1]} pF", "follower, 10 kOhm",
-                pairs, "deg", EXT, rd)
-        if unstable:
-            out.append(("Open loop and stability", f"Phase margin, CL = {cl[:-1]} pF",
-                        "follower, 10 kOhm: fails the stability rules (the loop broken at "
-                        "M5's gate) at " + ", ".join(unstable), None, None, None, "deg", EXT, rd))
+    def load_rows(group, loads, heavy, cond, run):
+        for cl in loads:
+            pairs, unstable = runs.load_margin(cl, heavy)
+            words = f"Phase margin, CL = {LOAD_PF[cl]} pF"
+            if pairs:
+                add(group, words, cond, pairs, "deg", EXT, run)
+            if unstable:
+                out.append((group, words, cond + ": fails the stability rules at "
+                            + ", ".join(unstable), None, None, None, "deg", EXT, run))
+
+    load_rows("Open loop and stability", ("47p", "100p", "220p", "470p"), False,
+              "follower, 10 kOhm", rd)
     add("Open loop and stability", "Supply rejection (PSRR), DC", "follower, referred to the input",
         runs.printed(D, "psrr", "psrr_1_db"), "dB", EXT, rd)
     add("Open loop and stability", "Supply rejection (PSRR), 100 kHz", "follower, referred to the input",
@@ -197,6 +218,9 @@ def table(runs: Runs):
     add("Model", "Damping of the inner pole pair (model)", follower, runs.row("model_inner_damping"),
         "", MODEL, rs)
 
+    heavy(runs, add, load_rows, out)
+    clock(runs, out)
+
     add("Logic", "Self-checking bench, failed checks", "RTL in Icarus, offsets in LSB/16 steps",
         runs.row("logic_bench"), "", "RTL", rs, only="typ")
     add("Logic", "Reset test, unknown outputs", "RTL in Icarus, four-state",
@@ -209,6 +233,102 @@ def table(runs: Runs):
                        ("flow_hold_fast", "Hold slack, fast (1.32 V, -40 C)")):
         add("Logic", words, "1 MHz clock, 5% derate", runs.row(row), "ns", "flow", rs, only="typ")
     return out
+
+
+def heavy(runs: Runs, add, load_rows, out):
+    """The heavy-load mode's figures (HEAVY_LOAD high, 10 kOhm || 1 nF)."""
+    S, DH = runs.s, runs.dh
+    rs, rh = "sign-off", "datasheet, heavy-load"
+    g = "Heavy-load mode"
+    f1n = "follower, 10 kOhm || 1 nF to 0.3 V"
+    add(g, "DC open-loop gain", f1n, runs.row("hl_dc_gain"), "dB", EXT, rs)
+    add(g, "Unity-gain bandwidth", f1n, runs.row("hl_unity_gain_bw"), "MHz", EXT, rs)
+    add(g, "Phase margin", f1n, runs.row("hl_phase_margin"), "deg", EXT, rs)
+    add(g, "Phase margin, 10 seeds a corner", f1n, runs.row("hl_phase_margin_mismatch"), "deg", EXT, rs)
+    add(g, "Loop broken at M5's gate: least gain where its phase lies beyond -180 deg",
+        f1n + ", 10 seeds a corner", runs.row("hl_inner_conditional"), "dB", EXT, rs)
+    add(g, "Loop broken at M5's gate: gain margin", f1n + ", 10 seeds a corner",
+        runs.row("hl_inner_gain_margin"), "dB", EXT, rs)
+    load_rows(g, ("220p", "470p", "1n", "2n2"), True, "follower, 10 kOhm", rh)
+    add(g, "Slew rate, rising", "follower, 1 nF, 0.2 to 0.4 V, 10% to 90%",
+        runs.printed(DH, "slew", "slew_rise_v_us"), "V/us", EXT, rh)
+    add(g, "Slew rate, falling", "follower, 1 nF, 0.4 to 0.2 V, 90% to 10%",
+        runs.printed(DH, "slew", "slew_fall_v_us"), "V/us", EXT, rh)
+    for tag, words in (("1", "1%"), ("0p1", "0.1%")):
+        for edge in ("rise", "fall"):
+            add(g, f"Settling to {words}, 0.2 V step, {'rising' if edge == 'rise' else 'falling'}",
+                "follower, 1 nF", runs.printed(DH, "settle", f"settle_{edge}_{tag}_us"), "us", EXT, rh)
+    add(g, "Output within 1 mV, 20 to 25 us after the 0.2 V step", "follower, 1 nF, slow_cold and fast_cold",
+        runs.row("hl_step_ringing"), "mV", EXT, rs)
+    add(g, "Output within 1 mV, 20 to 25 us after the reconnection, out from vdd",
+        "follower, 1 nF, slow_cold and fast_cold", runs.row("hl_reconnect_from_high"), "mV", EXT, rs)
+    add(g, "Output within 1 mV, 20 to 25 us after the reconnection, out from vss",
+        "follower, 1 nF, slow_cold and fast_cold", runs.row("hl_reconnect_from_low"), "mV", EXT, rs)
+    add(g, "Error after the 0.2 V step", f1n + ", 3 seeds a corner", runs.row("hl_follower_error"),
+        "mV", EXT, rs)
+    add(g, "Input offset before trim", "follower at 0.3 V, 1 nF, 12 seeds",
+        runs.row("hl_offset_untrimmed"), "mV", EXT, rs)
+    add(g, "Input offset after calibration in the mode", "follower at 0.3 V, 1 nF, 12 seeds",
+        runs.row("hl_offset_calibrated"), "mV", EXT, rs)
+    add(g, "Share of seeds within +-0.6 mV after calibration", "10,000 seeds a corner",
+        runs.printed(S, "model_hl", "offset_share"), "%", MODEL, rs, scale=100)
+    add(g, "Trim step (LSB), input-referred", "6-bit DAC, 64 codes",
+        runs.printed(S, "model_hl", "offset_lsb_mv"), "mV", MODEL, rs)
+    add(g, "Calibration time, EN to DONE", "1 MHz clock, CAL_EN high, EN 0.2 us before a CLK edge, 12 seeds",
+        runs.row("hl_calibration_time"), "us", EXT, rs)
+    add(g, "EN to DONE, EN rising just after a CLK edge", "1 MHz clock, CAL_EN high",
+        runs.printed(DH, "en_done", "en_done_cal_us"), "us", EXT, rh)
+    add(g, "EN to DONE without calibration", "1 MHz clock, CAL_EN low",
+        runs.printed(DH, "en_done", "en_done_us"), "us", EXT, rh)
+    add(g, "Input noise density, 1 kHz", "follower, 1 nF, .noise estimate",
+        runs.printed(DH, "noise_curve", "vn_1k_nv"), "nV/rtHz", EXT, rh)
+    add(g, "Input noise density, 100 kHz", "follower, 1 nF, .noise estimate",
+        runs.printed(DH, "noise_curve", "vn_100k_nv"), "nV/rtHz", EXT, rh)
+    add(g, "Supply current", "EN high, follower at 0.3 V, typical corner, 3 seeds",
+        runs.row("hl_supply_current"), "mA", EXT, rs, only="typ")
+    add(g, "Bias start-up, every branch within 2%", "EN step", runs.row("hl_bias_startup"), "us", EXT, rs)
+    add(g, "Model against transistors, unity-gain bandwidth", "absolute error, 1 nF",
+        runs.row("hl_model_agreement"), "%", MODEL, rs)
+
+
+# the periods that the logic gives each bit and the recovery, in each mode
+# (rtl/jindamp_cal.sv), and the most that it may take from EN to DONE
+PERIODS = {"normal": dict(bit=2, recover=2, en_done=17, limit_us=20),
+           "heavy-load": dict(bit=8, recover=6, en_done=58, limit_us=60)}
+
+
+def clock_range(periods: dict, decide_us: float, recover_us: float):
+    """The calibration clock's range in MHz: at least en_done periods within the
+    EN-to-DONE limit; at most where a bit's periods still hold the comparator's
+    slowest decision and the recovery's periods the output's return to within
+    0.1 mV of its final value after the reconnection. Returns (low, high, what
+    sets the high end)."""
+    if min(decide_us, recover_us) <= 0:
+        raise ValueError("decision and recovery times must be positive")
+    low = periods["en_done"] / periods["limit_us"]
+    by_bit = periods["bit"] / decide_us
+    by_recovery = periods["recover"] / recover_us
+    if by_recovery <= by_bit:
+        return low, by_recovery, "the output's recovery after the reconnection"
+    return low, by_bit, "the comparator's decision"
+
+
+def clock(runs: Runs, out):
+    """The calibration clock's allowed range, each mode, from the datasheet runs'
+    dr1_comparator and recon benches at the four corners."""
+    for mode, spec in (("normal", runs.d), ("heavy-load", runs.dh)):
+        decide = max(max(v for _, v in runs.printed(spec, "dr1_comparator", n))
+                     for n in ("t_rise_us", "t_fall_us"))
+        recover = max(max(v for _, v in runs.printed(spec, "recon", n))
+                      for n in ("recon_high_fine_us", "recon_low_fine_us"))
+        low, high, why = clock_range(PERIODS[mode], decide, recover)
+        p = PERIODS[mode]
+        out.append(("Calibration clock", f"CLK frequency, {mode} mode",
+                    f"low end: {p['en_done']} periods within {p['limit_us']} us from EN to DONE; "
+                    f"high end set by {why} ({p['bit']} periods a bit, slowest decision "
+                    f"{decide:.2f} us; {p['recover']} periods before DONE, out within 0.1 mV "
+                    f"after {recover:.2f} us), every corner",
+                    low, None, high, "MHz", EXT, "datasheet" if mode == "normal" else "datasheet, heavy-load"))
 
 
 # ---------------------------------------------------------------- curves
@@ -326,19 +446,47 @@ def curve_calibration(runs: Runs, path: Path):
 
 
 def curve_pm_load(runs: Runs, path: Path):
-    fig, a = plt.subplots(figsize=(5.0, 3.2))
-    margins = {cl: dict(runs.load_margin(cl)[0]) for cl in LOADS}
-    for c in CORNERS:
-        pts = [(float(cl[:-1]), margins[cl][c]) for cl in LOADS if c in margins[cl]]
-        a.semilogx([p for p, _ in pts], [m for _, m in pts], "o-", label=c)
-    failed = [cl for cl in LOADS if not margins[cl]]
-    if failed:
-        a.set_title("not shown: " + ", ".join(failed) + " (the loop fails the stability rules)",
-                    fontsize=8)
-    a.axhline(50, color="k", lw=0.8, ls="--")
+    """Both modes on one axis: the normal mode solid, the heavy-load mode dashed; a
+    load whose loop fails the stability rules at a corner has no point there."""
+    fig, a = plt.subplots(figsize=(6.0, 3.6))
+    missing = []
+    for heavy, style, mode in ((False, "o-", "normal"), (True, "s--", "heavy-load")):
+        margins = {cl: dict(runs.load_margin(cl, heavy)[0]) for cl in LOADS}
+        for i, c in enumerate(CORNERS):
+            pts = [(LOAD_PF[cl], margins[cl][c]) for cl in LOADS if c in margins[cl]]
+            a.semilogx([p for p, _ in pts], [m for _, m in pts], style, color=f"C{i}",
+                       label=f"{mode}, {c}", ms=4)
+        gone = [f"{LOAD_PF[cl]}" for cl in LOADS if not margins[cl]]
+        if gone:
+            missing.append(f"{mode} mode at {', '.join(gone)} pF")
+    if missing:
+        a.set_title("fails the stability rules at every corner: " + "; ".join(missing), fontsize=8)
+    a.axhline(50, color="k", lw=0.8, ls=":")
     a.set_xlabel("load capacitance (pF), with 10 kOhm")
     a.set_ylabel("phase margin (deg)")
-    a.legend(fontsize=7)
+    a.legend(fontsize=6, ncol=2)
+    _save(fig, path)
+
+
+def curve_step_heavy(runs: Runs, path: Path):
+    """The heavy-load mode's 0.2 V step into 1 nF at the four corners, both edges."""
+    fig, (a1, a2) = plt.subplots(1, 2, figsize=(7.5, 3.2), sharey=True)
+    for c in CORNERS:
+        d = runs.dh / "settle" / corner_folder(runs.dh, "settle", c)
+        tr = read_raw(d / "settle.raw", ["v(inp)", "v(out)"], "time")
+        inp, out = tr["v(inp)"], tr["v(out)"]
+        mid = 0.5 * (inp.min() + inp.max())
+        up = tr.axis[np.argmax(inp > mid)]
+        down = tr.axis[np.argmax((tr.axis > up + 1e-6) & (inp < mid))]
+        for a, t0 in ((a1, up), (a2, down)):
+            w = (tr.axis > t0 - 1e-6) & (tr.axis < t0 + 8e-6)
+            a.plot((tr.axis[w] - t0) * 1e6, out[w], lw=1.0, label=c)
+    a1.set_title("rising, heavy-load mode, 10 kOhm || 1 nF", fontsize=9)
+    a2.set_title("falling", fontsize=9)
+    for a in (a1, a2):
+        a.set_xlabel("time from the input's step (us)")
+    a1.set_ylabel("out (V)")
+    a1.legend(fontsize=7)
     _save(fig, path)
 
 
@@ -353,6 +501,7 @@ def write(runs: Runs, labels: dict, doc: Path):
         "datasheet_noise.png": curve_noise,
         "datasheet_calibration.png": curve_calibration,
         "datasheet_pm_load.png": curve_pm_load,
+        "datasheet_step_heavy.png": curve_step_heavy,
     }
     for name, fn in curves.items():
         fn(runs, doc / name)
@@ -367,6 +516,9 @@ def write(runs: Runs, labels: dict, doc: Path):
         cond = cond.replace("|", "\\|")
         lines.append(f"| {par} | {cond} | {fmt(lo)} | {fmt(t)} | {fmt(hi)} | {unit} | {src} | {run} |")
     text = text.replace("@TABLE@", "\n".join(lines))
+    # a lower bound, so rounded down
+    hl_ugb = min(v for _, v in runs.row("hl_unity_gain_bw"))
+    text = text.replace("@HLUGB@", f"{math.floor(hl_ugb * 100) / 100:.2f}")
     for k, v in labels.items():
         text = text.replace(f"@{k.upper()}@", v)
     head = ("<!-- Generated by doc/datasheet.py from doc/datasheet.in.md and the runs named "
@@ -378,12 +530,14 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--signoff", type=Path, default=ROOT / "build/signoff/jindamp/spec")
     ap.add_argument("--datasheet", type=Path, default=ROOT / "build/datasheet/spec")
+    ap.add_argument("--datasheet-hl", type=Path, default=ROOT / "build/datasheet_hl/spec",
+                    help="the datasheet run in the heavy-load mode (hl = 1, 1 nF)")
     ap.add_argument("--signoff-run", required=True, help="words naming the sign-off run")
     ap.add_argument("--datasheet-run", required=True, help="words naming the datasheet run")
     ap.add_argument("--doc", type=Path, default=ROOT / "doc")
     a = ap.parse_args(argv)
     try:
-        runs = Runs(a.signoff, a.datasheet)
+        runs = Runs(a.signoff, a.datasheet, a.datasheet_hl)
         write(runs, {"signoff": a.signoff_run, "datasheet": a.datasheet_run}, a.doc)
     except (Missing, OSError, KeyError, ValueError) as exc:
         print(f"datasheet: {type(exc).__name__}: {exc}", file=sys.stderr)

@@ -2,12 +2,16 @@ jindamp: review table
 =====================
 
 One row for each finding of the plan's design review (DR-1 to DR-11), of its second
-reading (R2-1, R2-2), of the review of the first landing (R3-1 to R3-3), the model's
-agreement with the transistors (M-1), and of what was found while building (B-1 to B-3). Severity: *high* where the finding, left alone, fails a
+reading (R2-1, R2-2), of the review of the heavy-load mode (H-1 to H-4), of the reviews
+of the landings (R3-1 to R3-3, R4-1 to R4-5), the model's agreement with the
+transistors (M-1), and of what was found while building (B-1 to B-6). Severity: *high* where the finding, left alone, fails a
 locked row or the chip's function; *medium* where it costs a margin or one corner;
 *low* where it costs the project's checks or its documents, not the circuit.
 
-Where the figures come from, unless a row says otherwise: the CI run (`.ci/run` on a clean clone) of commit 28dd612, 2026-12-25, on the drawn
+Where the figures come from, unless a row says otherwise: the sign-off run of 2026-12-25,
+18:10 UTC (`signoff run signoff/jindamp.toml` on the tree that adds the heavy-load mode),
+for the rows over mismatch seeds, since the mode's devices in the bias block moved every
+later mismatch draw; otherwise the CI run (`.ci/run` on a clean clone) of commit 28dd612, 2026-12-25, on the drawn
 first stage and trim DAC extracted (Magic, capacitance only) and the other blocks as
 schematic with estimated wire loads, read from its spec/values.csv and each run's
 post.log; the review benches (benches/review/) with `signoff sim signoff/jindamp.toml
@@ -34,7 +38,7 @@ BENCH --corner ...` on the same sources (runs of 2026-12-25, no mismatch).
        then a residual of -+1/2 LSB of the other sign; comp must cross within 1.5 us.
        Second part: each seed's final code within one code of offset_raw_mv / LSB
        (whole, 20 seeds a corner; LSB as the slope of a fit of code on raw offset).
-     - dr1_comparator (extracted): comp crosses within 0.65 / 0.79 us (typical), 0.74 / 0.83 (slow_cold), 0.72 / 0.79 (slow_hot), 0.54 / 0.71 (fast_cold) against 1.5 us: done. Second part: final codes within 0.61, 1.22, 0.55 and 0.73 codes of the fit (typical, slow_cold, slow_hot, fast_cold); a listed miss of the one-code rule at slow_cold (LSB 0.084 mV there), with offset_calibrated held in every seed (signoff/pending)
+     - dr1_comparator (extracted): comp crosses within 0.65 / 0.79 us (typical), 0.74 / 0.83 (slow_cold), 0.72 / 0.79 (slow_hot), 0.54 / 0.71 (fast_cold) against 1.5 us: done. Second part: final codes within 0.76, 1.20, 0.66 and 1.10 codes of the fit (typical, slow_cold, slow_hot, fast_cold); a listed miss of the one-code rule at slow_cold and fast_cold (LSB 0.077 and 0.114 mV there), with offset_calibrated held in every seed (signoff/pending)
    * - DR-2
      - The follower step left the input and output ranges at slow_cold (follower_error).
      - high
@@ -49,7 +53,7 @@ BENCH --corner ...` on the same sources (runs of 2026-12-25, no mismatch).
      - trimdac bench (net current (2c - 64) Iu with cal high, (2c - 63) Iu after);
        whole at slow_hot over 20 seeds; the logic bench's sweep of the residual in
        LSB/16 steps.
-     - half unit in the DAC (trimdac bench: cal moves the net current by -Iu); whole at slow_hot, 20 seeds: offset at done from -0.074 to 0.119 mV, mean 14 uV, sigma 55 uV, both signs; the logic bench (benches/logic.sh, in the sign-off run of 2026-12-25, 10:11 UTC): offsets from -34 to +34 LSB in LSB/16 steps at three LSBs (gm1 of 200, 196.5 and 324.8 uS), 4401 cases, 0 failures, the residual within 0.5000 LSB inside the trim range: done
+     - half unit in the DAC (trimdac bench: cal moves the net current by -Iu); whole at slow_hot, 20 seeds: offset at done from -0.114 to 0.118 mV, both signs; the logic bench (benches/logic.sh, in the sign-off run of 2026-12-25, 10:11 UTC): offsets from -34 to +34 LSB in LSB/16 steps at three LSBs (gm1 of 200, 196.5 and 324.8 uS), 4401 cases, 0 failures, the residual within 0.5000 LSB inside the trim range: done
    * - DR-4
      - The trim loop's sign was fixed nowhere and the readout inverts: the code would
        run to a rail and the offset end at raw -+ 6 mV.
@@ -94,7 +98,7 @@ BENCH --corner ...` on the same sources (runs of 2026-12-25, no mismatch).
      - whole over 20 seeds a corner: out's level just before the reconnection
        (recon_out_v: the last decision railing out high or low) and out - inp at done
        and one microsecond later (own row offset_after_recovery).
-     - done: at every corner the last decision left out high in 10 to 13 of the 20 seeds and low in the rest; at slow_hot |out - inp| at done <= 0.119 mV (out high) and 0.074 mV (low), one microsecond later <= 0.098 and 0.065 mV; offset_after_recovery from -0.053 to 0.098 mV over the 80 runs
+     - done: at every corner the last decision left out high in 10 to 13 of the 20 seeds and low in the rest; at slow_hot |out - inp| at done <= 0.119 mV (out high) and 0.074 mV (low), one microsecond later <= 0.098 and 0.065 mV; offset_after_recovery from -0.083 to 0.102 mV over the 80 runs
    * - DR-9
      - Kind models has no drc, lvs or pex: CI would never have judged the drawn blocks.
      - high
@@ -109,14 +113,14 @@ BENCH --corner ...` on the same sources (runs of 2026-12-25, no mismatch).
      - low
      - The whole bench simulates 28 us; CI aims at 30 minutes on 8 cores.
      - One whole run per corner timed alone; .ci/run timed (README).
-     - .ci/run took 20 min 23 s on 8 cores on 80be087 (spec check 964 s, faults 159 s), within the 30-minute aim; on the machine used before it took 40 min (spec check 2231 s on 28dd612, 2208 s on c16da7a, before the model, logic and flow), where the extracted blocks doubled each whole run (README); done on this machine
+     - .ci/run took 20 min 23 s on 8 cores on 80be087 (spec check 964 s, faults 159 s), within the 30-minute aim; on the machine used before it took 40 min (spec check 2231 s on 28dd612, 2208 s on c16da7a, before the model, logic and flow), where the extracted blocks doubled each whole run (README); done on this machine; the heavy-load mode's runs take it past the aim (H-4)
    * - DR-11
      - The drift stretch contradicts the trim range: the correction drifts as 1/gm1,
        3.3 uV/C per mV corrected.
      - low
      - Size for sigma(offset) <= 0.5 mV, M5's current density matched to M3/M4.
      - drift over 20 seeds at typical: box drift against the correction.
-     - done: 0.07 to 4.90 uV/C over 20 seeds (stretch 5), rising 3.9 uV/C per mV corrected; raw offset sigma 0.50 mV at typical (0.73 before the input pair was enlarged)
+     - 0.23 to 6.61 uV/C over 20 seeds, three seeds above the stretch goal of 5 (signoff/pending); 0.07 to 4.90 uV/C over the draws before the heavy-load mode; raw offset sigma 0.76 mV at typical in the model's 20 seeds
    * - R2-1
      - Mismatch of the DFC replicas times the resistance at X can push M9 out of
        saturation; no stability row ran with mismatch.
@@ -125,7 +129,7 @@ BENCH --corner ...` on the same sources (runs of 2026-12-25, no mismatch).
        mismatch.
      - Own rows phase_margin_mismatch, dfc_m9_saturation and dfc_m10_saturation, 10
        seeds at each corner.
-     - done: phase margin at least 68.3 deg (fast_cold) over 10 seeds a corner; M9 margin at least 0.22 V, M10 at least 0.33 V (slow_hot)
+     - done: phase margin at least 69.3 deg (fast_cold) over 10 seeds a corner; M9 margin at least 0.225 V, M10 at least 0.345 V (slow_hot)
    * - R2-2
      - A loop gain read at the output probe alone passes an unstable inner loop.
      - high
@@ -133,7 +137,7 @@ BENCH --corner ...` on the same sources (runs of 2026-12-25, no mismatch).
        the same rules.
      - tests/test_loop.py (the case GB/(s(1 + a s + b s^2)) with a < 0 reads 98 deg at
        the outer probe alone and must fail); the loop bench at every corner and seed.
-     - done: tests pass; the inner loop stable at every corner and seed (its margin 41.9 deg at fast_cold against the own stretch goal of 45: signoff/pending)
+     - done: tests pass; the inner loop stable at every corner and seed (its margin 41.9 deg at fast_cold, 37.1 deg in its worst seed, against the own stretch goal of 45: signoff/pending)
    * - R3-1
      - .ci/run stopped at its first pip call on a clean clone: the system Python is
        externally managed (PEP 668), so CI failed before any test.
@@ -206,6 +210,141 @@ BENCH --corner ...` on the same sources (runs of 2026-12-25, no mismatch).
      - The logic bench's deciding-edge cases: comp wrong at the deciding edge changes
        that bit's decision alone, and the later bits then end on the neighbouring code.
      - analysed, no change
+
+   * - H-1
+     - A code found at full current is wrong in the heavy-load mode: the mirror M3/M4
+       moves to weaker inversion than the pair and stage 2's sink is not scaled, so v1
+       and d1 part by 70 to 150 mV (a systematic offset of 0.1 to 0.7 mV).
+     - high
+     - The search runs at the mode's own currents: the logic latches heavy_load at EN's
+       rise (hl), the bias scales the tail (1/8) and the DAC line (1/3) from that copy
+       before the first decision, and each bit gets K = 8 periods. The DAC line takes
+       1/3, not 1/8: at 1/8 the trim range fell short of the mode's raw offset
+       (doc/notes/heavy_load_trim_range.md). Unlike the plan, stage 2's sink runs at
+       about 0.6 of its current too, so that v1 comes nearer d1's level: with it at
+       full current the follower left its range at 0.2 V at slow_hot; at 1/8 the
+       inner pole pair fell to the unity-gain frequency
+       (doc/notes/heavy_load_input_range.md).
+     - dr1_comparator with hl = 1 at every corner (sets K: own rows
+       hl_comparator_rise and hl_comparator_fall, 6 us); whole with hl = 1 and 1 nF
+       (own rows hl_offset_calibrated, hl_offset_after_recovery, 3 seeds a corner;
+       `make sweeps`, 10 seeds); the model's record in the mode (model_hl);
+       dr2_range with hl = 1; bias_hl (own rows hl_tail_ratio, hl_sink_ratio,
+       hl_dac_step_ratio).
+     - sign-off run of 2026-12-25 (18:10 UTC): dr1_comparator with hl = 1 and 1 nF decides within 5.48 us (slow_cold; K = 8); offset after a calibration in the mode -0.109 to 0.098 mV over the 12 runs (3 seeds a corner), raw offset -1.20 to 1.89 mV; the model's record in the mode: every one of 10,000 seeds a corner within +-0.19 mV (LSB 0.17 to 0.38 mV); dr2_range in the mode flat to 1 mV from 0.197 V up at slow_hot: done
+   * - H-2
+     - At 1/8 the DAC line settles in microseconds (80 nA into ~3.5 pF), and the
+       start-up kick's detector would trip at four times the mode's unit current.
+     - high
+     - The detector's sink takes the same mode leg as the DAC line (each of its devices
+       three times in series); the logic waits W = 1 period before the first bit, so the
+       first decision comes 11 periods after EN at the earliest.
+     - startup with hl = 1 at every corner (own row hl_bias_startup: every branch
+       within 2 % by 11 us); bias_hl (own rows hl_tail_ratio and hl_dac_step_ratio);
+       the planted fault pbd_full_in_heavy_load must fail hl_dac_step_ratio.
+     - same run: every branch within 2 % by 3.85 us (slow_hot) against 11 us; tail at 1/8.4 to 1/10.0, the DAC's step at 1/3.2 to 1/3.5, stage 2's sink at 1/1.5 to 1/1.7; the fault pbd_full_in_heavy_load caught by hl_dac_step_ratio: done
+   * - H-3
+     - The loop broken at M5's gate is conditionally stable in the mode: its phase
+       passes beyond -180 deg and comes back while the gain is 20 to 30 dB above unity,
+       so a sagging stage gain could enter the unstable region.
+     - high
+     - A lower DFC corner was tried (Cm2 doubled: the dip rose by ~12 deg, not enough at
+       fast_cold, for 5,300 um2 of MIM) and not taken. The mode's test at M5's gate is
+       the conditional margin (meas.loop.conditional_margins): the gain 10 dB above
+       unity wherever the phase lies beyond -180 deg, and 10 dB of gain margin at the
+       last -180 deg crossing (doc/notes/conditional_margin_empty_band.md). The normal
+       mode keeps its rule.
+     - loop_hl (benches/loop.sp with hl = 1, 1 nF; own rows hl_phase_margin,
+       hl_phase_margin_mismatch, hl_inner_conditional, hl_inner_gain_margin, 10 seeds a
+       corner); recon_hl at slow_cold and fast_cold (reconnection with out at each
+       rail, the 0.2 V step: within 1 mV 20 us after); tests/test_loop.py (a known
+       conditionally stable function, its sign swapped, a garbled input).
+     - same run: phase margin at OUT 63.6 deg or more at the corners, 58.6 deg in the worst of the 40 seeds (fast_cold); at M5's gate the least gain beyond -180 deg 17.1 dB and the gain margin 32.6 dB or more; the large-signal runs within 0.00005 mV 20 us after each event: done with the conditional margin (conditional stability kept)
+   * - H-4
+     - CI's time: 40 more whole runs near 60 us each would take CI to 36 to 47 min.
+     - medium
+     - 3 seeds a corner of the mode's whole bench in CI (12 runs of 88 us), 10 in
+       `make sweeps`; the model's long record.
+     - One whole run per corner in the mode timed; .ci/run timed (README).
+     - One whole run a corner in the mode takes about 3 min of one core (88 us simulated); the sign-off run of 2026-12-25 (18:10 UTC) took 2007 s for its rows and 397 s for its faults, with the datasheet's benches beside it: CI about 38 min, over the 30-minute aim (signoff/pending)
+   * - R4-1
+     - The specification's two kit rules (LU.b and the space beside a wide line) had no
+       script of the project's own, and the project said nowhere why.
+     - low
+     - None written: signoff's drc runs the kit's whole KLayout deck with its
+       recommended rules on every drawn block, and these rules are in it (LU.b; M1.e,
+       M1.f, Mn.e, Mn.f, TM2.bR). The README says so beside the checks.
+     - signoff run signoff/jindamp_core.toml (drc).
+     - done
+   * - R4-2
+     - The README repeated the datasheet's pins, block diagram and figures, in long
+       sentences of run provenance.
+     - low
+     - The README keeps what the IP is, the block diagram and the results table (one
+       line naming the run), then set-up, make targets and folders; pins, conditions and
+       every other figure are in the datasheet.
+     - Read of the tree.
+     - done
+   * - R4-3
+     - Two "name = value" parsers, the loop over the two probes written twice, the probe
+       names written out in the datasheet's bench, and model/ and doc/ importing
+       benches/; benches/trimdac.sp restored two sources that no sweep had moved.
+     - low
+     - One parser (meas/printed.py), the probes and their reading in meas/probes.py;
+       model/ and doc/ import meas/ only; the two lines dropped (the trimdac bench
+       prints the same figures).
+     - pytest (tests/test_printed.py, tests/test_loop.py, tests/test_model.py).
+     - done
+   * - R4-4
+     - One loop run (typical, seed 10) reached its operating point only through
+       ngspice's transient fallback after gmin and source stepping failed.
+     - medium
+     - A pivot threshold of 1e-2 (pivrel) for every simulation; a .nodeset made it
+       worse and rshunt was not enough (doc/notes/loop_operating_point.md).
+     - The 88 loop runs of a sign-off run (both modes, four corners, ten seeds), each
+       run's log.
+     - done: no loop run through source stepping or the transient fallback, the same
+       figures; every run still needs gmin stepping, since Newton from the default
+       start does not converge in this circuit
+   * - R4-5
+     - `make typ` on a fresh clone failed every post script: spicelib lives in a virtual
+       environment that was a manual step.
+     - medium
+     - The Makefile makes build/venv from requirements.txt (target venv, on which the
+       simulating targets depend) and puts it first on PATH; .ci/run keeps only the
+       system packages.
+     - `make typ` on a fresh clone with a bare PATH and an empty HOME; .ci/run.
+     - done: both targets make build/venv on a fresh clone (CI run below)
+   * - B-4
+     - Switching the heavy-load legs in the bias block moved the normal mode's tail by
+       -17 % (eight narrow units for one wide device) and then by -1.6 % (drain-side
+       switches).
+     - high
+     - The switches steer gates only; each mode leg is its normal leg's device eight
+       times in series (doc/notes/bias_mode_legs.md).
+     - startup at the four corners, before and after: the normal mode's currents equal
+       to the printed digit.
+     - done
+   * - B-5
+     - With six periods a bit and the logic bench's comparator eight times slower than
+       in the normal mode (6.6 us), the mode's decisions were read before the
+       comparator had decided (logic bench: 1979 failures). Measured later at 1/8 tail
+       current and 1 nF: up to 5.5 us.
+     - high
+     - K = 8, W = 1, R = 6: at most 58 periods from EN to DONE
+       (doc/notes/heavy_load_bit_periods.md).
+     - logic bench with the mode's comparator delay from dr1_comparator (5.48 us, 1 nF).
+     - done
+   * - B-6
+     - At slow_hot the loop broken at M5's gate dips to only -180.8 deg, so in some seeds
+       the band where the phase lies beyond -180 deg is empty and the conditional
+       margin had no figure.
+     - medium
+     - Where the band is empty, the gain at the bottom of a dip that turns back within
+       30 deg of -180 deg, above unity gain (doc/notes/conditional_margin_empty_band.md).
+     - tests/test_loop.py (a dip short of -180 deg, its gain known; a shallow dip gives
+       no figure); hl_inner_conditional at slow_hot over 10 seeds.
+     - done: hl_inner_conditional has a figure in every seed (17.1 to 30.3 dB)
 
 The second reading's two cases, in brief
 ----------------------------------------

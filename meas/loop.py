@@ -34,11 +34,14 @@ raises where a margin would mislead (see its docstring). A margin read from
 one probe cannot see right-half-plane poles of T itself, i.e. an unstable
 inner loop that the probe does not open; nested_margins() therefore also
 requires the loop seen by a second probe that opens the inner loop to pass
-the same rules.
+the same rules. conditional_margins() judges a loop that is conditionally
+stable by design (its phase passes -180 deg while |T| is still above 1) by
+the Nyquist criterion, and reads how far |T| stays above 1 there.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
+from typing import NamedTuple
 
 import numpy as np
 
@@ -59,6 +62,11 @@ MAX_PHASE_STEP_DEG = 90.0
 MAX_CROSSING_PHASE_ERR_DEG = 0.25
 MAX_CROSSING_LOGF_ERR = 0.005     # natural log of frequency: 0.5 %
 MAX_CROSSING_PHASE_STEP_DEG = 15.0
+# A phase dip below the unity-gain frequency that turns back within this of
+# +-180 deg stands in for the conditional band when the band itself is empty
+# (conditional_margins): a few degrees more lag would open a band there. A
+# dip farther off is an ordinary loop's, and gives no conditional figure.
+COND_DIP_WINDOW_DEG = 30.0
 
 
 class LoopError(Exception):
@@ -118,7 +126,7 @@ def is_verdict(exc: BaseException) -> bool:
 class Crossing:
     freq: float          # Hz, interpolated
     phase_deg: float     # unwrapped from the DC phase
-    margin_deg: float    # 180 + phase_deg
+    margin_deg: float    # 180 + phase_deg; 180 - |phase_deg| in conditional_margins()
     rising: bool         # |T| going up through 0 dB
 
 
@@ -193,23 +201,19 @@ def _phase_crossings(lf, db, ph):
                    float(db[i] + x * (db[i + 1] - db[i])))
 
 
-def margins(freq, T) -> Margins:
-    """Gain, unity-gain frequency and phase margin of loop gain T(freq).
+class _Reading(NamedTuple):
+    f: np.ndarray
+    lf: np.ndarray       # natural log of f
+    db: np.ndarray
+    ph: np.ndarray       # unwrapped, degrees
+    at: np.ndarray       # the segment [i, i+1] of each 0 dB crossing
+    crossings: list      # margin_deg = 180 + phase_deg
+    part: dict
 
-    The phase is unwrapped from its value at the lowest frequency, which must
-    lie within [-135, +45] deg (positive real DC gain, or an integrator):
-    else NotNegativeFeedback. Every 0 dB crossing is interpolated (dB and
-    phase linear in log f); its margin is 180 + phase. Raises NoCrossing when
-    |T| starts at or below 0 dB or never crosses, SweepEndsAbove when the
-    sweep ends at or above 0 dB, UnstableLoop when |T| >= 0 dB where the
-    unwrapped phase crosses any odd multiple of 180 deg (-180, -540, +180 ...)
-    or when any crossing has margin <= 0 (unwrapped phase at or below -180),
-    SweepTooCoarse when the phase moves more than 90 deg between two points,
-    when the phase moves more than 15 deg between two points next to a
-    crossing, or when a cubic through the four points around a crossing reads
-    it more than 0.25 deg or 0.5 % in frequency away from the linear reading.
-    ugb is the last crossing; pm_deg the smallest margin of all crossings.
-    """
+
+def _read(freq, T) -> _Reading:
+    """The checks and 0 dB crossings that margins() and conditional_margins()
+    share, in the order that margins() reports them."""
     f, t = _check_inputs(freq, T)
     ph = np.degrees(np.unwrap(np.angle(t)))
     jump = np.abs(np.diff(ph))
@@ -228,8 +232,9 @@ def margins(freq, T) -> Margins:
                          part)
     lf = np.log(f)
     up = db >= 0
+    at = np.nonzero(up[:-1] != up[1:])[0]
     crossings = []
-    for i in np.nonzero(up[:-1] != up[1:])[0]:
+    for i in at:
         x = db[i] / (db[i] - db[i + 1])
         pc = ph[i] + x * (ph[i + 1] - ph[i])
         crossings.append(Crossing(freq=float(np.exp(lf[i] + x * (lf[i + 1] - lf[i]))),
@@ -242,22 +247,46 @@ def margins(freq, T) -> Margins:
     if not crossings:
         raise NoCrossing("|T| never crosses 0 dB", part)
     part["ugb"] = crossings[-1].freq
+    return _Reading(f, lf, db, ph, at, crossings, part)
 
-    for m, fx, dbx in _phase_crossings(lf, db, ph):
+
+def _check_crossings(r: _Reading):
+    # a crossing whose neighbourhood bends too fast to interpolate is a guess
+    for i, c in zip(r.at, r.crossings):
+        _check_interpolation(r.lf, r.db, r.ph, int(i), np.log(c.freq),
+                             c.phase_deg, r.part)
+
+
+def margins(freq, T) -> Margins:
+    """Gain, unity-gain frequency and phase margin of loop gain T(freq).
+
+    The phase is unwrapped from its value at the lowest frequency, which must
+    lie within [-135, +45] deg (positive real DC gain, or an integrator):
+    else NotNegativeFeedback. Every 0 dB crossing is interpolated (dB and
+    phase linear in log f); its margin is 180 + phase. Raises NoCrossing when
+    |T| starts at or below 0 dB or never crosses, SweepEndsAbove when the
+    sweep ends at or above 0 dB, UnstableLoop when |T| >= 0 dB where the
+    unwrapped phase crosses any odd multiple of 180 deg (-180, -540, +180 ...)
+    or when any crossing has margin <= 0 (unwrapped phase at or below -180),
+    SweepTooCoarse when the phase moves more than 90 deg between two points,
+    when the phase moves more than 15 deg between two points next to a
+    crossing, or when a cubic through the four points around a crossing reads
+    it more than 0.25 deg or 0.5 % in frequency away from the linear reading.
+    ugb is the last crossing; pm_deg the smallest margin of all crossings.
+    """
+    r = _read(freq, T)
+    for m, fx, dbx in _phase_crossings(r.lf, r.db, r.ph):
         if dbx >= 0:
             raise UnstableLoop(
                 f"|T| = {dbx:.2f} dB >= 0 where the phase crosses "
-                f"{360 * m - 180:.0f} deg at {fx:.4g} Hz", part)
-    # a crossing whose neighbourhood bends too fast to interpolate is a guess
-    for i, c in zip(np.nonzero(up[:-1] != up[1:])[0], crossings):
-        _check_interpolation(lf, db, ph, int(i), np.log(c.freq), c.phase_deg,
-                             part)
-    worst = min(crossings, key=lambda c: c.margin_deg)
+                f"{360 * m - 180:.0f} deg at {fx:.4g} Hz", r.part)
+    _check_crossings(r)
+    worst = min(r.crossings, key=lambda c: c.margin_deg)
     if worst.margin_deg <= 0:
         raise UnstableLoop(f"margin {worst.margin_deg:.1f} deg at the 0 dB "
-                           f"crossing {worst.freq:.4g} Hz", part)
-    return Margins(gain_db=float(db[0]), ugb=crossings[-1].freq,
-                   pm_deg=worst.margin_deg, crossings=tuple(crossings))
+                           f"crossing {worst.freq:.4g} Hz", r.part)
+    return Margins(gain_db=float(r.db[0]), ugb=r.crossings[-1].freq,
+                   pm_deg=worst.margin_deg, crossings=tuple(r.crossings))
 
 
 def _check_interpolation(lf, db, ph, i, lf_lin, ph_lin, part):
@@ -294,17 +323,19 @@ def _check_interpolation(lf, db, ph, i, lf_lin, ph_lin, part):
             "interpolations; sweep finer", part)
 
 
-def nested_margins(freq_outer, T_outer, freq_inner, T_inner):
+def nested_margins(freq_outer, T_outer, freq_inner, T_inner, inner_rule=None):
     """Margins of the outer probe, valid only if the inner loop is stable.
 
     T_outer is read by a probe that leaves an inner loop closed; T_inner by
     a probe that opens both loops (e.g. at the second stage's input), whose
     own T has no right-half-plane poles when each stage alone is stable.
-    Returns (outer, inner) Margins; raises InnerLoopUnstable when T_inner
-    fails margins(), whatever the outer margin looks like."""
+    T_inner is judged by inner_rule (margins(), or conditional_margins() for
+    a loop that is meant to be conditionally stable). Returns (outer, inner);
+    raises InnerLoopUnstable when T_inner fails its rule, whatever the outer
+    margin looks like."""
     outer = margins(freq_outer, T_outer)
     try:
-        inner = margins(freq_inner, T_inner)
+        inner = (inner_rule or margins)(freq_inner, T_inner)
     except BadInput:
         raise
     except LoopError as exc:
@@ -337,4 +368,95 @@ def gain_margin_db(freq, T) -> float:
         raise NoPhaseCrossing(f"the phase stays within ({ph.min():.1f}, "
                               f"{ph.max():.1f}) deg: no -180 deg crossing "
                               f"up to {f[-1]:.4g} Hz")
+    return float(min(found))
+
+
+# ------------------------------------------------ conditionally stable loops
+
+@dataclass(frozen=True)
+class ConditionalMargins:
+    gain_db: float       # |T| at the lowest frequency
+    ugb: float           # Hz, the last 0 dB crossing
+    pm_deg: float        # smallest margin over all crossings
+    cond_db: float | None  # lowest |T| below ugb with the phase at or beyond
+                           # +-180 deg, or at the bottom of its deepest dip;
+                           # None when the phase has neither below the ugb
+    crossings: tuple
+    cond_from_dip: bool = False  # cond_db read at a dip that stays short of 180 deg
+
+
+def conditional_margins(freq, T) -> ConditionalMargins:
+    """Gain, unity-gain frequency, phase margin and conditional margin of a
+    loop gain T(freq) that has no right-half-plane poles of its own.
+
+    Input checks, unwrapping, the DC phase, NoCrossing, SweepEndsAbove and
+    SweepTooCoarse are those of margins(). The loop is stable (Nyquist) when
+    the unwrapped phase at every 0 dB crossing lies strictly inside
+    (-180, +180) deg, whatever |T| is where the phase passes -180 below the
+    unity-gain frequency; else UnstableLoop. A crossing's margin is
+    180 - |phase|. cond_db is the lowest |T| in dB below the ugb where the
+    unwrapped phase is at or beyond +-180 deg, over the sweep's points and the
+    band's edges (interpolated as the 0 dB crossings are). Where there is no
+    such band but the phase dips towards +-180 deg and turns back below the
+    ugb while |T| is above unity, within COND_DIP_WINDOW_DEG of it, cond_db is
+    |T| at the bottom of the deepest such dip (cond_from_dip): the
+    point where a band opens first, so the figure moves smoothly as a dip
+    deepens past 180 deg, and it is never more lenient than the band's rule.
+    None when there is neither, so that no figure stands for an infinite
+    margin."""
+    r = _read(freq, T)
+    _check_crossings(r)
+    crossings = tuple(replace(c, margin_deg=180.0 - abs(c.phase_deg))
+                      for c in r.crossings)
+    worst = min(crossings, key=lambda c: c.margin_deg)
+    if worst.margin_deg <= 0:
+        raise UnstableLoop(
+            f"the phase is {worst.phase_deg:.1f} deg at the 0 dB crossing "
+            f"{worst.freq:.4g} Hz, outside (-180, +180) deg: the loop gain "
+            "encircles -1", r.part)
+    ugb = crossings[-1].freq
+    band = list(r.db[(r.f < ugb) & (np.abs(r.ph) >= 180.0)])
+    band += [dbx for _, fx, dbx in _phase_crossings(r.lf, r.db, r.ph)
+             if fx < ugb]
+    if band:
+        return ConditionalMargins(gain_db=float(r.db[0]), ugb=ugb,
+                                  pm_deg=worst.margin_deg,
+                                  cond_db=float(min(band)), crossings=crossings)
+    below = r.f < ugb
+    dip = _deepest_dip(r.db[below], r.ph[below])
+    return ConditionalMargins(gain_db=float(r.db[0]), ugb=ugb,
+                              pm_deg=worst.margin_deg, cond_db=dip,
+                              crossings=crossings, cond_from_dip=dip is not None)
+
+
+def _deepest_dip(db, ph):
+    """|T| in dB where the distance of the phase from +-180 deg has its
+    smallest interior local minimum (a dip that turns back) within
+    COND_DIP_WINDOW_DEG of 180 deg and with |T| above unity, or None."""
+    gap = 180.0 - np.abs(ph)
+    inner = np.arange(1, len(gap) - 1)
+    bottoms = inner[(gap[inner] < gap[inner - 1]) & (gap[inner] <= gap[inner + 1])
+                    & (gap[inner] < COND_DIP_WINDOW_DEG) & (db[inner] > 0)]
+    if bottoms.size == 0:
+        return None
+    return float(db[bottoms[np.argmin(gap[bottoms])]])
+
+
+def conditional_gain_margin_db(freq, T) -> float:
+    """Gain margin above the unity-gain frequency of a loop judged by
+    conditional_margins() (its errors propagate): -|T| in dB where the
+    unwrapped phase crosses an odd multiple of 180 deg above the ugb, the
+    smallest if there are several. The crossings below the ugb are what
+    cond_db covers. Raises NoPhaseCrossing when the sweep holds none above
+    the ugb."""
+    m = conditional_margins(freq, T)
+    f, t = _check_inputs(freq, T)
+    ph = np.degrees(np.unwrap(np.angle(t)))
+    db = 20.0 * np.log10(np.abs(t))
+    found = [-dbx for _, fx, dbx in _phase_crossings(np.log(f), db, ph)
+             if fx > m.ugb]
+    if not found:
+        raise NoPhaseCrossing(f"no -180 deg crossing of the phase between the "
+                              f"unity-gain frequency {m.ugb:.4g} Hz and "
+                              f"{f[-1]:.4g} Hz")
     return float(min(found))

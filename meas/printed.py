@@ -2,7 +2,11 @@
 import re
 from pathlib import Path
 
-LINE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
+# One figure a line, as the benches and the model's decks print them: a name of
+# letters, digits and '_' (no digit first, any case), '=' with or without
+# spaces, and one value. A line with more after the value (ngspice's ".meas ...
+# at= ...") or a name in brackets or with dots (v(out), xdut.x) is no figure.
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)$")
 LOGS = ("run.log", "post.log", "command.log")
 
 
@@ -10,24 +14,35 @@ class PrintedError(Exception):
     """A run folder or a figure is missing, or a printed value is unreadable."""
 
 
+def parse_figures(text: str) -> dict:
+    """Every figure line of text as {name: number}; the last value printed under a
+    name wins. A figure line whose value is not a number raises PrintedError."""
+    out = {}
+    for line in text.splitlines():
+        m = FIGURE.match(line.strip())
+        if not m:
+            continue
+        try:
+            out[m.group(1)] = float(m.group(2))
+        except ValueError:
+            raise PrintedError(f"unreadable value in {line.strip()!r}") from None
+    return out
+
+
 def read_printed(folder) -> dict:
-    """Every 'name = number' line of the run's logs (lower-case names, as the benches
-    print their figures); the last value printed under a name wins. A folder without
-    any log, or a figure line whose value is not a number, raises PrintedError."""
+    """Every figure line of the run's logs (parse_figures), in the order run.log,
+    post.log, command.log. A folder without any log, or a figure line whose value
+    is not a number, raises PrintedError."""
     folder = Path(folder)
     logs = [folder / n for n in LOGS if (folder / n).is_file()]
     if not logs:
         raise PrintedError(f"{folder}: no run.log, post.log or command.log")
     out = {}
     for log in logs:
-        for line in log.read_text(errors="replace").splitlines():
-            m = LINE.match(line.strip())
-            if not m:
-                continue
-            try:
-                out[m.group(1)] = float(m.group(2))
-            except ValueError:
-                raise PrintedError(f"{log}: unreadable value in {line.strip()!r}") from None
+        try:
+            out.update(parse_figures(log.read_text(errors="replace")))
+        except PrintedError as exc:
+            raise PrintedError(f"{log}: {exc}") from None
     return out
 
 

@@ -1,4 +1,5 @@
 """The model's block decks: the follower's operating point, each stage as a two-port, the DFC branch, the trim codes, the seeds and the noise."""
+from dataclasses import dataclass
 
 # Every deck opens with the corner's models and the blocks as signoff hands them
 # over ($SIGNOFF_HEADER, $SIGNOFF_NETLIST); the level above the leaves and the
@@ -14,14 +15,14 @@ Rbias vdd ibias 10meg
 Ven   en 0 {{vdd}}
 """
 
-# The follower of the loop bench: 10 kOhm || 100 pF to 0.3 V, cal low, the code
+# The follower of the loop bench: 10 kOhm || CL to 0.3 V, cal low, the code
 # from six sources (100000 at mid-scale).
 FOLLOWER = """Vcm   cm 0 0.3
 Vin   inp cm dc 0 ac 1
 Vcal  cal 0 0
-{codes}XDUT  vdd 0 inp out out ibias en cal t5 t4 t3 t2 t1 t0 comp v1 v1 jindamp_core_split
+{codes}XDUT  vdd 0 inp out out ibias en {hl} cal t5 t4 t3 t2 t1 t0 comp v1 v1 jindamp_core_split
 RL    out cm 10k
-CL    out cm 100p
+CL    out cm {cl}
 """
 
 # Where the follower rests: the levels at which the two-ports are measured.
@@ -29,12 +30,40 @@ NODES = {"v1": "v(v1)", "d1": "v(xdut.d1)", "v2": "v(xdut.v2)", "out": "v(out)",
          "x": "v(xdut.xdfc.x)"}
 
 # Bias lines for a block alone: the bias block itself, as in the core.
-BIAS = "XBIAS vdd 0 ibias en nb pb1 pbo pbx pbd xb jindamp_bias\n"
+BIAS = "XBIAS vdd 0 ibias en {hl} nb pb1 pbo pbx pbd xb jindamp_bias\n"
 
 # Small-signal frequencies: conductances and transconductances well below every
 # pole (1 kHz), capacitances where the susceptance is far above them (1 MHz).
 F_LO = 1e3
 F_HI = 1e6
+
+
+@dataclass(frozen=True)
+class Mode:
+    """The core's hl pin and the follower's load: hl tied to vss in the normal mode,
+    driven to vdd by its own source in the heavy-load mode."""
+    hl: bool = False
+    cl: float = 100e-12
+    cl_spice: str = "100p"
+    step_end: float = 5e-6     # length of the model's follower step
+
+    @property
+    def hl_node(self) -> str:
+        return "hl" if self.hl else "0"
+
+    def head(self, title: str, paths: dict) -> str:
+        text = HEAD.format(title=title, **paths)
+        return (text + "Vhl   hl 0 {vdd}\n") if self.hl else text
+
+    def follower(self) -> str:
+        return FOLLOWER.format(codes=code_sources(32), hl=self.hl_node, cl=self.cl_spice)
+
+    def bias(self) -> str:
+        return BIAS.format(hl=self.hl_node)
+
+
+NORMAL = Mode()
+HEAVY_LOAD = Mode(hl=True, cl=1e-9, cl_spice="1n", step_end=50e-6)
 
 
 def code_sources(code: int, vdd_expr: str = "{vdd}") -> str:
@@ -50,29 +79,29 @@ def _echo(name: str, expr: str) -> str:
     return f"let {name} = {expr}\necho \"{name} = $&{name}\"\n"
 
 
-def op_deck(paths: dict) -> str:
+def op_deck(paths: dict, mode: Mode = NORMAL) -> str:
     """Follower at mid-scale: the levels of its nodes."""
     body = "op\n" + "".join(_echo(f"op_{n}", e) for n, e in NODES.items())
-    return (HEAD.format(title="model: follower operating point", **paths)
-            + FOLLOWER.format(codes=code_sources(32)) + _control(body))
+    return (mode.head("model: follower operating point", paths)
+            + mode.follower() + _control(body))
 
 
-def seed_deck(paths: dict) -> str:
+def seed_deck(paths: dict, mode: Mode = NORMAL) -> str:
     """Follower at mid-scale with mismatch (the header carries the seed): the raw offset."""
     body = "op\n" + _echo("raw", "v(out) - v(inp)")
-    return (HEAD.format(title="model: raw offset of one mismatch seed", **paths)
-            + FOLLOWER.format(codes=code_sources(32)) + _control(body))
+    return (mode.head("model: raw offset of one mismatch seed", paths)
+            + mode.follower() + _control(body))
 
 
-def noise_deck(paths: dict) -> str:
+def noise_deck(paths: dict, mode: Mode = NORMAL) -> str:
     """Follower's .noise at 100 kHz, one summary point: every device's contribution to out."""
     body = ("noise v(out) vin lin 1 100k 100k 1\n"
             "print all\n")
-    return (HEAD.format(title="model: device noise contributions of the follower", **paths)
-            + FOLLOWER.format(codes=code_sources(32)) + _control(body))
+    return (mode.head("model: device noise contributions of the follower", paths)
+            + mode.follower() + _control(body))
 
 
-def _twoport(title: str, paths: dict, circuit: str, drives: list, reads: list,
+def _twoport(title: str, paths: dict, mode: Mode, circuit: str, drives: list, reads: list,
              tail: str = "") -> str:
     """AC runs, one for each driven source (ac 1 on it alone); each run prints the
     currents into the circuit from every holding source at F_LO and F_HI.
@@ -90,10 +119,10 @@ def _twoport(title: str, paths: dict, circuit: str, drives: list, reads: list,
                 body += _echo(y + "_re", f"real(-i({rd}))")
                 body += _echo(y + "_im", f"imag(-i({rd}))")
         body += f"alter {drv} acmag = 0\n"
-    return HEAD.format(title=title, **paths) + BIAS + circuit + _control("op\n" + body + tail)
+    return mode.head(title, paths) + mode.bias() + circuit + _control("op\n" + body + tail)
 
 
-def stage1_deck(paths: dict, lv: dict) -> str:
+def stage1_deck(paths: dict, lv: dict, mode: Mode = NORMAL) -> str:
     """First stage with the trim DAC at mid-scale: gm1 and the admittance at v1."""
     circuit = (f"Vcal  cal 0 0\nVcalb calb 0 {{vdd}}\n{code_sources(32)}"
                f"Vp    inp 0 dc 0.3 ac 0\nVn    inn 0 0.3\n"
@@ -106,28 +135,28 @@ def stage1_deck(paths: dict, lv: dict) -> str:
                          for k in range(6))
         codes += "op\n" + _echo(f"i_code_{code}", "-i(vv1)")
     return _twoport("model: first stage and trim DAC as a two-port, and the trim codes",
-                    paths, circuit, ["vp", "vv1"], ["vp", "vv1"], tail=codes)
+                    paths, mode, circuit, ["vp", "vv1"], ["vp", "vv1"], tail=codes)
 
 
-def stage2_deck(paths: dict, lv: dict) -> str:
+def stage2_deck(paths: dict, lv: dict, mode: Mode = NORMAL) -> str:
     """Second stage from v1 to v2: gm2, its input capacitance and the admittance at v2."""
     circuit = (f"Vv1   v1 0 dc {lv['v1']:.6f} ac 0\nVv2   v2 0 dc {lv['v2']:.6f} ac 0\n"
                "XS2   vdd 0 v1 nb v2 jindamp_stage2\n")
-    return _twoport("model: second stage as a two-port", paths, circuit,
+    return _twoport("model: second stage as a two-port", paths, mode, circuit,
                     ["vv1", "vv2"], ["vv1", "vv2"])
 
 
-def out_deck(paths: dict, lv: dict) -> str:
+def out_deck(paths: dict, lv: dict, mode: Mode = NORMAL) -> str:
     """Output stage with Cm1 and S1 closed: gmL, ML's gate, the output admittance, Cm1."""
     circuit = ("Vcal  cal 0 0\nVcalb calb 0 {vdd}\n"
                f"Vv1   v1 0 dc {lv['v1']:.6f} ac 0\nVv2   v2 0 dc {lv['v2']:.6f} ac 0\n"
                f"Vo    out 0 dc {lv['out']:.6f} ac 0\n"
                "XOUT  vdd 0 v2 v1 pbo out cal calb jindamp_out\n")
-    return _twoport("model: output stage and Cm1 as a three-port", paths, circuit,
+    return _twoport("model: output stage and Cm1 as a three-port", paths, mode, circuit,
                     ["vv1", "vv2", "vo"], ["vv1", "vv2", "vo"])
 
 
-def dfc_deck(paths: dict, lv: dict) -> str:
+def dfc_deck(paths: dict, lv: dict, mode: Mode = NORMAL) -> str:
     """DFC block driven at v2: gm4 = gm9 from M9's operating point, and X's answer."""
     body = ("op\n" + _echo("gm4", "@n.xdfc.xm9.nsg13_lv_nmos[gm]")
             + "alter vv2 acmag = 1\n")
@@ -138,5 +167,5 @@ def dfc_deck(paths: dict, lv: dict) -> str:
     circuit = ("Vcal  cal 0 0\nVcalb calb 0 {vdd}\n"
                f"Vv2   v2 0 dc {lv['v2']:.6f} ac 0\n"
                "XDFC  vdd 0 v2 pbx xb cal calb jindamp_dfc\n")
-    return (HEAD.format(title="model: DFC block driven at v2", **paths) + BIAS + circuit
+    return (mode.head("model: DFC block driven at v2", paths) + mode.bias() + circuit
             + _control(body))

@@ -1,9 +1,9 @@
 """Runs one model deck in ngspice and reads the "name = value" lines that it echoes."""
-import re
 import subprocess
 from pathlib import Path
 
-FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
+from meas.printed import PrintedError
+from meas.printed import parse_figures as _parse_figures
 
 
 class SimError(RuntimeError):
@@ -11,17 +11,12 @@ class SimError(RuntimeError):
 
 
 def parse_figures(text: str) -> dict:
-    """Every 'name = number' line; a value that is not a number fails."""
-    out = {}
-    for line in text.splitlines():
-        m = FIGURE.match(line.strip())
-        if not m:
-            continue
-        try:
-            out[m.group(1)] = float(m.group(2))
-        except ValueError as exc:
-            raise SimError(f"unreadable value in line {line!r}") from exc
-    return out
+    """Every 'name = number' line (meas.printed.parse_figures); a value that is not
+    a number fails."""
+    try:
+        return _parse_figures(text)
+    except PrintedError as exc:
+        raise SimError(str(exc)) from exc
 
 
 def ngspice(deck: str, folder: Path, name: str, need=(), timeout: int = 1800) -> dict:

@@ -1,34 +1,67 @@
 // jindamp_cal: the offset-trim search of jindamp. EN low resets it asynchronously to
-// mid-scale with cal and done low; after EN rises and passes a two-flop synchroniser, it
-// raises cal and decides one trim bit every two clock periods from comp, MSB first,
-// keeping a bit while comp = 0. It then drops cal and raises done two periods later;
-// with cal_en low it skips the search and keeps mid-scale.
+// mid-scale with cal and done low, and lets hl follow heavy_load, which it then holds
+// while EN is high. After EN passes a two-flop synchroniser, the search raises cal and
+// decides one trim bit every two clock periods from comp, MSB first, keeping a bit while
+// comp = 0, then drops cal and raises done two periods later (with cal_en low it keeps
+// mid-scale and only waits those two periods). With hl high the bias runs at 1/8 current,
+// so the search first waits W periods for the DAC line, gives each bit K periods and
+// waits R periods before done.
 
 module jindamp_cal (
     input  logic       clk,
     input  logic       en,
     input  logic       cal_en,
+    input  logic       heavy_load,
     input  logic       comp,
     output logic       cal,
     output logic [5:0] trim,
-    output logic       done
+    output logic       done,
+    output logic       hl
 );
 
   localparam logic [5:0] MID = 6'b100000;
 
+  // Heavy-load mode, in clock periods: en to done takes at most 3 + W + 6K + R = 58 of the
+  // 60 allowed. With the tail at 1/8 the comparator needs up to 5.5 us for a half-LSB
+  // decision after a full-scale one (slow_cold, 1 nF), so a bit gets 8 periods; the bias is
+  // within 2 % by 3.9 us (slow_hot) and the first decision comes 11 periods after en at
+  // the earliest; the output recovers into 1 nF within 1 mV in 2.7 us after the
+  // reconnection.
+  localparam int K = 8;   // each bit
+  localparam int W = 1;   // DAC line start-up, before the first bit
+  localparam int R = 6;   // recovery into the heavy load, before done
+
+  // normal mode
+  localparam int BIT_PERIODS     = 2;
+  localparam int RECOVER_PERIODS = 2;
+
+  // Six bits hold every wait: with en to done within 60 periods, none reaches 64.
+  typedef logic [5:0] count_t;
+
   typedef enum logic [1:0] {
     IDLE    = 2'd0,  // waiting for the synchronised en
-    SEARCH  = 2'd1,  // one bit every two periods, cal high
-    RECOVER = 2'd2,  // two periods for the compensation to settle
+    SEARCH  = 2'd1,  // one bit every two periods (W, then K a bit with hl), cal high
+    RECOVER = 2'd2,  // for the compensation to settle
     READY   = 2'd3   // done high, trim held
   } state_t;
 
   logic       en_s1, en_s2;  // two-flop synchroniser of en, cleared by en low
-  // every output is a flop's Q: no decoding glitch reaches the analog core
+  // every output is a flop's or the latch's Q: no decoding glitch reaches the analog core
   state_t     state;
   logic [5:0] sel;           // one-hot: the bit on trial
-  logic       half;          // 0: first period of a wait, 1: second period
+  count_t     count;         // periods left in the current wait, minus one
   logic [5:0] kept;          // code with the trial bit decided from comp
+  count_t     first_wait, bit_wait, recover_wait;
+
+  // Mode latch, transparent while en is low: the bias sees heavy_load before en rises and
+  // keeps that mode until en falls. In the logic only the search reads hl, from the third
+  // clock edge after en's rise, when it has long been stable.
+  always_latch
+    if (!en) hl = heavy_load;
+
+  assign first_wait   = hl ? count_t'(W + K - 1) : count_t'(BIT_PERIODS - 1);
+  assign bit_wait     = hl ? count_t'(K - 1)     : count_t'(BIT_PERIODS - 1);
+  assign recover_wait = hl ? count_t'(R - 1)     : count_t'(RECOVER_PERIODS - 1);
 
   // Keep the trial bit while the correction is still too small (comp = 0). With
   // comp = 1 iff the trial code exceeds x, the search ends on floor(x), within 0..63.
@@ -40,7 +73,7 @@ module jindamp_cal (
       en_s2 <= 1'b0;
       state <= IDLE;
       sel   <= 6'b000000;
-      half  <= 1'b0;
+      count <= '0;
       trim  <= MID;
       cal   <= 1'b0;
       done  <= 1'b0;
@@ -50,31 +83,37 @@ module jindamp_cal (
       unique case (state)
         IDLE: begin
           if (en_s2) begin
-            half <= 1'b0;
             if (cal_en) begin
               cal   <= 1'b1;
               trim  <= MID;        // code 000000 with bit 5 on trial
               sel   <= 6'b100000;
+              count <= first_wait;
               state <= SEARCH;
             end else begin
+              count <= recover_wait;
               state <= RECOVER;    // mid-scale kept, no search
             end
           end
         end
         SEARCH: begin
-          half <= ~half;
-          if (half) begin          // edge that ends the second period
+          if (count != '0) begin
+            count <= count - count_t'(1);
+          end else begin          // edge that ends the bit's last period
             trim <= kept | (sel >> 1);  // decide this bit, try the next
             sel  <= sel >> 1;
             if (sel[0]) begin
               cal   <= 1'b0;
+              count <= recover_wait;
               state <= RECOVER;
+            end else begin
+              count <= bit_wait;
             end
           end
         end
         RECOVER: begin
-          half <= ~half;
-          if (half) begin
+          if (count != '0) begin
+            count <= count - count_t'(1);
+          end else begin
             done  <= 1'b1;
             state <= READY;
           end

@@ -1,7 +1,6 @@
 """Repo root on sys.path; run_deck runs a tests/cases deck in ngspice."""
 import fcntl
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -15,15 +14,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-
-def _override(text, params):
-    """Replace name=value on the deck's .param lines; every name must exist."""
-    for name, value in params.items():
-        pat = re.compile(rf"(?im)^(\.param\b.*?\s){re.escape(name)}=\S+")
-        text, n = pat.subn(lambda m: f"{m.group(1)}{name}={value}", text)
-        if n != 1:
-            raise ValueError(f"deck has {n} .param {name}= entries")
-    return text
+from model.bench import set_params  # noqa: E402
 
 
 @pytest.fixture
@@ -38,7 +29,7 @@ def run_deck(tmp_path):
         folder = Path(where) if where else tmp_path / Path(deck).stem
         folder.mkdir(parents=True, exist_ok=True)
         text = (CASES / deck).read_text()
-        (folder / deck).write_text(_override(text, params or {}))
+        (folder / deck).write_text(set_params(text, params or {}))
         lock = Path(tempfile.gettempdir()) / "meas_tests_ngspice.lock"
         with open(lock, "w") as fh:
             fcntl.flock(fh, fcntl.LOCK_EX)
@@ -54,14 +45,15 @@ def run_deck(tmp_path):
     return run
 
 
-def run_post(script, folder, env_set=None, env_drop=()):
+def run_post(script, folder, env_set=None, env_drop=(), args=()):
     """Run a bench's post script as the sign-off tool does (from the project
-    root, SIGNOFF_DIR = folder); returns (exit status, {name: value}, stderr)."""
+    root, SIGNOFF_DIR = folder, with the bench's command-line arguments);
+    returns (exit status, {name: value}, stderr)."""
     env = dict(os.environ, SIGNOFF_DIR=str(folder))
     for name in env_drop:
         env.pop(name, None)
     env.update(env_set or {})
-    proc = subprocess.run([sys.executable, script], cwd=ROOT, env=env,
+    proc = subprocess.run([sys.executable, script, *args], cwd=ROOT, env=env,
                           capture_output=True, text=True, timeout=120)
     figs = {}
     for line in proc.stdout.splitlines():

@@ -9,6 +9,7 @@ not built here.
 import fcntl
 import math
 import os
+import re
 import shutil
 import subprocess
 import tempfile
@@ -20,6 +21,7 @@ from spicelib import RawRead
 
 ROOT = Path(__file__).resolve().parents[1]
 SO = ROOT / "build" / "cosim" / "jindamp_cal_cosim.so"
+RTL = ROOT / "rtl" / "jindamp_cal.sv"
 DECK = ROOT / "tests" / "cases" / "cal_cosim.sp"
 INC = ROOT / "benches" / "jindamp_logic.inc"
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -27,6 +29,7 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 VDD = 1.2            # .param vdd of the deck
 T = 1e-6             # clk period
 BUDGET = 17          # clk periods from en rising to done rising, at most
+BUDGET_HEAVY = 60    # the same in the heavy-load mode
 MID = 0b100000
 
 # Times of the deck's stimulus (see the timeline in the deck).
@@ -34,10 +37,31 @@ EN_FALL_1 = 32.1e-6
 EN_FALL_3 = 62.05e-6
 CLK_STOP = 81.2e-6
 EN_FALL_4 = 83.1e-6
-T_END = 100e-6
+T_END = 100e-6           # end of the stretch without clk
+HEAVY_PULSE = (1e-6, 2.5e-6)   # heavy_load high while en is low
+CLK_RESTART = 101.2e-6
+HEAVY_RISE = 102e-6
+HEAVY_FALL = 125e-6      # while the heavy-load search runs
+EN_FALL_6 = 170e-6
 
 # (X of the first search, X of the second): every value is used once in each.
 CASES = [(0, 45.9), (17.3, 63), (31.5, -3), (45.9, 70), (63, 0), (-3, 17.3), (70, 31.5)]
+
+
+def heavy_periods():
+    """K, W and R of the heavy-load mode, as the RTL sets them."""
+    text = RTL.read_text()
+    values = {}
+    for name in ("K", "W", "R"):
+        found = re.findall(rf"^\s*localparam int {name}\s*=\s*(\d+)\s*;", text, re.M)
+        assert len(found) == 1, f"{RTL.name}: no single localparam {name}"
+        values[name] = int(found[0])
+    return values["K"], values["W"], values["R"]
+
+
+def test_heavy_periods_read():
+    k, w, r = heavy_periods()
+    assert k >= 1 and w >= 0 and r >= 1
 
 
 def search_model(x):
@@ -163,6 +187,15 @@ def test_reset_at_time_zero(run):
         assert run.code_at(when) == MID, when
         assert run.at("done", when) < 0.1 * VDD, when
         assert run.at("cal", when) < 0.1 * VDD, when
+        assert run.at("hl", when) < 0.1 * VDD, when
+
+
+def test_hl_follows_heavy_load_while_en_low(run):
+    rise, fall = HEAVY_PULSE
+    assert run.edges("hl", True, t1=T_END) == pytest.approx([rise + 1e-9], abs=2e-9)
+    assert run.edges("hl", False, t1=T_END) == pytest.approx([fall + 1e-9], abs=2e-9)
+    # the searches at normal load
+    assert np.all(run.window("hl", 3e-6, HEAVY_RISE) < 0.1 * VDD)
 
 
 def test_first_search(run):
@@ -189,8 +222,8 @@ def test_second_en_recalibrates(run):
 
 def test_cal_high_only_during_search(run):
     cals = run.high_intervals("cal")
-    assert len(cals) == 2, cals            # the two searches with cal_en high
-    for k, (rise, fall) in enumerate(cals):
+    assert len(cals) == 3, cals            # the three searches with cal_en high
+    for k, (rise, fall) in enumerate(cals[:2]):
         t_en, t_done, _, _ = run.en_to_done(k)
         assert t_en < rise < fall < t_done
         assert abs((fall - rise) - 12 * T) < 20e-9     # six bits, two periods each
@@ -220,7 +253,7 @@ def test_cal_en_low_skips_search(run):
 
 
 def test_no_clock_no_done(run):
-    assert run.edges("clk", True, t0=CLK_STOP) == []
+    assert run.edges("clk", True, t0=CLK_STOP, t1=CLK_RESTART) == []
     # the reset needs no clk edge
     t_done_fall = run.edges("done", False, t0=EN_FALL_4 - 1e-9)[0]
     assert t_done_fall - EN_FALL_4 < 2e-9
@@ -229,3 +262,28 @@ def test_no_clock_no_done(run):
     assert np.all(run.window("cal", EN_FALL_4, T_END) < 0.1 * VDD)
     code = run.window("code", EN_FALL_4 + 10e-9, T_END)
     assert np.all(np.abs(code - MID) < 0.05)
+
+
+def test_heavy_load_search(run):
+    """heavy_load high before en rises: the mode's waits, the same code, hl held while en is high."""
+    k, w, r = heavy_periods()
+    t_en, t_done, periods, n_clk = run.en_to_done(4)
+    print(f"search 3 (X={run.xa}, heavy-load mode): en->done {periods:.3f} periods, "
+          f"{n_clk} clk edges")
+    assert t_en == pytest.approx(103.3e-6, abs=5e-9)
+    assert periods <= BUDGET_HEAVY
+    assert n_clk == 3 + w + 6 * k + r
+    want = expected_code(run.xa)
+    code = run.window("code", t_done, EN_FALL_6 - 10e-9)
+    assert np.all(np.abs(code - want) < 0.05)
+
+    rise, fall = run.high_intervals("cal")[2]
+    assert t_en < rise < fall < t_done
+    assert len(run.edges("clk", True, t0=t_en, t1=rise)) == 3
+    assert abs((fall - rise) - (w + 6 * k) * T) < 20e-9   # start-up wait, then K periods a bit
+    assert abs((t_done - fall) - r * T) < 20e-9
+
+    # hl rises with heavy_load before en, ignores its fall at 125 us, and drops with en
+    assert run.edges("hl", True, t0=T_END) == pytest.approx([HEAVY_RISE + 1e-9], abs=2e-9)
+    assert np.all(run.window("hl", HEAVY_RISE + 10e-9, EN_FALL_6) > 0.9 * VDD)
+    assert run.edges("hl", False, t0=T_END) == pytest.approx([EN_FALL_6 + 1e-9], abs=2e-9)

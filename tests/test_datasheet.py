@@ -4,11 +4,12 @@ import shutil
 
 import numpy as np
 import pytest
+from scipy.optimize import brentq
 
 from conftest import CASES, run_post
 from meas.datasheet import (BadInput, NoLimit, NotSettled, read_table,
                             settle_times, swing_limits)
-from meas.loop import margins, read_tian
+from meas.loop import conditional_margins, margins, read_tian
 
 # ------------------------------------------------------------ settling
 
@@ -92,8 +93,9 @@ def test_settle_post_on_an_rc(run_deck):
     rc, figs, err = run_post("benches/datasheet/settle_post.py", d)
     assert rc == 0, err
     assert set(figs) == {f"settle_{e}_{b}" for e in ("rise", "fall")
-                         for b in ("0p1_us", "0p01_us", "floor_uv")}
+                         for b in ("1_us", "0p1_us", "0p01_us", "floor_uv")}
     for e in ("rise", "fall"):       # the deck's header: by hand
+        assert figs[f"settle_{e}_1_us"] == pytest.approx(1.15131, abs=0.005)
         assert figs[f"settle_{e}_0p1_us"] == pytest.approx(1.72696, abs=0.005)
         assert figs[f"settle_{e}_0p01_us"] == pytest.approx(2.30260, abs=0.005)
         assert 0 <= figs[f"settle_{e}_floor_uv"] < 1
@@ -218,52 +220,123 @@ def test_read_table_columns(tmp_path):
 
 LOOP_FILES = ["loop_out_v.raw", "loop_out_i.raw", "loop_in_v.raw",
               "loop_in_i.raw"]
+# figure tag: the load as the deck's foreach writes it into the file names
+LOAD_FILES = {"47p": "47p", "100p": "100p", "220p": "220p", "470p": "470p",
+              "1n": "1n", "2n2": "2.2n"}
 # each load gets its own gm1, so its own unity-gain frequency gm1/(2 pi cm1)
-# (0.64, 1.11, 1.91 and 3.18 MHz): files of one load read as another's show
-LOAD_GM1 = {"47p": "40u", "100p": "70u", "220p": "120u", "470p": "200u"}
+# (0.48, 0.64, 1.11, 1.91, 3.18 and 3.98 MHz): files of one load read as
+# another's show
+LOAD_GM1 = {"47p": "30u", "100p": "40u", "220p": "70u", "470p": "120u",
+            "1n": "200u", "2n2": "250u"}
 
 
-def _loop_cl_folder(run_deck, tmp_path, extra=None):
+def _loop_cl_folder(run_deck, tmp_path, params, deck="loop_nested.sp"):
+    """A loop_cl run folder: one run of deck for each load ({tag: params})."""
     d = tmp_path / "loop_cl"
     d.mkdir()
-    for cl, gm1 in LOAD_GM1.items():
-        params = dict(gm1=gm1)
-        params.update((extra or {}).get(cl, {}))
-        src = run_deck("loop_nested.sp", LOOP_FILES, params,
-                       where=tmp_path / f"run_{cl}")
+    for tag, load in LOAD_FILES.items():
+        src = run_deck(deck, LOOP_FILES, params[tag], where=tmp_path / f"run_{tag}")
         for name in LOOP_FILES:
             probe, kind = name[5:-4].split("_")
-            shutil.copy(src / name, d / f"loop_cl{cl}_{probe}_{kind}.raw")
+            shutil.copy(src / name, d / f"loop_cl{load}_{probe}_{kind}.raw")
     return d
 
 
+def _nested_folder(run_deck, tmp_path, extra=None):
+    params = {tag: dict(gm1=gm1, **(extra or {}).get(tag, {}))
+              for tag, gm1 in LOAD_GM1.items()}
+    return _loop_cl_folder(run_deck, tmp_path, params)
+
+
+def _post_cl(folder, *args):
+    return run_post("benches/datasheet/loop_cl_post.py", folder, args=args)
+
+
 def test_loop_cl_post_each_load_its_own_files(run_deck, tmp_path):
-    d = _loop_cl_folder(run_deck, tmp_path)
+    d = _nested_folder(run_deck, tmp_path)
     rc, figs, err = run_post("benches/datasheet/loop_cl_post.py", d)
     assert rc == 0, err
-    for cl, gm1 in LOAD_GM1.items():
-        f, t = read_tian(d / f"loop_cl{cl}_out_v.raw",
-                         d / f"loop_cl{cl}_out_i.raw", "fb", "vtpo")
+    assert set(figs) == {f"{k}_cl{tag}_{u}" for tag in LOAD_FILES
+                         for k, u in (("pm", "deg"), ("ugb", "mhz"), ("gm", "db"))}
+    for tag, gm1 in LOAD_GM1.items():
+        load = LOAD_FILES[tag]
+        f, t = read_tian(d / f"loop_cl{load}_out_v.raw",
+                         d / f"loop_cl{load}_out_i.raw", "fb", "vtpo")
         m = margins(f, t)
-        assert figs[f"pm_cl{cl}_deg"] == pytest.approx(m.pm_deg, abs=1e-4)
+        assert figs[f"pm_cl{tag}_deg"] == pytest.approx(m.pm_deg, abs=1e-4)
         ugb = float(gm1[:-1]) * 1e-6 / (2 * math.pi * 10e-12) / 1e6
-        assert figs[f"ugb_cl{cl}_mhz"] == pytest.approx(ugb, rel=0.05)
-        assert f"gm_cl{cl}_db" in figs
+        assert figs[f"ugb_cl{tag}_mhz"] == pytest.approx(ugb, rel=0.05)
 
 
 def test_loop_cl_post_unstable_load_prints_no_margin(run_deck, tmp_path):
     bad = {"220p": dict(a23=1000, f2="1Meg", f3="5Meg", f4="5Meg")}
-    d = _loop_cl_folder(run_deck, tmp_path, bad)
+    d = _nested_folder(run_deck, tmp_path, bad)
     rc, figs, err = run_post("benches/datasheet/loop_cl_post.py", d)
     assert rc == 0, err
     assert "pm_cl220p_deg" not in figs and "ugb_cl220p_mhz" not in figs
-    assert "pm_cl100p_deg" in figs and "pm_cl470p_deg" in figs
+    assert "pm_cl100p_deg" in figs and "pm_cl470p_deg" in figs and "pm_cl2n2_deg" in figs
     assert "CL 220p" in err and "stability rules" in err
 
 
 def test_loop_cl_post_missing_file_fails(run_deck, tmp_path):
-    d = _loop_cl_folder(run_deck, tmp_path)
-    (d / "loop_cl470p_in_i.raw").unlink()
+    d = _nested_folder(run_deck, tmp_path)
+    (d / "loop_cl2.2n_in_i.raw").unlink()
     rc, figs, err = run_post("benches/datasheet/loop_cl_post.py", d)
-    assert rc != 0 and "pm_cl470p_deg" not in figs
-    assert "loop_cl470p_in_i.raw" in err
+    assert rc != 0 and "pm_cl2n2_deg" not in figs and "pm_cl1n_deg" in figs
+    assert "loop_cl2.2n_in_i.raw" in err
+
+
+# the heavy-load mode: tests/cases/loop_cond.sp, whose in probe's loop is
+# conditionally stable (22.25 dB at ain = 3000, 20 log10(ain/3000) more at
+# another gain) and whose out probe's gain aout sets the unity-gain frequency
+LOAD_COND = {"47p": (2000, 2e3), "100p": (2500, 4e3), "220p": (3000, 6e3),
+             "470p": (3500, 1e4), "1n": (4000, 1.5e4), "2n2": (4500, 2e4)}
+
+
+def _cond_folder(run_deck, tmp_path, unstable=()):
+    params = {tag: dict(ain=100 if tag in unstable else ain, aout=aout)
+              for tag, (ain, aout) in LOAD_COND.items()}
+    return _loop_cl_folder(run_deck, tmp_path, params, "loop_cond.sp")
+
+
+def _three_pole_ugb(aout, poles=(100.0, 3e6, 30e6)):
+    def mag_db(f):
+        return 20 * math.log10(aout) - sum(10 * math.log10(1 + (f / p) ** 2) for p in poles)
+    return brentq(mag_db, 1.0, 1e9, xtol=1e-6)
+
+
+def test_loop_cl_post_conditional_each_load(run_deck, tmp_path):
+    d = _cond_folder(run_deck, tmp_path, unstable=("1n",))
+    rc, figs, err = _post_cl(d, "--inner", "conditional")
+    assert rc == 0, err
+    stable = [tag for tag in LOAD_FILES if tag != "1n"]
+    assert set(figs) == {f"{k}_cl{tag}_{u}" for tag in stable
+                         for k, u in (("pm", "deg"), ("ugb", "mhz"), ("gm", "db"),
+                                      ("cond_inner", "db"))}
+    for tag in stable:
+        ain, aout = LOAD_COND[tag]
+        load = LOAD_FILES[tag]
+        fi, ti = read_tian(d / f"loop_cl{load}_in_v.raw",
+                           d / f"loop_cl{load}_in_i.raw", "v1g", "vtpi")
+        assert figs[f"cond_inner_cl{tag}_db"] == pytest.approx(
+            conditional_margins(fi, ti).cond_db, abs=1e-4)
+        assert figs[f"cond_inner_cl{tag}_db"] == pytest.approx(
+            22.249 + 20 * math.log10(ain / 3000), abs=0.02)
+        assert figs[f"ugb_cl{tag}_mhz"] == pytest.approx(_three_pole_ugb(aout) / 1e6, rel=0.002)
+    assert "CL 1n" in err and "stability rules" in err and "UnstableLoop" in err
+
+
+def test_loop_cl_post_conditional_loads_fail_the_ordinary_rule(run_deck, tmp_path):
+    d = _cond_folder(run_deck, tmp_path)
+    rc, figs, err = run_post("benches/datasheet/loop_cl_post.py", d)
+    assert rc == 0, err
+    assert not figs
+    assert all(f"CL {tag}: loop fails the stability rules" in err for tag in LOAD_FILES)
+
+
+def test_loop_cl_post_conditional_missing_file_fails(run_deck, tmp_path):
+    d = _cond_folder(run_deck, tmp_path)
+    (d / "loop_cl47p_out_v.raw").unlink()
+    rc, figs, err = _post_cl(d, "--inner", "conditional")
+    assert rc == 1 and "pm_cl47p_deg" not in figs and "cond_inner_cl100p_db" in figs
+    assert "loop_cl47p_out_v.raw" in err

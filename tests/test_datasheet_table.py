@@ -65,3 +65,58 @@ def test_load_margin_reads_margins_and_verdicts(tmp_path):
 def test_span_reads_signoff_sample_names():
     pairs = [("typical sample 1", 0.1), ("typical sample 2", 0.3), ("slow_hot sample 1", 0.5)]
     assert gen.span(pairs) == (0.1, pytest.approx(0.2), 0.5)
+
+
+def test_clock_range_known_answer_and_which_end_binds():
+    p = gen.PERIODS["normal"]                 # 2 periods a bit, 2 to recover, 17 in 20 us
+    low, high, why = gen.clock_range(p, decide_us=0.8, recover_us=1.6)
+    assert low == pytest.approx(17 / 20)
+    assert high == pytest.approx(2 / 1.6) and "recovery" in why
+    low, high, why = gen.clock_range(p, decide_us=1.6, recover_us=0.8)
+    assert high == pytest.approx(2 / 1.6) and "decision" in why
+    h = gen.PERIODS["heavy-load"]             # 8 a bit, 6 to recover, 58 in 60 us
+    low, high, why = gen.clock_range(h, decide_us=5.0, recover_us=3.0)
+    assert low == pytest.approx(58 / 60)
+    assert high == pytest.approx(8 / 5.0) and "decision" in why
+
+
+def test_clock_range_refuses_a_time_that_is_not_positive():
+    for bad in ((0.0, 1.0), (1.0, -0.5)):
+        with pytest.raises(ValueError):
+            gen.clock_range(gen.PERIODS["normal"], *bad)
+
+
+def test_corner_folder_plain_with_parameters_or_missing(tmp_path):
+    (tmp_path / "slew" / "typical").mkdir(parents=True)
+    (tmp_path / "slew" / "slow_hot_cl_1n_hl_1.0").mkdir()
+    (tmp_path / "slew" / "slow_hot_cl_1n_hl_1.0_sample_1").mkdir()
+    assert gen.corner_folder(tmp_path, "slew", "typical") == "typical"
+    assert gen.corner_folder(tmp_path, "slew", "slow_hot") == "slow_hot_cl_1n_hl_1.0"
+    with pytest.raises(gen.Missing):
+        gen.corner_folder(tmp_path, "slew", "fast_cold")
+    (tmp_path / "slew" / "slow_hot_hl_1").mkdir()        # two runs: which one is meant?
+    with pytest.raises(gen.Missing):
+        gen.corner_folder(tmp_path, "slew", "slow_hot")
+
+
+def test_span_takes_typical_with_parameters():
+    pairs = [("typical cl=1n hl=1", 0.57), ("slow_hot cl=1n hl=1", 0.39)]
+    assert gen.span(pairs) == (0.39, 0.57, 0.57)
+
+
+def test_load_margin_of_the_heavy_load_run(tmp_path):
+    s = tmp_path / "s"
+    s.mkdir()
+    (s / "values.csv").write_text("row,where,value,unit,netlist\n")
+    runs = gen.Runs(s, tmp_path / "d", tmp_path / "dh")
+    for c in gen.CORNERS:
+        d = tmp_path / "dh" / "loop_cl_hl" / f"{c}_cl_1n_hl_1.0"
+        d.mkdir(parents=True)
+        (d / "run.log").write_text("")
+        (d / "post.log").write_text("pm_cl1n_deg = 71.5\n")
+    pairs, unstable = runs.load_margin("1n", heavy=True)
+    assert pairs == [(c, 71.5) for c in gen.CORNERS] and unstable == []
+    with pytest.raises(gen.Missing):          # no margin and no verdict
+        runs.load_margin("2n2", heavy=True)
+    with pytest.raises(gen.Missing):          # the normal mode's run is not there
+        runs.load_margin("1n")

@@ -63,7 +63,8 @@ def test_product_passes(product):
     # the half unit centres the residual: 1/2 LSB at offsets on whole LSB; without it
     # the largest would be 15/16 LSB, with its sign swapped 23/16
     assert figs["residual_max_lsb"] == pytest.approx(0.5, abs=1e-4)
-    assert figs["cases"] > 4000
+    # four sweeps of 1089 offsets at normal load and one in the heavy-load mode
+    assert figs["cases"] > 5 * 1089
 
 
 def test_planted_fault_fails(tmp_path):
@@ -71,6 +72,26 @@ def test_planted_fault_fails(tmp_path):
     assert rc == 0, err                      # a measured failure is a result
     assert figs["failures"] > 0
     assert figs["residual_max_lsb"] > 1
+
+
+# Deliberate bugs of the heavy-load mode, made in a copy: hl taken straight from the pin
+# (no latch), and the search's first bit without the start-up wait W.
+MODE_BUGS = {
+    "no_latch": ("  always_latch\n    if (!en) hl = heavy_load;\n", "  assign hl = heavy_load;\n"),
+    "no_wait": ("count_t'(W + K - 1)", "count_t'(K - 1)"),
+}
+
+
+@pytest.mark.parametrize("bug", sorted(MODE_BUGS))
+def test_mode_bug_fails(tmp_path, bug):
+    old, new = MODE_BUGS[bug]
+    text = RTL.read_text()
+    assert text.count(old) == 1, f"{bug}: the line to break is not in {RTL.name}"
+    copy = tmp_path / RTL.name
+    copy.write_text(text.replace(old, new))
+    rc, figs, err = bench(tmp_path / "run", copy)
+    assert rc == 0, err
+    assert figs["failures"] > 0
 
 
 def test_reset_removed_is_unknown(tmp_path):

@@ -2,13 +2,15 @@
 
 import numpy as np
 import pytest
-from scipy.optimize import brentq
+from scipy.optimize import brentq, minimize_scalar
 
 from meas.loop import (gain_margin_db, BadInput, InnerLoopUnstable, LoopError, NoCrossing,
-                       NotNegativeFeedback, SweepEndsAbove, SweepTooCoarse,
-                       UnstableLoop, is_verdict, margins, nested_margins,
+                       NoPhaseCrossing, NotNegativeFeedback, SweepEndsAbove,
+                       SweepTooCoarse, UnstableLoop, conditional_gain_margin_db,
+                       conditional_margins, is_verdict, margins, nested_margins,
                        read_tian)
-from meas.raw import VectorMissing, read_raw
+from meas.probes import IN_PROBE, OUT_PROBE, judge_probes
+from meas.raw import RawMissing, VectorMissing, read_raw
 from conftest import run_post
 
 TWO_PI = 2.0 * np.pi
@@ -444,3 +446,309 @@ def test_is_verdict_follows_the_inner_probe():
         raise InnerLoopUnstable("coarse") from SweepTooCoarse("x")
     except InnerLoopUnstable as exc:
         assert not is_verdict(exc)
+
+
+# ------------------------------------------- conditionally stable loops
+
+F_BENCH = np.logspace(0, 9, 9 * 100 + 1)   # 100 points a decade, as the loop bench
+# T = ain (1 + s/wz)^2 / ((1 + s/wp1)^3 (1 + s/(kz wz))^2 (1 + s/wp2)^2), the in
+# probe's loop of tests/cases/loop_cond.sp
+COND = dict(fp1=1e3, fz=1e4, fp2=2e5, kz=1e3)
+
+
+def _cond_loop(ain, f=F_BENCH):
+    s = 1j * TWO_PI * f
+    wp1, wz, wp2 = (TWO_PI * COND[k] for k in ("fp1", "fz", "fp2"))
+    return (ain * (1 + s / wz) ** 2 / (1 + s / wp1) ** 3
+            / (1 + s / (COND["kz"] * wz)) ** 2 / (1 + s / wp2) ** 2)
+
+
+def _cond_exact(ain):
+    """The same loop read from its magnitude and phase formulas (a sum of
+    arctangents, no unwrapping), every crossing by brentq: ugb, pm, the band
+    where the phase lies beyond -180 deg, its lowest |T|, and the gain margin
+    above the ugb."""
+    # corner frequency: order (+ zeros, - poles)
+    orders = {COND["fp1"]: -3, COND["fz"]: 2, COND["kz"] * COND["fz"]: -2, COND["fp2"]: -2}
+
+    def mag_db(f):
+        return 20 * np.log10(ain) + sum(n * 10 * np.log10(1 + (f / p) ** 2)
+                                        for p, n in orders.items())
+
+    def phase(f):
+        return sum(n * np.degrees(np.arctan(f / p)) for p, n in orders.items())
+
+    (ugb, pm), = _exact_crossings(mag_db, phase)
+    g = np.logspace(0, 9, 200001)
+    v = phase(g) + 180
+    edges = [brentq(lambda f: phase(f) + 180, g[i], g[i + 1], xtol=1e-12 * g[i])
+             for i in np.nonzero(np.sign(v[:-1]) != np.sign(v[1:]))[0]]
+    low, high, above = edges
+    inside = minimize_scalar(lambda lf: mag_db(np.exp(lf)), method="bounded",
+                             bounds=(np.log(low), np.log(high))).fun
+    cond = min(mag_db(low), mag_db(high), inside)
+    return dict(ugb=ugb, pm=pm, band=(low, high), cond=cond, gm=-mag_db(above),
+                phase_above=above)
+
+
+def _closed_loop_poles(ain):
+    """Roots of D(s) + ain N(s), with s in units of 2 pi 10 kHz."""
+    def unit(f):                       # 1 + s/w
+        return np.array([1e4 / f, 1.0])
+
+    num = np.polymul(unit(COND["fz"]), unit(COND["fz"]))
+    den = np.array([1.0])
+    for f, n in ((COND["fp1"], 3), (COND["kz"] * COND["fz"], 2), (COND["fp2"], 2)):
+        for _ in range(n):
+            den = np.polymul(den, unit(f))
+    return np.roots(np.polyadd(den, ain * num))
+
+
+def test_conditional_known_answers():
+    t = _cond_loop(3000.0)
+    exact = _cond_exact(3000.0)
+    assert 16 < exact["cond"] < 24 and exact["band"][1] < exact["ugb"] < exact["phase_above"]
+    assert np.max(_closed_loop_poles(3000.0).real) < 0      # stable, by its roots
+    m = conditional_margins(F_BENCH, t)
+    assert m.gain_db == pytest.approx(20 * np.log10(3000.0), abs=0.01)
+    assert m.ugb == pytest.approx(exact["ugb"], rel=0.001)
+    assert m.pm_deg == pytest.approx(exact["pm"], abs=0.1)
+    assert m.cond_db == pytest.approx(exact["cond"], abs=0.02)
+    assert conditional_gain_margin_db(F_BENCH, t) == pytest.approx(exact["gm"], abs=0.02)
+    # the ordinary rule refuses the same loop
+    with pytest.raises(UnstableLoop, match="-180"):
+        margins(F_BENCH, t)
+
+
+def test_conditional_factor_of_two_and_swapped_sign():
+    t = _cond_loop(3000.0)
+    exact = _cond_exact(3000.0)
+    twice = conditional_margins(F_BENCH, 2 * t)
+    assert abs(twice.cond_db - exact["cond"]) > 5
+    assert twice.cond_db == pytest.approx(exact["cond"] + 6.02, abs=0.03)
+    assert conditional_gain_margin_db(F_BENCH, 2 * t) == pytest.approx(exact["gm"] - 6.02, abs=0.03)
+    with pytest.raises(NotNegativeFeedback):
+        conditional_margins(F_BENCH, -t)
+    with pytest.raises(NotNegativeFeedback):
+        conditional_gain_margin_db(F_BENCH, -t)
+
+
+@pytest.mark.parametrize("ain", [100.0, 4e4])
+def test_conditional_truly_unstable_is_a_verdict(ain):
+    """ain = 100 puts the 0 dB crossing inside the band (phase beyond -180);
+    ain = 4e4 lifts |T| above 0 dB where the phase passes -180 above the band."""
+    assert np.max(_closed_loop_poles(ain).real) > 0
+    with pytest.raises(UnstableLoop, match="outside") as info:
+        conditional_margins(F_BENCH, _cond_loop(ain))
+    assert is_verdict(info.value)
+    assert "ugb" in info.value.partial
+    with pytest.raises(UnstableLoop):
+        conditional_gain_margin_db(F_BENCH, _cond_loop(ain))
+
+
+def _two_bands(first_db, second_db):
+    """dB and phase piecewise linear in log f, breakpoints on the grid: the
+    phase dips beyond -180 deg twice (log f 2.8 to 3.2 and 4.8 to 5.2) while
+    |T| is flat (first_db, second_db); |T| crosses 0 dB at log f 6 + 3/7 with
+    phase -150 deg, and the phase passes -180 deg again at log f 6 + 15/14,
+    where |T| = -15 dB."""
+    x = np.log10(F_BENCH)
+    db = np.interp(x, [0, 1, 2.5, 3.5, 4.5, 5.5, 6, 9],
+                   [80, 80, first_db, first_db, second_db, second_db, 10, -60])
+    ph = np.interp(x, [0, 1, 2.6, 3, 3.4, 4.6, 5, 5.4, 6, 9],
+                   [0, -90, -150, -210, -150, -150, -210, -150, -130, -270])
+    return 10 ** (db / 20) * np.exp(1j * np.radians(ph))
+
+
+@pytest.mark.parametrize("first_db, second_db", [(20.0, 30.0), (30.0, 20.0)])
+def test_conditional_lowest_band_in_both_orders(first_db, second_db):
+    t = _two_bands(first_db, second_db)
+    m = conditional_margins(F_BENCH, t)
+    assert m.cond_db == pytest.approx(20.0, abs=1e-6)
+    assert m.ugb == pytest.approx(10 ** (6 + 3 / 7), rel=1e-6)
+    assert m.pm_deg == pytest.approx(30.0, abs=1e-6)
+    assert conditional_gain_margin_db(F_BENCH, t) == pytest.approx(15.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("loop", [(0.4e6, 0.02, 0.5, 10e6, 1), (0.2e6, 0.1, 0.5, 1e6, 2)],
+                         ids=["worse_first", "worse_last"])
+def test_conditional_smallest_phase_margin_in_both_orders(loop):
+    t, phase = _notch_loop(*loop)
+    exact = _exact_crossings(lambda f: _db(t(f)), phase)
+    worst = min(pm for _, pm in exact)
+    assert len(exact) == 3 and len({round(pm) for _, pm in exact}) == 3
+    m = conditional_margins(F_FINE, t(F_FINE))
+    assert m.pm_deg == pytest.approx(worst, abs=0.5)
+    assert m.pm_deg == pytest.approx(margins(F_FINE, t(F_FINE)).pm_deg, abs=1e-9)
+    # the notch's phase dip, from its formula: it turns back within 30 deg of
+    # -180 deg only in the second loop, and there |T| is above unity
+    from scipy.optimize import minimize_scalar
+    fz = loop[0]
+    lf = minimize_scalar(lambda x: phase(10 ** x), bounds=(np.log10(fz) - 0.5, np.log10(fz) + 0.5),
+                         method="bounded").x
+    near, gain = phase(10 ** lf) < -150, _db(t(10 ** lf))
+    if near and gain > 0:
+        assert m.cond_from_dip and m.cond_db == pytest.approx(gain, abs=0.1)
+    else:
+        assert m.cond_db is None
+
+
+def test_conditional_without_band_or_phase_crossing():
+    two_pole = _two_pole(1e4, 100.0, 1.5e6, S)       # phase never reaches -180
+    m = conditional_margins(F, two_pole)
+    assert m.cond_db is None
+    assert m.pm_deg == pytest.approx(margins(F, two_pole).pm_deg, abs=1e-9)
+    with pytest.raises(NoPhaseCrossing):
+        conditional_gain_margin_db(F, two_pole)
+    three_pole = 2.0 / (1 + S / (TWO_PI * 1e5)) ** 3   # -180 at |T| = 1/4: 12.04 dB
+    assert conditional_margins(F, three_pole).cond_db is None
+    assert conditional_gain_margin_db(F, three_pole) == pytest.approx(12.04, abs=0.05)
+
+
+def _dip_loop(a0, s=S):
+    """Two poles at 10 Hz, two zeros at 1 kHz, three poles at 100 kHz: the phase
+    dips to about -157 deg near 100 Hz and turns back, then falls again."""
+    return (a0 * (1 + s / (TWO_PI * 1e3)) ** 2 / (1 + s / (TWO_PI * 10)) ** 2
+            / (1 + s / (TWO_PI * 1e5)) ** 3)
+
+
+def test_conditional_dip_short_of_180():
+    from scipy.optimize import minimize_scalar
+    orders = {10.0: -2, 1e3: 2, 1e5: -3}
+
+    def phase(lf):
+        f = 10 ** lf
+        return sum(n * np.degrees(np.arctan(f / p)) for p, n in orders.items())
+
+    def mag_db(lf, a0):
+        f = 10 ** lf
+        return 20 * np.log10(a0) + sum(n * 10 * np.log10(1 + (f / p) ** 2)
+                                       for p, n in orders.items())
+
+    bottom = minimize_scalar(phase, bounds=(1, 3), method="bounded").x
+    assert -160 < phase(bottom) < -155          # no band: a dip that turns back
+    for a0 in (2e4, 4e4):                       # a factor of 2 moves it by 6 dB
+        m = conditional_margins(F, _dip_loop(a0))
+        assert m.cond_from_dip
+        assert m.cond_db == pytest.approx(mag_db(bottom, a0), abs=0.5)
+    assert (conditional_margins(F, _dip_loop(4e4)).cond_db
+            - conditional_margins(F, _dip_loop(2e4)).cond_db) == pytest.approx(6.02, abs=0.01)
+    with pytest.raises(NotNegativeFeedback):
+        conditional_margins(F, -_dip_loop(2e4))
+    # with the zeros at 100 Hz the dip turns back near -110 deg, an ordinary
+    # loop's: no figure
+    shallow = (200.0 * (1 + S / (TWO_PI * 100)) ** 2 / (1 + S / (TWO_PI * 10)) ** 2
+               / (1 + S / (TWO_PI * 1e5)) ** 3)
+    assert conditional_margins(F, shallow).cond_db is None
+
+
+@pytest.mark.parametrize("case", ["nan", "unsorted", "short", "mismatch"])
+def test_conditional_bad_input_raises(case):
+    f, t = F_BENCH.copy(), _cond_loop(3000.0)
+    if case == "nan":
+        t[400] = np.nan
+    elif case == "unsorted":
+        f = f[::-1]
+    elif case == "short":
+        f, t = f[:2], t[:2]
+    elif case == "mismatch":
+        t = t[:-1]
+    with pytest.raises(BadInput):
+        conditional_margins(f, t)
+    with pytest.raises(BadInput):
+        conditional_gain_margin_db(f, t)
+
+
+# ------------------------------------- post script, heavy-load mode
+
+def _post_conditional(folder):
+    return run_post("benches/loop_post.py", folder, args=("--inner", "conditional"))
+
+
+COND_FIGURES = {"gain_db", "ugb_mhz", "pm_deg", "pm_inner_deg", "gm_db",
+                "cond_inner_db", "gm_inner_db"}
+
+
+def test_loop_post_conditional_known_figures(run_deck):
+    d = run_deck("loop_cond.sp", NESTED_FILES)
+    rc, figs, err = _post_conditional(d)
+    assert rc == 0, err
+    assert set(figs) == COND_FIGURES
+    fo, to = OUT_PROBE.read(d)
+    fi, ti = IN_PROBE.read(d)
+    m, mi = margins(fo, to), conditional_margins(fi, ti)
+    assert figs["pm_deg"] == pytest.approx(m.pm_deg, abs=1e-4)
+    assert figs["gm_db"] == pytest.approx(gain_margin_db(fo, to), abs=1e-4)
+    assert figs["pm_inner_deg"] == pytest.approx(mi.pm_deg, abs=1e-4)
+    assert figs["cond_inner_db"] == pytest.approx(mi.cond_db, abs=1e-4)
+    assert figs["gm_inner_db"] == pytest.approx(conditional_gain_margin_db(fi, ti), abs=1e-4)
+    # the deck's header, by hand: the in probe reads _cond_loop(3000)
+    exact = _cond_exact(3000.0)
+    assert figs["cond_inner_db"] == pytest.approx(exact["cond"], abs=0.02)
+    assert figs["gm_inner_db"] == pytest.approx(exact["gm"], abs=0.02)
+    assert figs["pm_inner_deg"] == pytest.approx(exact["pm"], abs=0.1)
+    assert figs["gain_db"] == pytest.approx(80.0, abs=0.01)
+    assert figs["ugb_mhz"] == pytest.approx(0.9526, rel=0.002)
+
+
+def test_loop_post_without_option_refuses_the_conditional_loop(run_deck):
+    d = run_deck("loop_cond.sp", NESTED_FILES)
+    rc, figs, err = _post(d)
+    assert rc == 0, err
+    assert set(figs) == {"gain_db", "ugb_mhz"}
+    assert "pm_deg not reported" in err and "stability rules" in err
+
+
+@pytest.mark.parametrize("params, why", [(dict(ain=100), "UnstableLoop"),
+                                         (dict(ain=-3000), "NotNegativeFeedback")])
+def test_loop_post_conditional_failure_withholds_pm(run_deck, params, why):
+    d = run_deck("loop_cond.sp", NESTED_FILES, params)
+    rc, figs, err = _post_conditional(d)
+    assert rc == 0, err
+    assert set(figs) == {"gain_db", "ugb_mhz"}
+    assert "pm_deg not reported" in err and why in err
+
+
+def test_loop_post_conditional_without_band_prints_no_cond(run_deck):
+    # cm1 = 20p: the in probe's phase turns back at -140 deg, outside the window
+    # of a conditional dip (the deck's 10p turns back 0.2 deg inside it)
+    d = run_deck("loop_nested.sp", NESTED_FILES, params={"cm1": "20p"})
+    rc, figs, err = _post_conditional(d)
+    assert rc == 0, err
+    assert "cond_inner_db" not in figs and "cond_inner_db not measured" in err
+    assert {"gain_db", "ugb_mhz", "pm_deg", "pm_inner_deg", "gm_db"} <= set(figs)
+    rc, plain, err = _post(d)
+    for name, value in plain.items():              # the two rules agree here
+        assert figs[name] == pytest.approx(value, abs=1e-9)
+
+
+def test_loop_post_conditional_missing_file_fails(run_deck):
+    d = run_deck("loop_cond.sp", NESTED_FILES)
+    (d / "loop_in_v.raw").unlink()
+    rc, figs, err = _post_conditional(d)
+    assert rc == 1 and "pm_deg" not in figs and "cond_inner_db" not in figs
+    assert "loop_in_v.raw" in err
+
+
+def test_loop_post_unknown_option_fails(run_deck):
+    d = run_deck("loop_cond.sp", NESTED_FILES)
+    rc, figs, err = run_post("benches/loop_post.py", d, args=("--inner", "conditionl"))
+    assert rc != 0 and not figs
+
+
+# ------------------------------------- both probes, read and judged
+
+def test_judge_probes_sorts_verdicts_from_errors(run_deck):
+    d = run_deck("loop_nested.sp", NESTED_FILES, dict(a23=1000, f2="1Meg", f3="5Meg", f4="5Meg"))
+    res = judge_probes(d, {"out": (OUT_PROBE, margins), "in": (IN_PROBE, margins)})
+    assert set(res.passed) == {"out"} and set(res.verdicts) == {"in"} and not res.errors
+    (d / "loop_out_i.raw").unlink()
+    res = judge_probes(d, {"out": (OUT_PROBE, margins), "in": (IN_PROBE, margins)})
+    assert set(res.verdicts) == {"in"} and set(res.errors) == {"out"}
+    assert isinstance(res.errors["out"], RawMissing)
+
+
+def test_probe_files_at_a_load():
+    out = OUT_PROBE.at_load("2.2n")
+    assert out == ("loop_cl2.2n_out_v.raw", "loop_cl2.2n_out_i.raw", "fb", "vtpo")
+    assert IN_PROBE.at_load("1n")[:2] == ("loop_cl1n_in_v.raw", "loop_cl1n_in_i.raw")

@@ -5,8 +5,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import noise, offset
-from model.bench import mismatch_header
+from meas.loop import LoopError, conditional_margins
+from meas.loop import margins as tian_margins
+from model import bench as model_bench
+from model import decks, noise, offset
+from model.bench import loop_deck, mismatch_header, model_loop, set_params, transistor_ugb
 from model.decks import F_HI, F_LO
 from model.loop import Params, least_damped_pair, margins
 from model.params import ParamError, dac_correction_mv, dfc_branch
@@ -185,6 +188,8 @@ def test_noise_listing_broken():
 
 def test_parse_figures():
     assert parse_figures("a = 1\nDoing analysis at TEMP = 27\nb = -2e-3\n") == {"a": 1.0, "b": -0.002}
+    # meas.printed's pattern: free spaces around '=', a name in any case
+    assert parse_figures("Y_v1_p_lo_re=1e-6\nop_v1   =  0.33\n") == {"Y_v1_p_lo_re": 1e-6, "op_v1": 0.33}
     with pytest.raises(SimError):
         parse_figures("a = nan-ish\n")
 
@@ -197,3 +202,212 @@ def test_mismatch_header():
     assert ".lib /k/cornerRES.lib res_wcs_mismatch" in out
     assert ".lib /k/cornerDIO.lib dio_ss\n" in out
     assert ".option seed=7 method=gear" in out
+
+
+# ------------------------------------------------------------ heavy-load mode
+
+def _ports(path: Path, cell: str) -> list:
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", cell]:
+            return words[2:]
+    raise AssertionError(f"no .subckt {cell} in {path}")
+
+
+def _instance(deck: str, name: str):
+    """The nodes and the cell of the deck's one instance line of that name."""
+    words, = [ln.split() for ln in deck.splitlines() if ln.split()[:1] == [name]]
+    return words[1:-1], words[-1]
+
+
+CIRCUITS = Path(__file__).resolve().parent.parent / "circuits"
+PATHS = dict(header="/h/corner.spice", netlist="/h/cells.spice", root="/r", pdk="/k")
+LEVELS = dict(v1=0.33, d1=0.333, v2=0.5, out=0.3, x=0.45, vdd=1.2)
+
+
+def _all_decks(mode):
+    yield "op", decks.op_deck(PATHS, mode)
+    yield "seed", decks.seed_deck(PATHS, mode)
+    yield "noise", decks.noise_deck(PATHS, mode)
+    yield "stage1", decks.stage1_deck(PATHS, LEVELS, mode)
+    yield "stage2", decks.stage2_deck(PATHS, LEVELS, mode)
+    yield "out", decks.out_deck(PATHS, LEVELS, mode)
+    yield "dfc", decks.dfc_deck(PATHS, LEVELS, mode)
+
+
+@pytest.mark.parametrize("mode, hl_node, cl", [(decks.NORMAL, "0", "100p"),
+                                               (decks.HEAVY_LOAD, "hl", "1n")])
+def test_decks_carry_the_mode(mode, hl_node, cl):
+    split = _ports(CIRCUITS / "jindamp_core.sp", "jindamp_core_split")
+    bias = _ports(CIRCUITS / "jindamp_bias.sp", "jindamp_bias")
+    followers = {"op", "seed", "noise"}
+    for name, deck in _all_decks(mode):
+        sources = [ln.split() for ln in deck.splitlines() if ln.startswith("Vhl")]
+        if mode.hl:
+            assert sources == [["Vhl", "hl", "0", "{vdd}"]], name
+        else:
+            assert sources == [], name
+        if name in followers:
+            nodes, cell = _instance(deck, "XDUT")
+            assert cell == "jindamp_core_split" and len(nodes) == len(split), name
+            assert nodes[split.index("hl")] == hl_node, name
+            assert [ln.split() for ln in deck.splitlines() if ln.startswith("CL ")] \
+                == [["CL", "out", "cm", cl]], name
+        else:
+            nodes, cell = _instance(deck, "XBIAS")
+            assert cell == "jindamp_bias" and len(nodes) == len(bias), name
+            assert nodes[bias.index("hl")] == hl_node, name
+            assert "CL " not in deck, name
+
+
+def test_heavy_load_mode_values():
+    assert decks.HEAVY_LOAD.hl and not decks.NORMAL.hl
+    assert decks.HEAVY_LOAD.cl == pytest.approx(1e-9, rel=1e-12)
+    assert decks.NORMAL.cl == pytest.approx(100e-12, rel=1e-12)
+
+
+LOOP_SP = Path(__file__).resolve().parent.parent / "benches" / "loop.sp"
+
+
+def _params_line(deck: str) -> list:
+    return [ln.split() for ln in deck.splitlines() if ln.lower().startswith(".param")]
+
+
+def test_loop_deck_in_each_mode():
+    text = LOOP_SP.read_text()
+    normal = loop_deck(PATHS, decks.NORMAL)
+    assert _params_line(normal) == _params_line(text)
+    heavy = loop_deck(PATHS, decks.HEAVY_LOAD)
+    params, = _params_line(heavy)
+    assert "hl=1" in params and "cl=1n" in params
+    assert "hl=0" not in params and "cl=100p" not in params
+    for deck in (normal, heavy):
+        assert deck.count("\nVdd ") == 1 and deck.count(".include") == 4
+        assert "Vhl  hl  0 {hl*vdd}" in deck and "CL   out cm {cl}" in deck
+        assert "jindamp_core_split" in deck
+
+
+def test_set_params_known_answer():
+    text = "* t\n.param xhl=3 hl=0 cl=100p\nR1 a 0 {hl}\n"
+    assert set_params(text, {"hl": 1, "cl": "1n"}) == "* t\n.param xhl=3 hl=1 cl=1n\nR1 a 0 {hl}\n"
+
+
+@pytest.mark.parametrize("text", [
+    "* t\n.param hl=0\n",                          # no cl
+    "* t\n.param hl=0 cl=100p\n.param hl=1\n",      # hl twice
+    "* t\nVhl hl 0 {hl*vdd}\nCL out cm {cl}\n",     # no .param line at all
+])
+def test_set_params_refuses_a_deck_it_cannot_set(text):
+    with pytest.raises(ValueError):
+        set_params(text, {"hl": 1, "cl": "1n"})
+    with pytest.raises(ValueError):
+        loop_deck(PATHS, decks.HEAVY_LOAD, text=text)
+
+
+LOOP_FILES = ["loop_out_v.raw", "loop_out_i.raw", "loop_in_v.raw", "loop_in_i.raw"]
+
+
+def test_transistor_ugb_judges_the_in_probe_by_the_mode(run_deck):
+    # tests/cases/loop_cond.sp: the out probe's loop crosses at 0.953 MHz with
+    # 70.6 deg; the in probe's is conditionally stable
+    d = run_deck("loop_cond.sp", LOOP_FILES)
+    assert transistor_ugb(d, conditional_margins) == pytest.approx(0.9526e6, rel=0.002)
+    assert transistor_ugb(d) is None
+    assert transistor_ugb(d, tian_margins) is None
+
+
+def test_transistor_ugb_conditional_refuses_an_unstable_or_missing_loop(run_deck, tmp_path):
+    # ain = 100 puts the in probe's 0 dB crossing inside its band: a verdict
+    d = run_deck("loop_cond.sp", LOOP_FILES, params={"ain": 100})
+    assert transistor_ugb(d, conditional_margins) is None
+    d = run_deck("loop_cond.sp", LOOP_FILES, where=tmp_path / "missing")
+    (d / "loop_in_i.raw").unlink()
+    with pytest.raises(LoopError):
+        transistor_ugb(d, conditional_margins)
+    (d / "loop_out_v.raw").write_text("not a raw file\n")
+    with pytest.raises(LoopError):
+        transistor_ugb(d, conditional_margins)
+
+
+def test_transistor_ugb_an_unstable_probe_settles_it(run_deck, tmp_path, capsys):
+    # the in probe's loop fails the ordinary rules (a verdict), the out probe's file is
+    # garbled: the loop is unstable whatever the out probe held, so None, not an error
+    d = run_deck("loop_cond.sp", LOOP_FILES)
+    (d / "loop_out_v.raw").write_text("not a raw file\n")
+    assert transistor_ugb(d, tian_margins) is None
+    err = capsys.readouterr().err
+    assert "fails the stability rules: in probe" in err and "out probe not measured" in err
+
+
+def _names(figures):
+    return [n for n, _ in figures]
+
+
+def test_model_loop_with_every_pole_real():
+    # two_stage_miller(): every pole real, 7.19 MHz by hand
+    p = two_stage_miller()
+    figures, curves = model_loop(p, 7.19e6, 1e-6)
+    names = _names(figures)
+    values = dict(figures)
+    assert "inner_pair_mhz" not in names
+    assert values["zeta_inner"] == 1.0
+    assert values["ugb_mhz"] == pytest.approx(7.19, rel=0.02)
+    assert values["ugb_error_pct"] < 2.0
+    # the right-half-plane zero takes the phase past -180 deg: a gain margin
+    assert names == ["ugb_error_pct", "ugb_tran_mhz", "ugb_mhz", "gain_db", "pm_deg", "gm_db",
+                     "zeta_inner", "zeta_estimate", "step_overshoot_pct"]
+    assert all(abs(pole[1]) == 0 for pole in curves["poles_hz"])
+
+
+def test_model_loop_error_is_against_the_transistors():
+    p = two_stage_miller()
+    ugb = margins(p.loop_gain()).ugb_hz
+    # the transistor loop twice as fast: the model is 50 % short; half as fast: 100 % over
+    assert dict(model_loop(p, 2 * ugb, 1e-6)[0])["ugb_error_pct"] == pytest.approx(50.0, rel=1e-6)
+    assert dict(model_loop(p, ugb / 2, 1e-6)[0])["ugb_error_pct"] == pytest.approx(100.0, rel=1e-6)
+    names = _names(model_loop(p, None, 1e-6)[0])
+    assert "ugb_error_pct" not in names and "ugb_tran_mhz" not in names
+    assert "ugb_mhz" in names
+
+
+def test_model_loop_without_a_crossing():
+    p = two_stage_miller()
+    p.gm1 = 1e-12          # A0 = -40 dB: no unity crossing, no margins printed
+    names = _names(model_loop(p, 7.19e6, 1e-6)[0])
+    assert not {"ugb_error_pct", "ugb_mhz", "pm_deg", "gm_db"} & set(names)
+    assert {"ugb_tran_mhz", "zeta_inner", "step_overshoot_pct"} <= set(names)
+
+
+def heavy_load_typical() -> Params:
+    """The block decks' parameters in the heavy-load mode at typical (10 kOhm || 1 nF):
+    the inner pair is real there (zeta estimate 2.4)."""
+    return Params(gm1=3.881e-05, g1=3.376e-07, c1=4.062e-13, gm2=1.655e-04, g2=2.173e-06,
+                  c2=2.104e-13, gml=8.233e-03, go=7.697e-04, co=2.552e-12, cgl=4.819e-14,
+                  cm1=1.175e-11, gm4=8.223e-05, gx=2.317e-05, cx=1.300e-13, cm2=8.017e-12,
+                  rl=10e3, cl=1e-9)
+
+
+def test_heavy_load_loop_and_step():
+    p = heavy_load_typical()
+    figures, curves = model_loop(p, 0.567e6, decks.HEAVY_LOAD.step_end)
+    values = dict(figures)
+    assert "inner_pair_mhz" not in values and values["zeta_inner"] == 1.0
+    # the estimate: gm4 CL / (2 sqrt(C2 CL gm2 gmL))
+    assert values["zeta_estimate"] == pytest.approx(
+        8.223e-05 * 1e-9 / (2 * math.sqrt(2.104e-13 * 1e-9 * 1.655e-04 * 8.233e-03)), rel=1e-9)
+    # dominant pole GB / A0 and GB ~ gm1 / (2 pi Cm1) = 0.526 MHz, within the
+    # real poles' lift
+    assert 0.4 < values["ugb_mhz"] < 0.7
+    # the step has settled to the follower's DC gain A0 / (1 + A0) by its end
+    a0 = 10 ** (values["gain_db"] / 20)
+    assert curves["step"]["y"][-1] == pytest.approx(a0 / (1 + a0), abs=1e-6)
+
+
+def test_main_fails_without_its_inputs(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert model_bench.main(["--heavy-load"]) == 1
+    assert model_bench.main([]) == 1
+    assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+    with pytest.raises(SystemExit) as exc:
+        model_bench.main(["--heavy"])
+    assert exc.value.code == 2

@@ -1,7 +1,7 @@
 """Tests of meas/printed.py: figures read back from a run folder's logs."""
 import pytest
 
-from meas.printed import PrintedError, figure, read_printed
+from meas.printed import PrintedError, figure, parse_figures, read_printed
 
 
 def _run(tmp_path, **logs):
@@ -39,3 +39,22 @@ def test_missing_folder_figure_or_garbled(tmp_path):
     (spec2 / "psrr" / "typical" / "run.log").write_text("a_db = 1\n")
     with pytest.raises(PrintedError):
         figure(spec2, "psrr", "typical", "b_db")
+
+
+def test_figure_lines_accepted_and_refused():
+    """One pattern for the benches' logs and the model's decks: any case, any
+    spaces around '=', one value; no brackets, dots, leading digit or second value."""
+    text = "\n".join([
+        "gain_db = 96.4",
+        "Gm4=2e-3",
+        "  _x   =   -1.5e+00  ",
+        "v(out) = 0.3",
+        "xdut.x = 0.4",
+        "2nd = 1",
+        "vmax = 3.1e-01 at= 2.3e-06",
+        "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000",
+        "empty =",
+    ])
+    assert parse_figures(text) == {"gain_db": 96.4, "Gm4": 2e-3, "_x": -1.5}
+    with pytest.raises(PrintedError, match="unreadable"):
+        parse_figures("a = 1\nb = 1e-3V\n")

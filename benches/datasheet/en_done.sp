@@ -13,21 +13,27 @@ Ibias vdd ibias 5u
 Rbias vdd ibias 10meg
 * CLK rises at 0.5 us + k us. EN rises 10 ns after a CLK edge, the slowest
 * phase (the two-flop synchroniser waits almost a whole period): at 0.51 us
-* with CAL_EN low, and again at 7.51 us with CAL_EN high (from 7.05 us)
-Ven   enx 0 pwl(0 0 0.51u 0 0.511u {vdd} 7u {vdd} 7.001u 0 7.51u 0 7.511u {vdd})
+* with CAL_EN low, and again at te2 with CAL_EN high (from te2 - 0.46 us).
+* The heavy-load mode (hl = 1, 1 nF) takes longer for both.
+.param hl=0 cl=100p
+.param te2={7.51u + hl*5u}
+.csparam tstop={27u + hl*48u}
+Ven   enx 0 pwl(0 0 0.51u 0 0.511u {vdd} {te2-0.51u} {vdd} {te2-0.509u} 0 {te2} 0 {te2+1n} {vdd})
 Ren   enx en 1k
-Vcal  calx 0 pwl(0 0 7.05u 0 7.051u {vdd})
+Vcal  calx 0 pwl(0 0 {te2-0.46u} 0 {te2-0.459u} {vdd})
 Rcal  calx cal_en 1k
+Vhl   hlx 0 {hl*vdd}
+Rhl   hlx heavy_load 1k
 Vclk  clkx 0 pulse(0 {vdd} 0.5u 1n 1n 0.499u 1u)
 Rclk  clkx clk 1k
-XJ    vdd 0 inp out out ibias en clk cal_en done t5 t4 t3 t2 t1 t0 jindamp
+XJ    vdd 0 inp out out ibias en clk cal_en heavy_load done t5 t4 t3 t2 t1 t0 jindamp
 RL    out cm 10k
-CL    out cm 100p
+CL    out cm {cl}
 
 .control
 set num_threads=1
 save v(en) v(done) v(cal_en) v(vdd)
-tran 5n 27u 0 20n
+tran 5n $&tstop 0 20n
 let half = 0.5*v(vdd)[0]
 meas tran t_plain trig v(en) val=$&half rise=1 targ v(done) val=$&half rise=1
 meas tran t_cal trig v(en) val=$&half rise=2 targ v(done) val=$&half rise=2

@@ -19,9 +19,10 @@ Ven   enx  0 0
 Ren   enx  en 1k
 Vcal  calx 0 0
 Rcal  calx cal_en 1k
+Rhl   heavy_load 0 1k
 Vclk  clkx 0 0
 Rclk  clkx clk 1k
-XJ    vdd 0 inp out out ibias en clk cal_en done t5 t4 t3 t2 t1 t0 jindamp
+XJ    vdd 0 inp out out ibias en clk cal_en heavy_load done t5 t4 t3 t2 t1 t0 jindamp
 RL    out cm 10k
 CL    out cm 100p
 

@@ -1,4 +1,4 @@
-* loop_cl: loop gain of the follower against its load capacitance (10 kOhm with 47, 100, 220 and 470 pF), benches/loop.sp's two Tian probes; post: benches/datasheet/loop_cl_post.py
+* loop_cl: loop gain of the follower against its load capacitance (10 kOhm with 47 pF to 2.2 nF), benches/loop.sp's two Tian probes; post: benches/datasheet/loop_cl_post.py
 
 .include ../../circuits/jindamp_core.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -9,13 +9,17 @@ Vcm  cm  0 0.3
 Ibias vdd ibias 5u
 Rbias vdd ibias 10meg
 Ven  en  0 {vdd}
+* the mode pin as the logic's latched copy: hl = 1 for the heavy-load mode
+.param hl=0
+Vhl  hl  0 {hl*vdd}
 Vcal cal 0 0
 Vt5  t5  0 {vdd}
 Vt0  t0  0 0
-XDUT vdd 0 cm fb out ibias en cal t5 t0 t0 t0 t0 t0 comp v1 v1g jindamp_core_split
+XDUT vdd 0 cm fb out ibias en hl cal t5 t0 t0 t0 t0 t0 comp v1 v1g jindamp_core_split
 RL   out cm 10k
-* set by the control block for each load
-CL   out cm 100p
+* the control block sets each load in turn
+.param cl=100p
+CL   out cm {cl}
 
 * probe out: the follower's feedback wire, out to fb; probe in: v1 to M5's
 * gate, which opens the Cm1 loop too (as in benches/loop.sp)
@@ -27,7 +31,7 @@ Itpi 0   v1g dc 0 ac 0
 .control
 set num_threads=1
 save v(fb) i(vtpo) v(v1g) i(vtpi)
-foreach c 47p 100p 220p 470p
+foreach c 47p 100p 220p 470p 1n 2.2n
   alter cl $c
   alter @vtpo[acmag]=1
   ac dec 100 1 1g

@@ -13,9 +13,12 @@ Ven  en  0 {vdd}
 Vcal cal 0 0
 Vt5  t5  0 {vdd}
 Vt0  t0  0 0
-XDUT vdd 0 inp out out ibias en cal t5 t0 t0 t0 t0 t0 comp jindamp_core
+* hl = 1: the heavy-load mode, with its 1 nF
+.param hl=0 cl=100p
+Vhl  hl  0 {hl*vdd}
+XDUT vdd 0 inp out out ibias en hl cal t5 t0 t0 t0 t0 t0 comp jindamp_core
 RL   out cm 10k
-CL   out cm 100p
+CL   out cm {cl}
 
 .control
 set num_threads=1

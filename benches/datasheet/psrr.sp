@@ -12,7 +12,7 @@ Ibf   vddf ibf 5u
 Rbf   vddf ibf 10meg
 Venf  enf  0 {vdd}
 Vt5f  t5f  0 {vdd}
-XF    vddf 0 inf outf outf ibf enf 0 t5f 0 0 0 0 0 compf jindamp_core
+XF    vddf 0 inf outf outf ibf enf 0 0 t5f 0 0 0 0 0 compf jindamp_core
 RLf   outf cmf 10k
 CLf   outf cmf 100p
 
@@ -32,7 +32,7 @@ Ibo   vddo ibo 5u
 Rbo   vddo ibo 10meg
 Veno  eno  0 {vdd}
 Vt5o  t5o  0 {vdd}
-XO    vddo 0 inpo inno outo ibo eno 0 t5o 0 0 0 0 0 compo jindamp_core
+XO    vddo 0 inpo inno outo ibo eno 0 0 t5o 0 0 0 0 0 compo jindamp_core
 RLo   outo cmo 10k
 CLo   outo cmo 100p
 

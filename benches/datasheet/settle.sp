@@ -1,4 +1,4 @@
-* settle: settling of the follower's 0.2 V step (0.2 -> 0.4 V and back) to 0.1 % and 0.01 %; post: benches/datasheet/settle_post.py
+* settle: settling of the follower's 0.2 V step (0.2 -> 0.4 V and back) to 1 %, 0.1 % and 0.01 % (hl = 1: heavy-load mode, 1 nF); post: benches/datasheet/settle_post.py
 
 .include ../../circuits/jindamp_core.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -14,9 +14,11 @@ Ibias vdd ibias 5u
 Rbias vdd ibias 10meg
 Ven   en  0 {vdd}
 Vt5   t5  0 {vdd}
-XDUT  vdd 0 inp out out ibias en 0 t5 0 0 0 0 0 comp jindamp_core
+.param hl=0 cl=100p
+Vhl   hl  0 {hl*vdd}
+XDUT  vdd 0 inp out out ibias en hl 0 t5 0 0 0 0 0 comp jindamp_core
 RL    out cm 10k
-CL    out cm 100p
+CL    out cm {cl}
 
 .control
 set num_threads=1

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Settling figures of benches/datasheet/settle.sp from $SIGNOFF_DIR/settle.raw (definitions in meas/datasheet.py).
 
-Prints, for the rising and the falling step, the time to 0.1 % and 0.01 % of
+Prints, for the rising and the falling step, the time to 1 %, 0.1 % and 0.01 % of
 the step and out's peak-to-peak in its final window (the numeric floor). Any
 failure is told on stderr with exit status 1 and no figure of that run.
 """
@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from meas.datasheet import DatasheetError, settle_times  # noqa: E402
 from meas.raw import RawError, read_raw  # noqa: E402
 
-BANDS = {1e-3: "0p1", 1e-4: "0p01"}     # fraction of the step: name
+BANDS = {1e-2: "1", 1e-3: "0p1", 1e-4: "0p01"}     # fraction of the step: name
 
 
 def main():

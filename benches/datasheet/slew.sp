@@ -6,25 +6,40 @@
 Vdd   vdd 0 {vdd}
 Vcm   cm  0 0.3
 * the widest step inside the input range 0.2 to 0.4 V; 10 ns edges through
-* 100 Ohm and 1 pF (source and pin); up at 2 us, down at 6 us
-Vinp  inx 0 pwl(0 0.2 2u 0.2 2.01u 0.4 6u 0.4 6.01u 0.2)
+* 100 Ohm and 1 pF (source and pin); up at 2 us, down at 6 us (in the
+* heavy-load mode, hl = 1 with 1 nF, at 5 us and 15 us)
+.param hl=0 cl=100p
+.param tup={2u + hl*3u} tdown={6u + hl*9u}
+.csparam tup={tup}
+.csparam tdown={tdown}
+.csparam tend={tdown + 4u + hl*6u}
+Vinp  inx 0 pwl(0 0.2 {tup} 0.2 {tup+10n} 0.4 {tdown} 0.4 {tdown+10n} 0.2)
 Rinp  inx inp 100
 Cinp  inp 0 1p
 Ibias vdd ibias 5u
 Rbias vdd ibias 10meg
 Ven   en  0 {vdd}
 Vt5   t5  0 {vdd}
-XDUT  vdd 0 inp out out ibias en 0 t5 0 0 0 0 0 comp jindamp_core
+Vhl   hl  0 {hl*vdd}
+XDUT  vdd 0 inp out out ibias en hl 0 t5 0 0 0 0 0 comp jindamp_core
 RL    out cm 10k
-CL    out cm 100p
+CL    out cm {cl}
 
 .control
 set num_threads=1
 save v(out) v(inp)
-tran 1n 10u 0 2n
+let t = tup - 0.5u
+set a1 = "$&t"
+let t = tup - 10n
+set b1 = "$&t"
+let t = tdown - 0.5u
+set a2 = "$&t"
+let t = tdown - 10n
+set b2 = "$&t"
+tran 1n $&tend 0 2n
 * the output's own levels before each edge (they carry the offset and 1/A)
-meas tran vlo avg v(out) from=1.5u to=1.99u
-meas tran vhi avg v(out) from=5.5u to=5.99u
+meas tran vlo avg v(out) from=$a1 to=$b1
+meas tran vhi avg v(out) from=$a2 to=$b2
 let v10 = vlo + 0.1*(vhi - vlo)
 let v90 = vlo + 0.9*(vhi - vlo)
 meas tran t_rise trig v(out) val=$&v10 rise=1 targ v(out) val=$&v90 rise=1

@@ -18,7 +18,7 @@ Ibias vdd ibias 5u
 Rbias vdd ibias 10meg
 Ven   en  0 {vdd}
 Vt5   t5  0 {vdd}
-XDUT  vdd 0 inp inn out ibias en 0 t5 0 0 0 0 0 comp jindamp_core
+XDUT  vdd 0 inp inn out ibias en 0 0 t5 0 0 0 0 0 comp jindamp_core
 RL    out cm 10k
 CL    out cm 100p
 

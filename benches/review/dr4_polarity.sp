@@ -13,7 +13,7 @@ Vcal cal 0 {vdd}
 * 000000 into d1: out high, comp = 0. Each code is held 3 us (a transient:
 * the readout is a kit gate)
 Vt   t   0 pwl(0 {vdd} 3u {vdd} 3.001u 0)
-XDUT vdd 0 cm out out ibias en cal t t t t t t comp jindamp_core
+XDUT vdd 0 cm out out ibias en 0 cal t t t t t t comp jindamp_core
 RL   out cm 10k
 CL   out cm 100p
 

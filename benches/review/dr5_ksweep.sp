@@ -11,7 +11,7 @@ Ven  en  0 {vdd}
 Vcal cal 0 0
 Vt5  t5  0 {vdd}
 Vt0  t0  0 0
-XDUT vdd 0 cm fb out ibias en cal t5 t0 t0 t0 t0 t0 comp jindamp_core
+XDUT vdd 0 cm fb out ibias en 0 cal t5 t0 t0 t0 t0 t0 comp jindamp_core
 RL   out cm 10k
 CL   out cm 100p
 Vtpo out fb dc 0 ac 0

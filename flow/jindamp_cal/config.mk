@@ -21,15 +21,17 @@ export CORNERS = slow fast
 # 0.1 ns over zero, so that hold still holds on the extracted wires after routing
 export HOLD_SLACK_MARGIN = 0.1
 
-# About 110 cells, 1,730 um2 with the flow's buffers: a 60 um core (48% used), on the
+# About 160 cells, 2,420 um2 with the flow's buffers: a 60 um core (67% used), on the
 # site and row grid (0.48 x 3.78 um), inside the platform's 17.5 um for the TopMetal rings
 export DIE_AREA  = 0 0 95.52 98.28
 export CORE_AREA = 17.76 18.9 77.76 79.38
-export PLACE_DENSITY = 0.6
+export PLACE_DENSITY = 0.75
 
-# Liberty's fanout limit of 8 binds the clock tree as well
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# Liberty's fanout limit of 8 binds the clock tree as well (clusters of 8, buffers 100 um
+# apart). The platform's CTS options are given whole so that no dummy load is added: a
+# dummy's output drives no net, and the timing sessions refuse a driver without parasitics.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
+  -distance_between_buffers 100 -dont_use_dummy_load
 
 # tracks on the cells' own grid (0.48 um sites, 3.78 um rows = 9 x 0.42 um)
 export MAKE_TRACKS   = $(JINDAMP_FLOW)/make_tracks.tcl

@@ -5,33 +5,34 @@ module jindamp_cal_reset_tb;
 
   localparam real T = 1000.0;                // 1 MHz calibration clock, ns
 
-  logic       clk, en, cal_en, comp;
-  logic       cal, done;
+  logic       clk, en, cal_en, heavy_load, comp;
+  logic       cal, done, hl;
   logic [5:0] trim;
 
-  jindamp_cal dut (.clk, .en, .cal_en, .comp, .cal, .trim, .done);
+  jindamp_cal dut (.clk, .en, .cal_en, .heavy_load, .comp, .cal, .trim, .done, .hl);
 
   int unknown = 0, samples = 0, n_msg = 0;
 
   task automatic sample(input string where);
     samples++;
-    // any X or Z bit (Icarus 13's $isunknown reads {cal, trim, done} as unknown when it is not)
-    if (^{cal, trim, done} === 1'bx) begin
+    // any X or Z bit (Icarus 13's $isunknown reads {cal, trim, done, hl} as unknown when it is not)
+    if (^{cal, trim, done, hl} === 1'bx) begin
       unknown++;
       if (n_msg < 20)
-        $display("UNKNOWN at %.3f us (%s): cal %b trim %b done %b", $realtime / 1000.0, where,
-                 cal, trim, done);
+        $display("UNKNOWN at %.3f us (%s): cal %b trim %b done %b hl %b", $realtime / 1000.0,
+                 where, cal, trim, done, hl);
       n_msg++;
     end
   endtask
 
-  // comp and cal_en are driven from time zero; en is low from time zero, its X to 0
-  // taken once every process waits (#0), as a pin held low at power-up
+  // comp, cal_en and heavy_load are driven from time zero; en is low from time zero, its
+  // X to 0 taken once every process waits (#0), as a pin held low at power-up
   initial begin
-    clk    = 1'b0;
-    cal_en = 1'b1;
-    comp   = 1'b0;
-    #0 en  = 1'b0;
+    clk        = 1'b0;
+    cal_en     = 1'b1;
+    heavy_load = 1'b0;
+    comp       = 1'b0;
+    #0 en      = 1'b0;
   end
 
   // comp from a comparator that trips above code 37, so the search moves every bit
@@ -65,6 +66,15 @@ module jindamp_cal_reset_tb;
     #(8 * T);       en = 1'b0;
     cal_en = 1'b1;
     #(1.3 * T);     en = 1'b1;
+    #(20 * T);      en = 1'b0;
+    // the heavy-load mode: a full search, one cut short, and heavy_load moved while enabled
+    #(1.2 * T);     heavy_load = 1'b1;
+    #(1.1 * T);     en = 1'b1;
+    #(65 * T);      en = 1'b0;
+    #(2.4 * T);     en = 1'b1;
+    #(13.6 * T);    heavy_load = 1'b0;
+    #(3.1 * T);     en = 1'b0;
+    #(1.7 * T);     en = 1'b1;
     #(20 * T);
     $display("samples = %0d", samples);
     $display("unknown_outputs = %0d", unknown);

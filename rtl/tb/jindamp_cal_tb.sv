@@ -9,6 +9,7 @@ module jindamp_cal_tb;
   localparam int         N_SKIP = 5;         // the same with cal_en low
   localparam int         CAL_RISE = 3;       // cal rises at en's third clk edge (two-flop synchroniser)
   localparam int         CAL_FALL = 15;      // and falls at the edge that decides bit 0
+  localparam int         N_HL_MAX = 60;      // en to done in the heavy-load mode, at most
 
   // Figures printed by the transistor benches, typed in:
   localparam real IU_NA   = 20.10;           // unit current, nA (bench trimdac, iu_na, typical)
@@ -21,13 +22,34 @@ module jindamp_cal_tb;
   localparam real T_COMP_DR1 = 830.0;        // comparator's response to a code step, ns: the largest
                                              // crossing of bench dr1_comparator (extracted), 0.83 us
   localparam real T_COMP_MAX = 1500.0;       // and the limit of that bench, 1.5 us
+  // The heavy-load mode's comparator: the largest crossing of bench dr1_comparator with
+  // hl = 1 and 1 nF (slow_cold; the tail at 1/8 and the DAC at 1/3 of their current), 5.48 us
+  localparam real T_COMP_HL  = 5480.0;
 
-  logic       clk = 1'b0, en, cal_en = 1'b0;
+  logic       clk = 1'b0, en, cal_en = 1'b0, heavy_load = 1'b0;
   logic       comp;
-  logic       cal, done;
+  logic       cal, done, hl;
   logic [5:0] trim;
 
-  jindamp_cal dut (.clk, .en, .cal_en, .comp, .cal, .trim, .done);
+  jindamp_cal dut (.clk, .en, .cal_en, .heavy_load, .comp, .cal, .trim, .done, .hl);
+
+  // ---- the two modes' timing in clk edges after en's rise; K, W and R are read from the
+  // RTL, and the mode's en-to-done limit is checked on its own
+  bit heavy = 1'b0;                          // heavy_load set by enable() before en rises
+  bit mode  = 1'b0;                          // the mode of the running search: heavy at en's rise
+
+  function automatic int decide_edge(input bit m, input int j);  // edge that decides bit j
+    return m ? CAL_RISE + dut.W + (6 - j) * dut.K : CAL_RISE + (6 - j) * 2;
+  endfunction
+
+  function automatic int cal_fall(input bit m);
+    return m ? decide_edge(1'b1, 0) : CAL_FALL;
+  endfunction
+
+  function automatic int done_edge(input bit m, input bit ce);
+    if (!m) return ce ? N_CAL : N_SKIP;
+    return (ce ? cal_fall(1'b1) : CAL_RISE) + dut.R;
+  endfunction
 
   // ---- clock: runs while clk_run is set, and holds its level while not
   bit clk_run = 1'b1;
@@ -76,6 +98,9 @@ module jindamp_cal_tb;
   real t_en = 0.0;
   bit  check_time = 1'b1;                    // off while the clock is stopped on purpose
 
+  logic [5:0] trim_last = MID;               // trim at the edge before
+  int         bit_next;                      // the bit whose decision is due next
+
   always @(negedge en) n_edge = 0;
 
   always @(posedge clk) begin
@@ -83,37 +108,72 @@ module jindamp_cal_tb;
     if (!en) begin
       if (cal !== 1'b0 || done !== 1'b0 || trim !== MID)
         fail($sformatf("en low: cal %b done %b trim %b, not 0 0 100000", cal, done, trim));
+      if (hl !== heavy_load)
+        fail($sformatf("en low: hl %b, heavy_load %b", hl, heavy_load));
+      trim_last = MID;
     end else begin
       n_edge++;
+      if (hl !== mode)
+        fail($sformatf("edge %0d: hl %b, heavy_load was %b at en's rise", n_edge, hl, mode));
       if (cal_en) begin
-        if (cal !== (n_edge >= CAL_RISE && n_edge < CAL_FALL))
-          fail($sformatf("cal_en high, edge %0d: cal = %b", n_edge, cal));
-        if (done !== (n_edge >= N_CAL))
-          fail($sformatf("cal_en high, edge %0d: done = %b", n_edge, done));
+        if (cal !== (n_edge >= CAL_RISE && n_edge < cal_fall(mode)))
+          fail($sformatf("cal_en high, mode %b, edge %0d: cal = %b", mode, n_edge, cal));
+        if (done !== (n_edge >= done_edge(mode, 1'b1)))
+          fail($sformatf("cal_en high, mode %b, edge %0d: done = %b", mode, n_edge, done));
+
+        // trim moves only at a deciding edge, and there (bits 5 to 1) puts the next bit on trial
+        bit_next = 5;
+        while (bit_next >= 0 && decide_edge(mode, bit_next) < n_edge) bit_next--;
+        if (bit_next >= 0 && decide_edge(mode, bit_next) == n_edge) begin
+          if (bit_next > 0 && (trim & 6'((1 << bit_next) - 1)) !== 6'(1 << (bit_next - 1)))
+            fail($sformatf("mode %b, edge %0d decides bit %0d: trim %b", mode, n_edge,
+                           bit_next, trim));
+        end else if (trim !== trim_last) begin
+          fail($sformatf("mode %b, edge %0d decides no bit: trim %b to %b", mode, n_edge,
+                         trim_last, trim));
+        end
       end else begin
         if (cal !== 1'b0 || trim !== MID)
-          fail($sformatf("cal_en low, edge %0d: cal %b trim %b", n_edge, cal, trim));
-        if (done !== (n_edge >= N_SKIP))
-          fail($sformatf("cal_en low, edge %0d: done = %b", n_edge, done));
+          fail($sformatf("cal_en low, mode %b, edge %0d: cal %b trim %b", mode, n_edge, cal, trim));
+        if (done !== (n_edge >= done_edge(mode, 1'b0)))
+          fail($sformatf("cal_en low, mode %b, edge %0d: done = %b", mode, n_edge, done));
       end
+      trim_last = trim;
     end
+  end
+
+  // hl follows heavy_load at once while en is low and ignores it while en is high
+  always @(heavy_load) begin
+    #0.001;
+    if (!en && hl !== heavy_load) fail($sformatf("en low: hl %b, heavy_load %b", hl, heavy_load));
+    if (en && hl !== mode) fail($sformatf("en high: heavy_load to %b moved hl", heavy_load));
   end
 
   real n_done;
   int  n_max;
   always @(posedge done) begin
     n_done = ($realtime - t_en) / T;
-    n_max  = cal_en ? N_CAL : N_SKIP;
-    if (!en) fail("done rose with en low");
-    else if (check_time && (n_done <= n_max - 1 || n_done > n_max))
-      fail($sformatf("done %.3f periods after en, not within (%0d, %0d]", n_done, n_max - 1, n_max));
+    n_max  = done_edge(mode, cal_en);
+    if (!en) begin
+      fail("done rose with en low");
+    end else if (check_time) begin
+      if (n_done <= n_max - 1 || n_done > n_max)
+        fail($sformatf("mode %b: done %.3f periods after en, not within (%0d, %0d]", mode, n_done,
+                       n_max - 1, n_max));
+      if (mode && n_done > N_HL_MAX)
+        fail($sformatf("heavy-load mode: done %.3f periods after en, limit %0d", n_done, N_HL_MAX));
+    end
   end
 
-  // ---- en rises 0.3 T after a clk rise; en falls (asynchronously) and is checked at once
+  // ---- en rises 0.3 T after a clk rise, heavy_load set 0.1 T before; en falls
+  // (asynchronously) and is checked at once
   task automatic enable(input bit ce);
     cal_en = ce;
     @(posedge clk);
-    #(0.3 * T);
+    #(0.2 * T);
+    heavy_load = heavy;
+    #(0.1 * T);
+    mode = heavy;
     en = 1'b1;
     t_en = $realtime;
   endtask
@@ -123,6 +183,8 @@ module jindamp_cal_tb;
     #0.001;
     if (cal !== 1'b0 || done !== 1'b0 || trim !== MID)
       fail($sformatf("1 ps after en fell: cal %b done %b trim %b", cal, done, trim));
+    if (hl !== heavy_load)
+      fail($sformatf("1 ps after en fell: hl %b, heavy_load %b", hl, heavy_load));
   endtask
 
   task automatic wait_edges(input int n);
@@ -134,7 +196,7 @@ module jindamp_cal_tb;
   task automatic search(input int k16, output logic [5:0] code);
     x_mv = k16 * lsb_mv / 16.0;
     enable(1'b1);
-    wait_edges(N_CAL + 2);
+    wait_edges(done_edge(mode, 1'b1) + 2);
     code = trim;
     cases++;
     if (done !== 1'b1) fail($sformatf("x = %0d/16 LSB: no done", k16));
@@ -150,47 +212,67 @@ module jindamp_cal_tb;
                      where, k16, lsb_mv, code, want));
   endtask
 
-  // LSB = 2 Iu / gm1 (mV with Iu in nA and gm1 in uS)
-  real lsb_list[4]   = '{LSB_TYP, 2.0 * IU_NA / GM1_MIN, 2.0 * IU_NA / GM1_MAX, LSB_TYP};
+  // LSB = 2 Iu / gm1 (mV with Iu in nA and gm1 in uS). The heavy-load mode cuts the DAC's
+  // units and gm1 alike (both at 1/8 current, the pair in weak inversion), so its sweep
+  // is run at the typical LSB.
+  real lsb_list[5]   = '{LSB_TYP, 2.0 * IU_NA / GM1_MIN, 2.0 * IU_NA / GM1_MAX, LSB_TYP, LSB_TYP};
+  real t_comp_list[5] = '{T_COMP_DR1, T_COMP_DR1, T_COMP_DR1, T_COMP_MAX, T_COMP_HL};
+  bit  heavy_list[5] = '{1'b0, 1'b0, 1'b0, 1'b0, 1'b1};
   int  fall_edges[10] = '{1, 2, 3, 4, 8, 14, 15, 16, 17, 20};
   int  skip_k[3]     = '{-16 * 20 - 3, 7, 16 * 25 + 9};
   int  stop_edges[6] = '{2, 3, 4, 9, 14, 16};
+  int  toggle_edges[6] = '{1, 3, 4, 9, 15, 18};
+  bit  modes[2]      = '{1'b0, 1'b1};
   int  dec_k[2]      = '{16 * 10 + 5, -16 * 13 - 11};
+  // the mode's edges of the same cases, from K, W and R (set at time zero)
+  int  hl_fall_edges[14], hl_stop_edges[6], hl_toggle_edges[6];
 
   // ---- the checks
   logic [5:0] code, ref_code;
-  logic [7:0] held;
+  logic [8:0] held;
   logic [5:0] right, upper, flip;            // decision-edge cases: code, bits above j, bit j flipped
-  int         e_set;
+  int         e_set, e_dec;
   real        res;
   int         k_ref;
 
   initial begin
     #0 en = 1'b0;                            // X to 0 once every process waits: the reset at power-up
+    hl_fall_edges = '{1, 2, CAL_RISE, CAL_RISE + 1, CAL_RISE + dut.W, decide_edge(1'b1, 5) - 1,
+                      decide_edge(1'b1, 5), decide_edge(1'b1, 3) + 1, cal_fall(1'b1) - 1,
+                      cal_fall(1'b1), cal_fall(1'b1) + 1, done_edge(1'b1, 1'b1) - 1,
+                      done_edge(1'b1, 1'b1), done_edge(1'b1, 1'b1) + 3};
+    hl_stop_edges = '{2, CAL_RISE + 1, decide_edge(1'b1, 5) - 1, decide_edge(1'b1, 2) + 2,
+                      cal_fall(1'b1) + 1, done_edge(1'b1, 1'b1) - 1};
+    hl_toggle_edges = '{1, CAL_RISE, decide_edge(1'b1, 5) - 1, decide_edge(1'b1, 2),
+                        cal_fall(1'b1), done_edge(1'b1, 1'b1) + 1};
     #(2.2 * T);
 
     // 1. DR-3's sweep: the offset over the trim range and two LSB beyond, in LSB/16 steps,
     // at the LSB of the typical bench and at the ends of gm1's range; then once more at the
-    // typical LSB with the slowest comparator, which still shows the last bit at the middle edge.
+    // typical LSB with the slowest comparator, which still shows the last bit at the middle
+    // edge; and last in the heavy-load mode with its slower comparator.
     foreach (lsb_list[i]) begin
       lsb_mv = lsb_list[i];
-      t_comp = i < 3 ? T_COMP_DR1 : T_COMP_MAX;
+      t_comp = t_comp_list[i];
+      heavy  = heavy_list[i];
       for (int k = -34 * 16; k <= 34 * 16; k++) begin
         search(k, code);
-        check_code(k, code, "sweep");
+        check_code(k, code, heavy ? "sweep, heavy-load mode" : "sweep");
         if (k >= -32 * 16 && k <= 32 * 16) begin
           res = (x_mv - corr_mv(code, 1'b0, lsb_mv)) / lsb_mv;
           if (res < 0) res = -res;
           if (res > res_max) res_max = res;
           if (res > 0.5 + 1e-9)
-            fail($sformatf("x = %0d/16 LSB: residual %.4f LSB", k, res));
+            fail($sformatf("x = %0d/16 LSB, mode %b: residual %.4f LSB", k, heavy, res));
         end
       end
     end
     lsb_mv = LSB_TYP;
     t_comp = T_COMP_DR1;
+    heavy  = 1'b0;
 
-    // 2. en falls in the middle of a search (and later) and rises again.
+    // 2. en falls in the middle of a search (and later) and rises again; in the mode the
+    // next search alternates between the modes.
     foreach (fall_edges[i]) begin
       x_mv = -9.25 * lsb_mv;
       enable(1'b1);
@@ -202,105 +284,198 @@ module jindamp_cal_tb;
       search(k_ref, code);
       check_code(k_ref, code, $sformatf("after en fell at edge %0d", fall_edges[i]));
     end
-    // en falls with the clock stopped: the reset needs no clock edge
-    x_mv = 7.5 * lsb_mv;
-    enable(1'b1);
-    wait_edges(9);
-    clk_run = 1'b0;
-    #(0.8 * T);
-    disable_now();
-    #(2 * T);
-    clk_run = 1'b1;
-    k_ref = -16 * 21 - 5;
-    search(k_ref, code);
-    check_code(k_ref, code, "after en fell with the clock stopped");
-
-    // 3. cal_en low: no search, mid-scale kept, done after five periods.
-    foreach (skip_k[i]) begin
-      x_mv = skip_k[i] * lsb_mv / 16.0;
-      enable(1'b0);
-      wait_edges(N_SKIP + 6);
-      cases++;
-      if (trim !== MID || done !== 1'b1) fail($sformatf("cal_en low: trim %b done %b", trim, done));
-      @(posedge clk);
-      #(0.6 * T);
+    foreach (hl_fall_edges[i]) begin
+      x_mv = -9.25 * lsb_mv;
+      heavy = 1'b1;
+      enable(1'b1);
+      wait_edges(hl_fall_edges[i]);
+      #(0.6 * T - 2);
       disable_now();
+      repeat (2) @(posedge clk);
+      heavy = i % 2 == 0;
+      k_ref = 16 * 13 + 11;
+      search(k_ref, code);
+      check_code(k_ref, code, $sformatf("mode %b after en fell at edge %0d in the mode", heavy,
+                                        hl_fall_edges[i]));
     end
+    // en falls with the clock stopped: the reset needs no clock edge
+    foreach (modes[i]) begin
+      heavy = modes[i];
+      x_mv = 7.5 * lsb_mv;
+      enable(1'b1);
+      wait_edges(9);
+      clk_run = 1'b0;
+      #(0.8 * T);
+      disable_now();
+      #(2 * T);
+      clk_run = 1'b1;
+      k_ref = -16 * 21 - 5;
+      search(k_ref, code);
+      check_code(k_ref, code, $sformatf("mode %b, after en fell with the clock stopped", heavy));
+    end
+    heavy = 1'b0;
+
+    // 3. cal_en low: no search, mid-scale kept, done after five periods (R + 3 in the mode).
+    foreach (modes[m]) begin
+      heavy = modes[m];
+      foreach (skip_k[i]) begin
+        x_mv = skip_k[i] * lsb_mv / 16.0;
+        enable(1'b0);
+        wait_edges(done_edge(heavy, 1'b0) + 6);
+        cases++;
+        if (trim !== MID || done !== 1'b1 || hl !== heavy)
+          fail($sformatf("cal_en low, mode %b: trim %b done %b hl %b", heavy, trim, done, hl));
+        @(posedge clk);
+        #(0.6 * T);
+        disable_now();
+      end
+    end
+    heavy = 1'b0;
 
     // 4. The clock stopped in a search, at either level, and restarted.
-    k_ref = 16 * 5 + 9;
-    search(k_ref, ref_code);
-    check_code(k_ref, ref_code, "before the clock stops");
-    foreach (stop_edges[i]) begin
-      x_mv = k_ref * lsb_mv / 16.0;
-      enable(1'b1);
-      wait_edges(stop_edges[i]);
-      if (i % 2) @(negedge clk);             // stop low, else high
-      check_time = 1'b0;
-      clk_run = 1'b0;
-      held = {cal, trim, done};
-      repeat (40) begin
-        #(0.25 * T);
-        if ({cal, trim, done} !== held)
-          fail($sformatf("clock stopped after edge %0d: outputs moved", stop_edges[i]));
+    foreach (modes[m]) begin
+      heavy = modes[m];
+      k_ref = 16 * 5 + 9;
+      search(k_ref, ref_code);
+      check_code(k_ref, ref_code, $sformatf("mode %b, before the clock stops", heavy));
+      foreach (stop_edges[i]) begin
+        x_mv = k_ref * lsb_mv / 16.0;
+        enable(1'b1);
+        wait_edges(heavy ? hl_stop_edges[i] : stop_edges[i]);
+        if (i % 2) @(negedge clk);           // stop low, else high
+        check_time = 1'b0;
+        clk_run = 1'b0;
+        held = {cal, trim, done, hl};
+        repeat (40) begin
+          #(0.25 * T);
+          if ({cal, trim, done, hl} !== held)
+            fail($sformatf("mode %b, clock stopped after edge %0d: outputs moved", heavy,
+                           heavy ? hl_stop_edges[i] : stop_edges[i]));
+        end
+        clk_run = 1'b1;
+        wait_edges(done_edge(heavy, 1'b1) + 2);
+        cases++;
+        if (done !== 1'b1 || trim !== ref_code)
+          fail($sformatf("mode %b, clock stopped after edge %0d: code %b, %b without the stop",
+                         heavy, heavy ? hl_stop_edges[i] : stop_edges[i], trim, ref_code));
+        @(posedge clk);
+        #(0.6 * T);
+        disable_now();
+        check_time = 1'b1;
       end
-      clk_run = 1'b1;
-      wait_edges(N_CAL + 2);
+    end
+    heavy = 1'b0;
+
+    // 5. comp changes between the periods of a bit. Bit j is set at the edge that decides bit
+    // j + 1 (cal's rise for bit 5) and decided at decide_edge() from comp at that edge; comp
+    // at the edges between, and in the mode during the wait W, is not read. These cases
+    // look at which edge reads comp, so the comparator keeps its normal delay in the mode.
+    foreach (modes[m]) begin
+      heavy = modes[m];
+      foreach (dec_k[n]) begin
+        for (int j = 5; j >= 0; j--) begin
+          e_set = j == 5 ? CAL_RISE : decide_edge(heavy, j + 1);
+          e_dec = decide_edge(heavy, j);
+          right = floor_code(dec_k[n]);
+          upper = right & ~6'((1 << (j + 1)) - 1);
+          flip  = upper | (right[j] ? 6'((1 << j) - 1) : 6'(1 << j));
+
+          // (a) wrong through every period but the last half before the deciding edge
+          x_mv = dec_k[n] * lsb_mv / 16.0;
+          enable(1'b1);
+          wait_edges(e_set);
+          comp_wrong = 1'b1;
+          wait_edges(e_dec - 1);
+          #(0.5 * T - 1);
+          comp_wrong = 1'b0;
+          wait_edges(done_edge(heavy, 1'b1) + 2);
+          cases++;
+          if (trim !== right)
+            fail($sformatf("mode %b, bit %0d, comp wrong until after the middle edge: code %b, not %b",
+                           heavy, j, trim, right));
+          @(posedge clk);
+          #(0.6 * T);
+          disable_now();
+
+          // (b) right at the middle edges, wrong around the deciding edge: that bit goes the
+          // other way and the bits after it follow the offset (all ones or all zeros)
+          enable(1'b1);
+          wait_edges(e_dec - 1);
+          #(0.5 * T - 2);
+          comp_wrong = 1'b1;
+          @(posedge clk);
+          #1;
+          comp_wrong = 1'b0;
+          wait_edges(done_edge(heavy, 1'b1) + 2);
+          cases++;
+          if (trim !== flip)
+            fail($sformatf("mode %b, bit %0d, comp wrong at the deciding edge: code %b, not %b",
+                           heavy, j, trim, flip));
+          @(posedge clk);
+          #(0.6 * T);
+          disable_now();
+        end
+      end
+    end
+    heavy = 1'b0;
+
+    // 6. heavy_load is taken at en's rise. (a) It changes 1 ns before en rises and back 1 ns
+    // after: the new value holds for the whole search.
+    foreach (modes[m]) begin
+      k_ref = 16 * 7 + 3;
+      x_mv = k_ref * lsb_mv / 16.0;
+      heavy = modes[m];
+      heavy_load = ~heavy;
+      cal_en = 1'b1;
+      @(posedge clk);
+      #(0.3 * T - 1);
+      heavy_load = heavy;
+      #1;
+      mode = heavy;
+      en = 1'b1;
+      t_en = $realtime;
+      #1;
+      heavy_load = ~heavy;
+      wait_edges(done_edge(heavy, 1'b1) + 2);
       cases++;
-      if (done !== 1'b1 || trim !== ref_code)
-        fail($sformatf("clock stopped after edge %0d: code %b, %b without the stop",
-                       stop_edges[i], trim, ref_code));
+      if (hl !== heavy || done !== 1'b1)
+        fail($sformatf("heavy_load %b only around en's rise: hl %b done %b", heavy, hl, done));
+      check_code(k_ref, trim, $sformatf("heavy_load %b only around en's rise", heavy));
       @(posedge clk);
       #(0.6 * T);
       disable_now();
-      check_time = 1'b1;
+      heavy_load = 1'b0;
     end
 
-    // 5. comp changes between the two periods of a bit. Bit j is set at edge 3 + 2(5 - j) and
-    // decided at edge 5 + 2(5 - j) from comp at that edge; comp at the edge between is not read.
-    foreach (dec_k[m]) begin
-      for (int j = 5; j >= 0; j--) begin
-        e_set = CAL_RISE + 2 * (5 - j);
-        right = floor_code(dec_k[m]);
-        upper = right & ~6'((1 << (j + 1)) - 1);
-        flip  = upper | (right[j] ? 6'((1 << j) - 1) : 6'(1 << j));
-
-        // (a) wrong through the first period and the middle edge, right at the deciding edge
-        x_mv = dec_k[m] * lsb_mv / 16.0;
+    // (b) heavy_load changes while enabled, in every phase of the search: ignored until
+    // en falls, then taken by the next enable.
+    foreach (modes[m]) begin
+      foreach (hl_toggle_edges[i]) begin
+        k_ref = -16 * 17 - 9;
+        x_mv = k_ref * lsb_mv / 16.0;
+        heavy = modes[m];
         enable(1'b1);
-        wait_edges(e_set);
-        comp_wrong = 1'b1;
-        @(posedge clk);
+        wait_edges(heavy ? hl_toggle_edges[i] : toggle_edges[i]);
         #(0.5 * T);
-        comp_wrong = 1'b0;
-        wait_edges(N_CAL + 2);
+        heavy_load = ~heavy;
+        wait_edges(done_edge(heavy, 1'b1) + 2);
         cases++;
-        if (trim !== right)
-          fail($sformatf("bit %0d, comp wrong until after the middle edge: code %b, not %b",
-                         j, trim, right));
+        if (hl !== heavy)
+          fail($sformatf("mode %b: heavy_load changed at edge %0d reached hl", heavy,
+                         heavy ? hl_toggle_edges[i] : toggle_edges[i]));
+        check_code(k_ref, trim, $sformatf("mode %b, heavy_load changed at edge %0d", heavy,
+                                          heavy ? hl_toggle_edges[i] : toggle_edges[i]));
         @(posedge clk);
         #(0.6 * T);
         disable_now();
 
-        // (b) right at the middle edge, wrong around the deciding edge: that bit goes the
-        // other way and the bits after it follow the offset (all ones or all zeros)
-        enable(1'b1);
-        wait_edges(e_set + 1);
-        #(0.5 * T - 2);
-        comp_wrong = 1'b1;
-        @(posedge clk);
-        #1;
-        comp_wrong = 1'b0;
-        wait_edges(N_CAL + 2);
-        cases++;
-        if (trim !== flip)
-          fail($sformatf("bit %0d, comp wrong at the deciding edge: code %b, not %b",
-                         j, trim, flip));
-        @(posedge clk);
-        #(0.6 * T);
-        disable_now();
+        heavy = ~heavy;                      // the value left on the pin
+        search(k_ref, code);
+        check_code(k_ref, code, $sformatf("mode %b, the enable after the change", heavy));
       end
     end
+    heavy = 1'b0;
+    heavy_load = 1'b0;
 
     $display("cases = %0d", cases);
     $display("residual_max_lsb = %.4f", res_max);

@@ -3,7 +3,7 @@
 * step * (tau/Tr) * (exp(Tr/tau) - 1) * exp(-(t - ts)/tau); from the input's
 * midpoint (ts + Tr/2) it reaches a fraction b of the step after
 * tau * ln((tau/Tr) * (exp(Tr/tau) - 1) / b) - Tr/2:
-* 1.72696 us for 0.1 %, 2.30260 us for 0.01 %, on both edges.
+* 1.15131 us for 1 %, 1.72696 us for 0.1 %, 2.30260 us for 0.01 %, on both edges.
 .param tau=0.25u
 Vinp inp 0 pwl(0 0.2 1u 0.2 1.01u 0.4 11u 0.4 11.01u 0.2)
 R1   inp out 1k

@@ -4,6 +4,8 @@
 
 - Unity-gain follower for 10 kOhm in parallel with 100 pF; phase margin 56 deg or more
   from 47 pF to 220 pF
+- Heavy-load mode (HEAVY_LOAD high) for 220 pF to 1 nF: the input pair's tail at about
+  1/9 of its current, @HLUGB@ MHz or more into 1 nF, trimmed in the mode
 - Unity-gain bandwidth 2.4 MHz or more over process, 1.08 to 1.32 V and -40 to 125 C
 - Offset trimmed at every enable: a 6-bit current DAC set by an on-chip successive-
   approximation search, about 0.13 mV a step at 27 C; 17 clock periods from EN to DONE
@@ -24,6 +26,15 @@ as a comparator and searches the code of a 6-bit current DAC in the first stage'
 MSB first; it then closes the loop and raises DONE. The amplifier's input offset after
 calibration is a fraction of one DAC step.
 
+A load above 220 pF needs the heavy-load mode. With HEAVY_LOAD high at EN's rise, the
+bias block runs the input pair's tail at about 1/9 of its current, which lowers gm1 and
+with it the unity-gain frequency, so that the output pole of a 1 nF load stays above it.
+The trim DAC and its start-up detector run at about 1/3, which keeps the trim range wide
+enough for the mode's larger raw offset, and the second stage's sink at about 0.6, which
+keeps the input range down to 0.2 V. The output stage and the DFC block are unchanged.
+The search then runs at these currents, with eight clock periods a bit, since a code
+found at full current would not hold at the lower ones.
+
 ## Block diagram
 
 ```
@@ -39,7 +50,9 @@ calibration is a fraction of one DAC step.
      TRIM DAC: 64 units of 20 nA, bit k = 2^k units steered to v1 (1) or d1 (0);
                a half-LSB unit into d1 only during the search
  IBIAS (5 uA) -> BIAS -> every gate line;  EN low: every branch off
- CLK, EN, CAL_EN -> CALIBRATION LOGIC (successive approximation) -> cal, TRIM[5:0], DONE
+                 HEAVY_LOAD (latched at EN's rise): tail 1/8, DAC line 1/3, stage 2 0.6
+ CLK, EN, CAL_EN, HEAVY_LOAD -> CALIBRATION LOGIC (successive approximation)
+                 -> cal, TRIM[5:0], DONE, hl
                  COMP <- NAND(OUT, cal)
 ```
 
@@ -56,20 +69,29 @@ calibration is a fraction of one DAC step.
 | EN | digital | in | VSS / VDD | enable; low: every bias branch off, the logic reset (code 100000, DONE low) |
 | CLK | digital | in | 1 MHz, VSS / VDD | calibration clock; without it DONE never rises |
 | CAL_EN | digital | in | VSS / VDD | high at EN's rise: calibrate; low: keep mid-scale 100000 |
+| HEAVY_LOAD | digital | in | VSS / VDD | high at EN's rise: the heavy-load mode until EN falls; a change while EN is high takes effect at the next enable |
 | DONE | digital | out | VSS / VDD | high once the amplifier is trimmed and compensated again |
 | TRIM[5:0] | digital | out | VSS / VDD | the trim code, for observation |
 
 ## Operating conditions
 
-| parameter | min | typ | max | unit |
-|---|---|---|---|---|
-| Supply voltage VDD | 1.08 | 1.2 | 1.32 | V |
-| Junction temperature | -40 | 27 | 125 | C |
-| Input common mode (follower) | 0.2 | 0.3 | 0.4 | V |
-| Load resistance, to 0.3 V | 10 | | | kOhm |
-| Load capacitance (with 10 kOhm) | 47 | 100 | 220 | pF |
-| Bias current into IBIAS | | 5 | | uA |
-| Calibration clock CLK | | 1 | | MHz |
+| parameter | mode | min | typ | max | unit |
+|---|---|---|---|---|---|
+| Supply voltage VDD | both | 1.08 | 1.2 | 1.32 | V |
+| Junction temperature | both | -40 | 27 | 125 | C |
+| Input common mode (follower) | both | 0.2 | 0.3 | 0.4 | V |
+| Load resistance, to 0.3 V | both | 10 | | | kOhm |
+| Load capacitance (with 10 kOhm) | normal (HEAVY_LOAD low) | 47 | 100 | 220 | pF |
+| Load capacitance (with 10 kOhm) | heavy-load (HEAVY_LOAD high) | 220 | 1000 | 1000 | pF |
+| Bias current into IBIAS | both | | 5 | | uA |
+| Calibration clock CLK | both | | 1 | | MHz |
+
+The calibration clock's allowed range in each mode is in the table below. Its low end
+keeps EN to DONE within the specified time (20 us in the normal mode, 60 us in the
+heavy-load mode). Its high end comes from the periods that the logic gives each step.
+Each bit must outlast the comparator's slowest decision, and the wait between the
+reconnection and DONE must outlast the output's return to within 0.1 mV of its final
+value, so that the offset holds when DONE rises. HEAVY_LOAD must be stable when EN rises.
 
 ## Electrical characteristics
 
@@ -112,12 +134,25 @@ line is the specification's 25 nV/rtHz at 100 kHz:
 
 ![noise](datasheet_noise.png)
 
-Phase margin against load capacitance, with 10 kOhm (datasheet run). With 470 pF the
-loop broken at M5's gate (Cm1's loop around the second and output stages) fails the
-project's stability rule at every corner, and the follower overshoots a 10 mV step by 19
-to 33% (table): 470 pF is outside the operating conditions.
+Phase margin against load capacitance, with 10 kOhm, in both modes (datasheet runs).
+In the normal mode, with 470 pF the loop broken at M5's gate (Cm1's loop around the
+second and output stages) fails the project's stability rule at every corner, and the
+follower overshoots a 10 mV step by 19 to 33% (table): above 220 pF the heavy-load mode
+is needed. In the heavy-load mode that loop is conditionally stable. Its phase passes
+beyond -180 deg below its unity-gain frequency and comes back while the gain is still
+more than 10 dB above unity, which the table gives, and the large-signal runs (the
+reconnection with OUT at either rail, the 0.2 V step) leave no ringing.
 
 ![phase margin against load](datasheet_pm_load.png)
+
+With 2.2 nF in the heavy-load mode the phase margin falls to 35 to 50 deg over the
+corners (table), so the mode's conditions stop at 1 nF.
+
+The heavy-load mode's 0.2 V step into 10 kOhm || 1 nF at the four corners (datasheet
+run, heavy-load; code at mid-scale, not calibrated, so each level carries its corner's
+offset):
+
+![heavy-load step](datasheet_step_heavy.png)
 
 The calibration sequence at enable: OUT, the trim code and EN, cal and DONE against time
 (sign-off run, whole bench, typical corner, mismatch seed 1):
@@ -134,6 +169,11 @@ COMP = 1. After bit 0, cal falls (loop closed, half unit off) and DONE rises two
 later: 17 periods from EN to DONE (5 with CAL_EN low). Hold INP at the operating common
 mode while cal is high; the offset after calibration then lies within half a step of
 zero, plus the comparator's difference from the follower (about 0.1 mV).
+
+In the heavy-load mode the sequence is the same at other lengths: the first bit waits
+one period more for the DAC line to start, each bit takes eight periods and DONE rises
+six periods after cal falls, 58 periods from EN to DONE at most (9 with CAL_EN low).
+HEAVY_LOAD is read while EN is low and held from EN's rise until EN falls.
 
 ## Layout
 

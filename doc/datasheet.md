@@ -5,6 +5,8 @@
 
 - Unity-gain follower for 10 kOhm in parallel with 100 pF; phase margin 56 deg or more
   from 47 pF to 220 pF
+- Heavy-load mode (HEAVY_LOAD high) for 220 pF to 1 nF: the input pair's tail at about
+  1/9 of its current, 0.39 MHz or more into 1 nF, trimmed in the mode
 - Unity-gain bandwidth 2.4 MHz or more over process, 1.08 to 1.32 V and -40 to 125 C
 - Offset trimmed at every enable: a 6-bit current DAC set by an on-chip successive-
   approximation search, about 0.13 mV a step at 27 C; 17 clock periods from EN to DONE
@@ -25,6 +27,15 @@ as a comparator and searches the code of a 6-bit current DAC in the first stage'
 MSB first; it then closes the loop and raises DONE. The amplifier's input offset after
 calibration is a fraction of one DAC step.
 
+A load above 220 pF needs the heavy-load mode. With HEAVY_LOAD high at EN's rise, the
+bias block runs the input pair's tail at about 1/9 of its current, which lowers gm1 and
+with it the unity-gain frequency, so that the output pole of a 1 nF load stays above it.
+The trim DAC and its start-up detector run at about 1/3, which keeps the trim range wide
+enough for the mode's larger raw offset, and the second stage's sink at about 0.6, which
+keeps the input range down to 0.2 V. The output stage and the DFC block are unchanged.
+The search then runs at these currents, with eight clock periods a bit, since a code
+found at full current would not hold at the lower ones.
+
 ## Block diagram
 
 ```
@@ -40,7 +51,9 @@ calibration is a fraction of one DAC step.
      TRIM DAC: 64 units of 20 nA, bit k = 2^k units steered to v1 (1) or d1 (0);
                a half-LSB unit into d1 only during the search
  IBIAS (5 uA) -> BIAS -> every gate line;  EN low: every branch off
- CLK, EN, CAL_EN -> CALIBRATION LOGIC (successive approximation) -> cal, TRIM[5:0], DONE
+                 HEAVY_LOAD (latched at EN's rise): tail 1/8, DAC line 1/3, stage 2 0.6
+ CLK, EN, CAL_EN, HEAVY_LOAD -> CALIBRATION LOGIC (successive approximation)
+                 -> cal, TRIM[5:0], DONE, hl
                  COMP <- NAND(OUT, cal)
 ```
 
@@ -57,20 +70,29 @@ calibration is a fraction of one DAC step.
 | EN | digital | in | VSS / VDD | enable; low: every bias branch off, the logic reset (code 100000, DONE low) |
 | CLK | digital | in | 1 MHz, VSS / VDD | calibration clock; without it DONE never rises |
 | CAL_EN | digital | in | VSS / VDD | high at EN's rise: calibrate; low: keep mid-scale 100000 |
+| HEAVY_LOAD | digital | in | VSS / VDD | high at EN's rise: the heavy-load mode until EN falls; a change while EN is high takes effect at the next enable |
 | DONE | digital | out | VSS / VDD | high once the amplifier is trimmed and compensated again |
 | TRIM[5:0] | digital | out | VSS / VDD | the trim code, for observation |
 
 ## Operating conditions
 
-| parameter | min | typ | max | unit |
-|---|---|---|---|---|
-| Supply voltage VDD | 1.08 | 1.2 | 1.32 | V |
-| Junction temperature | -40 | 27 | 125 | C |
-| Input common mode (follower) | 0.2 | 0.3 | 0.4 | V |
-| Load resistance, to 0.3 V | 10 | | | kOhm |
-| Load capacitance (with 10 kOhm) | 47 | 100 | 220 | pF |
-| Bias current into IBIAS | | 5 | | uA |
-| Calibration clock CLK | | 1 | | MHz |
+| parameter | mode | min | typ | max | unit |
+|---|---|---|---|---|---|
+| Supply voltage VDD | both | 1.08 | 1.2 | 1.32 | V |
+| Junction temperature | both | -40 | 27 | 125 | C |
+| Input common mode (follower) | both | 0.2 | 0.3 | 0.4 | V |
+| Load resistance, to 0.3 V | both | 10 | | | kOhm |
+| Load capacitance (with 10 kOhm) | normal (HEAVY_LOAD low) | 47 | 100 | 220 | pF |
+| Load capacitance (with 10 kOhm) | heavy-load (HEAVY_LOAD high) | 220 | 1000 | 1000 | pF |
+| Bias current into IBIAS | both | | 5 | | uA |
+| Calibration clock CLK | both | | 1 | | MHz |
+
+The calibration clock's allowed range in each mode is in the table below. Its low end
+keeps EN to DONE within the specified time (20 us in the normal mode, 60 us in the
+heavy-load mode). Its high end comes from the periods that the logic gives each step.
+Each bit must outlast the comparator's slowest decision, and the wait between the
+reconnection and DONE must outlast the output's return to within 0.1 mV of its final
+value, so that the offset holds when DONE rises. HEAVY_LOAD must be stable when EN rises.
 
 ## Electrical characteristics
 
@@ -83,24 +105,24 @@ ngspice with the drawn first stage and trim DAC extracted (Magic, capacitance on
 the bias, second stage, output stage and DFC block as schematics; **model** = the Python
 model (model/), its parameters from block simulations at the same corner; **RTL** = the
 logic's bench in Icarus; **flow** = the kit's stock OpenROAD flow. Runs: **sign-off** =
-signoff run signoff/jindamp.toml on the circuits, benches and model of commit da26112, 2026-12-25, 10:11 to 11:04 UTC (SIGNOFF PASS); **datasheet** = signoff sim sweeps/datasheet.toml (make datasheet's benches) at the four corners on commit da26112, 2026-12-25, 11:05 to 11:19 UTC.
+signoff run signoff/jindamp.toml of 2026-12-25, 18:10 to 18:50 UTC (SIGNOFF PASS); **datasheet** = the datasheet's benches (make datasheet) of 2026-12-25, 18:10 to 18:55 UTC, and recon in the normal mode at 19:00 UTC.
 
 | parameter | conditions | min | typ | max | unit | source | run |
 |---|---|---|---|---|---|---|---|
 | **Open loop and stability** | | | | | | | |
 | DC open-loop gain | follower, 10 kOhm \|\| 100 pF to 0.3 V | 90.5 | 96.4 | 100 | dB | ext. | sign-off |
 | Unity-gain bandwidth | follower, 10 kOhm \|\| 100 pF to 0.3 V | 2.41 | 3.72 | 5.6 | MHz | ext. | sign-off |
-| Phase margin | follower, 10 kOhm \|\| 100 pF to 0.3 V | 70.1 | 73.5 | 76.7 | deg | ext. | sign-off |
-| Phase margin, 10 seeds a corner | follower, 10 kOhm \|\| 100 pF to 0.3 V | 68.3 | 73.9 | 78.6 | deg | ext. | sign-off |
-| Gain margin | follower, 10 kOhm \|\| 100 pF to 0.3 V | 11.9 | 14.3 | 16.7 | dB | ext. | sign-off |
-| Phase margin, CL = 47 pF | follower, 10 kOhm | 76.9 | 79.1 | 81.5 | deg | ext. | datasheet |
-| Phase margin, CL = 100 pF | follower, 10 kOhm | 70.1 | 73.5 | 76.7 | deg | ext. | datasheet |
-| Phase margin, CL = 220 pF | follower, 10 kOhm | 56.1 | 61.6 | 66.2 | deg | ext. | datasheet |
-| Phase margin, CL = 470 pF | follower, 10 kOhm: fails the stability rules (the loop broken at M5's gate) at typical, slow_cold, slow_hot, fast_cold | - | - | - | deg | ext. | datasheet |
+| Phase margin | follower, 10 kOhm \|\| 100 pF to 0.3 V | 70.1 | 73.5 | 76.5 | deg | ext. | sign-off |
+| Phase margin, 10 seeds a corner | follower, 10 kOhm \|\| 100 pF to 0.3 V | 69.3 | 73.6 | 77.7 | deg | ext. | sign-off |
+| Gain margin | follower, 10 kOhm \|\| 100 pF to 0.3 V | 11.8 | 14.3 | 16.7 | dB | ext. | sign-off |
+| Phase margin, CL = 47 pF | follower, 10 kOhm | 76.9 | 79.1 | 81.4 | deg | ext. | datasheet |
+| Phase margin, CL = 100 pF | follower, 10 kOhm | 70.1 | 73.5 | 76.5 | deg | ext. | datasheet |
+| Phase margin, CL = 220 pF | follower, 10 kOhm | 56 | 61.5 | 65.8 | deg | ext. | datasheet |
+| Phase margin, CL = 470 pF | follower, 10 kOhm: fails the stability rules at typical, slow_cold, slow_hot, fast_cold | - | - | - | deg | ext. | datasheet |
 | Supply rejection (PSRR), DC | follower, referred to the input | 63.5 | 68.1 | 70.9 | dB | ext. | datasheet |
 | Supply rejection (PSRR), 100 kHz | follower, referred to the input | 59.8 | 65.5 | 69.5 | dB | ext. | datasheet |
-| Common-mode rejection (CMRR), DC | open loop at 0.3 V | 73.9 | 78.8 | 102 | dB | ext. | datasheet |
-| Common-mode rejection (CMRR), 100 kHz | open loop at 0.3 V | 73.9 | 78.7 | 92.8 | dB | ext. | datasheet |
+| Common-mode rejection (CMRR), DC | open loop at 0.3 V | 73.9 | 78.8 | 103 | dB | ext. | datasheet |
+| Common-mode rejection (CMRR), 100 kHz | open loop at 0.3 V | 73.8 | 78.7 | 92.8 | dB | ext. | datasheet |
 | **Output** | | | | | | | |
 | Output swing, low | 10 kOhm to 0.3 V, gain 6 dB below its 0.3 V value | 0.105 | 0.112 | 0.119 | V | ext. | datasheet |
 | Output swing, high | 10 kOhm to 0.3 V, gain 6 dB below its 0.3 V value | 0.929 | 1.06 | 1.18 | V | ext. | datasheet |
@@ -111,13 +133,13 @@ signoff run signoff/jindamp.toml on the circuits, benches and model of commit da
 | Settling to 0.1%, 0.2 V step, falling | follower, 10 kOhm \|\| 100 pF to 0.3 V | 0.361 | 0.649 | 1.04 | us | ext. | datasheet |
 | Settling to 0.01%, 0.2 V step, rising | follower, 10 kOhm \|\| 100 pF to 0.3 V | 1.03 | 1.47 | 2.07 | us | ext. | datasheet |
 | Settling to 0.01%, 0.2 V step, falling | follower, 10 kOhm \|\| 100 pF to 0.3 V | 1.02 | 1.43 | 1.98 | us | ext. | datasheet |
-| Overshoot, 10 mV step | follower, 10 kOhm \|\| 100 pF to 0.3 V | 0.142 | 0.253 | 0.388 | % | ext. | datasheet |
-| Overshoot, 10 mV step, CL = 470 pF | follower, 10 kOhm | 19.2 | 25.4 | 33.5 | % | ext. | datasheet |
+| Overshoot, 10 mV step | follower, 10 kOhm \|\| 100 pF to 0.3 V | 0.141 | 0.252 | 0.387 | % | ext. | datasheet |
+| Overshoot, 10 mV step, CL = 470 pF | follower, 10 kOhm | 20.1 | 25.5 | 33.6 | % | ext. | datasheet |
 | Error after the 0.2 V step | follower, 10 kOhm \|\| 100 pF to 0.3 V | -0.0282 | 0.0365 | 0.0365 | mV | ext. | sign-off |
 | **Offset and trim** | | | | | | | |
-| Input offset before trim | follower at 0.3 V, 80 seeds | -1.31 | -0.0467 | 0.971 | mV | ext. | sign-off |
-| Input offset after calibration | follower at 0.3 V, 80 seeds | -0.0737 | 0.0107 | 0.119 | mV | ext. | sign-off |
-| Offset drift after calibration | 27 C trim, -40 to 125 C, 20 seeds | 0.0731 | 1.61 | 4.9 | uV/C | ext. | sign-off |
+| Input offset before trim | follower at 0.3 V, 80 seeds | -1.59 | -0.0805 | 1.63 | mV | ext. | sign-off |
+| Input offset after calibration | follower at 0.3 V, 80 seeds | -0.114 | -0.00137 | 0.118 | mV | ext. | sign-off |
+| Offset drift after calibration | 27 C trim, -40 to 125 C, 20 seeds | 0.23 | 2.16 | 6.61 | uV/C | ext. | sign-off |
 | Share of seeds within +-0.6 mV after calibration | 10,000 seeds a corner | 100 | 100 | 100 | % | model | sign-off |
 | Trim step (LSB), input-referred | 6-bit DAC, 64 codes | 0.0819 | 0.135 | 0.168 | mV | model | sign-off |
 | Calibration time, EN to DONE | 1 MHz clock, CAL_EN high, EN 0.2 us before a CLK edge, 80 seeds | 16.2 | 16.2 | 16.2 | us | ext. | sign-off |
@@ -128,22 +150,58 @@ signoff run signoff/jindamp.toml on the circuits, benches and model of commit da
 | Input noise density, 100 kHz | follower, .noise estimate | 13.9 | 17.7 | 23.5 | nV/rtHz | ext. | sign-off |
 | **Supply** | | | | | | | |
 | Supply current | EN high, follower at 0.3 V, typical corner | - | 0.592 | - | mA | ext. | sign-off |
-| Supply current, EN low | every branch off | 8.51 | 12.5 | 162 | nA | ext. | datasheet |
+| Supply current, EN low | every branch off | 7.81 | 12.9 | 165 | nA | ext. | datasheet |
 | Current into IBIAS, EN low | the 5 uA reference left on | 5.11 | 5.12 | 5.13 | uA | ext. | datasheet |
-| Bias start-up, every branch within 2% | EN step | 1.14 | 1.41 | 1.74 | us | ext. | sign-off |
+| Bias start-up, every branch within 2% | EN step | 1.13 | 1.42 | 1.75 | us | ext. | sign-off |
 | **Model** | | | | | | | |
-| Unity-gain bandwidth (model) | follower, 10 kOhm \|\| 100 pF to 0.3 V | 2.41 | 3.69 | 5.52 | MHz | model | sign-off |
-| Model against transistors, unity-gain bandwidth | absolute error | 0.0289 | 0.602 | 1.28 | % | model | sign-off |
-| Phase margin (model) | follower, 10 kOhm \|\| 100 pF to 0.3 V | 75.2 | 77.3 | 78.9 | deg | model | sign-off |
-| Damping of the inner pole pair (model) | follower, 10 kOhm \|\| 100 pF to 0.3 V | 0.61 | 0.782 | 0.782 |  | model | sign-off |
+| Unity-gain bandwidth (model) | follower, 10 kOhm \|\| 100 pF to 0.3 V | 2.41 | 3.7 | 5.53 | MHz | model | sign-off |
+| Model against transistors, unity-gain bandwidth | absolute error | 0.0396 | 0.594 | 1.27 | % | model | sign-off |
+| Phase margin (model) | follower, 10 kOhm \|\| 100 pF to 0.3 V | 75.1 | 77.3 | 78.8 | deg | model | sign-off |
+| Damping of the inner pole pair (model) | follower, 10 kOhm \|\| 100 pF to 0.3 V | 0.571 | 0.77 | 0.77 |  | model | sign-off |
+| **Heavy-load mode** | | | | | | | |
+| DC open-loop gain | follower, 10 kOhm \|\| 1 nF to 0.3 V | 91 | 98.6 | 104 | dB | ext. | sign-off |
+| Unity-gain bandwidth | follower, 10 kOhm \|\| 1 nF to 0.3 V | 0.396 | 0.576 | 0.835 | MHz | ext. | sign-off |
+| Phase margin | follower, 10 kOhm \|\| 1 nF to 0.3 V | 63.6 | 68.8 | 71.7 | deg | ext. | sign-off |
+| Phase margin, 10 seeds a corner | follower, 10 kOhm \|\| 1 nF to 0.3 V | 58.6 | 68.7 | 74.1 | deg | ext. | sign-off |
+| Loop broken at M5's gate: least gain where its phase lies beyond -180 deg | follower, 10 kOhm \|\| 1 nF to 0.3 V, 10 seeds a corner | 17.1 | 22.4 | 30.3 | dB | ext. | sign-off |
+| Loop broken at M5's gate: gain margin | follower, 10 kOhm \|\| 1 nF to 0.3 V, 10 seeds a corner | 32.6 | 34.9 | 36.7 | dB | ext. | sign-off |
+| Phase margin, CL = 220 pF | follower, 10 kOhm | 81.8 | 82.6 | 83.9 | deg | ext. | datasheet, heavy-load |
+| Phase margin, CL = 470 pF | follower, 10 kOhm | 76.9 | 79 | 80.4 | deg | ext. | datasheet, heavy-load |
+| Phase margin, CL = 1000 pF | follower, 10 kOhm | 63.6 | 68.8 | 71.7 | deg | ext. | datasheet, heavy-load |
+| Phase margin, CL = 2200 pF | follower, 10 kOhm | 35.2 | 41.9 | 49.9 | deg | ext. | datasheet, heavy-load |
+| Slew rate, rising | follower, 1 nF, 0.2 to 0.4 V, 10% to 90% | 0.164 | 0.193 | 0.231 | V/us | ext. | datasheet, heavy-load |
+| Slew rate, falling | follower, 1 nF, 0.4 to 0.2 V, 90% to 10% | 0.155 | 0.188 | 0.226 | V/us | ext. | datasheet, heavy-load |
+| Settling to 1%, 0.2 V step, rising | follower, 1 nF | 1.61 | 2.02 | 2.58 | us | ext. | datasheet, heavy-load |
+| Settling to 1%, 0.2 V step, falling | follower, 1 nF | 1.59 | 1.96 | 2.47 | us | ext. | datasheet, heavy-load |
+| Settling to 0.1%, 0.2 V step, rising | follower, 1 nF | 2.4 | 3.04 | 3.91 | us | ext. | datasheet, heavy-load |
+| Settling to 0.1%, 0.2 V step, falling | follower, 1 nF | 2.3 | 2.9 | 3.68 | us | ext. | datasheet, heavy-load |
+| Output within 1 mV, 20 to 25 us after the 0.2 V step | follower, 1 nF, slow_cold and fast_cold | 1.93e-05 | - | 4.24e-05 | mV | ext. | sign-off |
+| Output within 1 mV, 20 to 25 us after the reconnection, out from vdd | follower, 1 nF, slow_cold and fast_cold | 6.03e-06 | - | 4.83e-05 | mV | ext. | sign-off |
+| Output within 1 mV, 20 to 25 us after the reconnection, out from vss | follower, 1 nF, slow_cold and fast_cold | 6.01e-06 | - | 4.8e-05 | mV | ext. | sign-off |
+| Error after the 0.2 V step | follower, 10 kOhm \|\| 1 nF to 0.3 V, 3 seeds a corner | -0.138 | -0.00741 | 0.0658 | mV | ext. | sign-off |
+| Input offset before trim | follower at 0.3 V, 1 nF, 12 seeds | -1.2 | -0.0451 | 1.89 | mV | ext. | sign-off |
+| Input offset after calibration in the mode | follower at 0.3 V, 1 nF, 12 seeds | -0.109 | 0.019 | 0.0977 | mV | ext. | sign-off |
+| Share of seeds within +-0.6 mV after calibration | 10,000 seeds a corner | 100 | 100 | 100 | % | model | sign-off |
+| Trim step (LSB), input-referred | 6-bit DAC, 64 codes | 0.172 | 0.298 | 0.376 | mV | model | sign-off |
+| Calibration time, EN to DONE | 1 MHz clock, CAL_EN high, EN 0.2 us before a CLK edge, 12 seeds | 57.2 | 57.2 | 57.2 | us | ext. | sign-off |
+| EN to DONE, EN rising just after a CLK edge | 1 MHz clock, CAL_EN high | 58 | 58 | 58 | us | ext. | datasheet, heavy-load |
+| EN to DONE without calibration | 1 MHz clock, CAL_EN low | 8.99 | 8.99 | 8.99 | us | ext. | datasheet, heavy-load |
+| Input noise density, 1 kHz | follower, 1 nF, .noise estimate | 114 | 138 | 169 | nV/rtHz | ext. | datasheet, heavy-load |
+| Input noise density, 100 kHz | follower, 1 nF, .noise estimate | 35.5 | 49 | 73.9 | nV/rtHz | ext. | datasheet, heavy-load |
+| Supply current | EN high, follower at 0.3 V, typical corner, 3 seeds | - | 0.54 | - | mA | ext. | sign-off |
+| Bias start-up, every branch within 2% | EN step | 2.65 | 3.21 | 3.85 | us | ext. | sign-off |
+| Model against transistors, unity-gain bandwidth | absolute error, 1 nF | 0.0402 | 0.199 | 0.335 | % | model | sign-off |
+| **Calibration clock** | | | | | | | |
+| CLK frequency, normal mode | low end: 17 periods within 20 us from EN to DONE; high end set by the output's recovery after the reconnection (2 periods a bit, slowest decision 0.85 us; 2 periods before DONE, out within 0.1 mV after 1.06 us), every corner | 0.85 | - | 1.89 | MHz | ext. | datasheet |
+| CLK frequency, heavy-load mode | low end: 58 periods within 60 us from EN to DONE; high end set by the output's recovery after the reconnection (8 periods a bit, slowest decision 5.48 us; 6 periods before DONE, out within 0.1 mV after 4.25 us), every corner | 0.967 | - | 1.41 | MHz | ext. | datasheet, heavy-load |
 | **Logic** | | | | | | | |
 | Self-checking bench, failed checks | RTL in Icarus, offsets in LSB/16 steps | - | 0 | - |  | RTL | sign-off |
 | Reset test, unknown outputs | RTL in Icarus, four-state | - | 0 | - |  | RTL | sign-off |
 | Routing violations | stock OpenROAD flow | - | 0 | - |  | flow | sign-off |
 | Setup slack, slow (1.08 V, 125 C) | 1 MHz clock, 5% derate | - | 498 | - | ns | flow | sign-off |
-| Hold slack, slow (1.08 V, 125 C) | 1 MHz clock, 5% derate | - | 0.295 | - | ns | flow | sign-off |
+| Hold slack, slow (1.08 V, 125 C) | 1 MHz clock, 5% derate | - | 0.298 | - | ns | flow | sign-off |
 | Setup slack, fast (1.32 V, -40 C) | 1 MHz clock, 5% derate | - | 499 | - | ns | flow | sign-off |
-| Hold slack, fast (1.32 V, -40 C) | 1 MHz clock, 5% derate | - | 0.124 | - | ns | flow | sign-off |
+| Hold slack, fast (1.32 V, -40 C) | 1 MHz clock, 5% derate | - | 0.126 | - | ns | flow | sign-off |
 
 Not run for this table: mismatch seeds in the datasheet run's benches (corners only);
 periodic or transient noise (ngspice has none: the noise figures are .noise estimates of
@@ -171,12 +229,21 @@ line is the specification's 25 nV/rtHz at 100 kHz:
 
 ![noise](datasheet_noise.png)
 
-Phase margin against load capacitance, with 10 kOhm (datasheet run). With 470 pF the
-loop broken at M5's gate (Cm1's loop around the second and output stages) fails the
-project's stability rule at every corner, and the follower overshoots a 10 mV step by 19
-to 33% (table): 470 pF is outside the operating conditions.
+Phase margin against load capacitance, with 10 kOhm, in both modes (datasheet runs).
+In the normal mode, with 470 pF the loop broken at M5's gate (Cm1's loop around the
+second and output stages) fails the project's stability rule at every corner, and the
+follower overshoots a 10 mV step by 19 to 33% (table): above 220 pF the heavy-load mode
+is needed. In the heavy-load mode that loop is conditionally stable. Its phase passes
+beyond -180 deg below its unity-gain frequency and comes back while the gain is still
+more than 10 dB above unity, which the table gives, and the large-signal runs (the
+reconnection with OUT at either rail, the 0.2 V step) leave no ringing.
 
 ![phase margin against load](datasheet_pm_load.png)
+
+The heavy-load mode's 0.2 V step into 10 kOhm || 1 nF at the four corners (datasheet
+run, heavy-load):
+
+![heavy-load step](datasheet_step_heavy.png)
 
 The calibration sequence at enable: OUT, the trim code and EN, cal and DONE against time
 (sign-off run, whole bench, typical corner, mismatch seed 1):
@@ -193,6 +260,11 @@ COMP = 1. After bit 0, cal falls (loop closed, half unit off) and DONE rises two
 later: 17 periods from EN to DONE (5 with CAL_EN low). Hold INP at the operating common
 mode while cal is high; the offset after calibration then lies within half a step of
 zero, plus the comparator's difference from the follower (about 0.1 mV).
+
+In the heavy-load mode the sequence is the same at other lengths: the first bit waits
+one period more for the DAC line to start, each bit takes eight periods and DONE rises
+six periods after cal falls, 58 periods from EN to DONE at most (9 with CAL_EN low).
+HEAVY_LOAD is read while EN is low and held from EN's rise until EN falls.
 
 ## Layout
 
