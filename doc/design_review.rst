@@ -266,7 +266,7 @@ BENCH --corner ...` on the same sources (runs of 2026-12-25, no mismatch).
      - 3 seeds a corner of the mode's whole bench in CI (12 runs of 88 us), 10 in
        `make sweeps`; the model's long record.
      - One whole run per corner in the mode timed; .ci/run timed (README).
-     - One whole run a corner in the mode takes about 3 min of one core (88 us simulated); the sign-off run of 2026-12-25 (18:10 UTC) took 2007 s for its rows and 397 s for its faults, with the datasheet's benches beside it: CI about 38 min, over the 30-minute aim (signoff/pending)
+     - One whole run a corner in the mode takes about 3 min of one core (88 us simulated); .ci/run on a clean clone of 803d389 took 32 min 49 s (rows 1415 s, faults 387 s), over the 30-minute aim (signoff/pending)
    * - R4-1
      - The specification's two kit rules (LU.b and the space beside a wide line) had no
        script of the project's own, and the project said nowhere why.
@@ -314,7 +314,7 @@ BENCH --corner ...` on the same sources (runs of 2026-12-25, no mismatch).
        simulating targets depend) and puts it first on PATH; .ci/run keeps only the
        system packages.
      - `make typ` on a fresh clone with a bare PATH and an empty HOME; .ci/run.
-     - done: both targets make build/venv on a fresh clone (CI run below)
+     - done: .ci/run on a clean clone of 803d389 runs `make test`, which made build/venv itself (rc 0)
    * - B-4
      - Switching the heavy-load legs in the bias block moved the normal mode's tail by
        -17 % (eight narrow units for one wide device) and then by -1.6 % (drain-side

@@ -41,8 +41,8 @@ every figure with its conditions and run, and the curves.
 
 ## Results
 
-Sign-off run of 2026-12-25, 18:10 to 18:50 UTC (`signoff run signoff/jindamp.toml`,
-SIGNOFF PASS, 45 rows and 5 faults), on the tree committed with this table. The first
+CI run of 803d389 (`.ci/run` on a clean clone, env -i, an empty HOME, 2026-12-25, 19:19
+to 19:52 UTC: SIGNOFF PASS on both configurations, 45 rows and 5 faults). The first
 stage and the trim DAC are **extracted** (Magic, capacitance only); the bias, second
 stage, output stage and DFC block are **schematic** with estimated wire loads.
 
@@ -113,7 +113,7 @@ SG13G2 kit under $PDK_ROOT, and $PYTHON_EXE's klayout module for the layout pict
 | lvs | drc and lvs of the drawn blocks (`signoff run signoff/jindamp_core.toml --only drc,lvs`) |
 | pex | the extracted netlists that the benches simulate, build/extracted/CELL.spice |
 | typ, corner, mc | every bench at typical with its seeds; at the four corners without mismatch; the whole bench over 20 seeds at typical |
-| sweeps | the crossings (sweeps/crossings.toml) and the heavy-load mode's whole bench over 10 seeds a corner; results kept in build/sweeps/ when a row fails |
+| sweeps | the crossings (sweeps/crossings.toml) and the heavy-load mode's whole bench over 10 seeds a corner; results kept in build/sweeps/ when a row fails, and recorded in doc/crossings.md |
 | model | the model's command benches (both modes) at the four corners (build/model/spec) |
 | logic | the logic's self-checking bench and reset test in Icarus (build/logic), then the stock OpenROAD flow (build/flow) |
 | datasheet | the datasheet's own benches at the four corners in both modes, then doc/datasheet.md and doc/datasheet_*.png from that run and the last sign-off run (build/signoff/jindamp) |
@@ -137,15 +137,14 @@ SG13G2 kit under $PDK_ROOT, and $PYTHON_EXE's klayout module for the layout pict
 
 ## CI time
 
-Projected from the sign-off run below: about 38 minutes for `.ci/run` on a clean clone
-with 8 cores (pytest 2 min, the rows of signoff/jindamp.toml 30 min, its faults 6 min,
-signoff/jindamp_core.toml 1 min), over the 30-minute aim (signoff/pending).
+`.ci/run` on a clean clone of 803d389 with 8 cores, env -i and an empty HOME took
+32 min 49 s (2026-12-25, 19:19 to 19:52 UTC, rc 0), over the 30-minute aim
+(signoff/pending). Of it: the build and pytest 3 min, the rows of signoff/jindamp.toml
+1415 s, its five faults 387 s, and signoff/jindamp_core.toml 30 s.
 
 Most of it is the whole bench: 84 runs of 28 us in the normal mode (20 seeds at each
 corner) and 12 of 88 us in the heavy-load mode (3 seeds at each corner), each about two
-minutes of one core with the first stage and the DAC extracted. The sign-off run alone
-(`signoff run signoff/jindamp.toml`, 2026-12-25, 18:10 UTC, with the datasheet's
-benches running beside it) took 2007 s for its rows and 397 s for its five faults; the
-model's fault runs the model at four corners. The heavy-load mode added about 75
-minutes of one core: the 12 whole runs, 44 loop runs, the model at four corners and the
-comparator bench.
+minutes of one core with the first stage and the DAC extracted. The heavy-load mode
+added about 75 minutes of one core: the 12 whole runs, 44 loop runs, the model at four
+corners and the comparator bench (before it, CI took 20 min 55 s on ca4004e). The
+model's fault runs the model at four corners.

@@ -50,3 +50,27 @@ row, since the follower error already covers what they put at risk.
 
 The inner loop's margin at slow_cold_bcs, 42.5 deg, is below the project's own stretch
 goal of 45 deg, as at fast_cold (41.6 to 42 deg). It is listed in signoff/pending.
+
+## Heavy-load mode, 10 seeds a corner
+
+`make sweeps` also runs the whole bench in the heavy-load mode (hl = 1, 10 kOhm ||
+1 nF) over 10 mismatch seeds at each of the four sign-off corners, where CI runs 3.
+Run: `signoff sim signoff/jindamp.toml whole --corner typical,slow_cold,slow_hot,fast_cold
+--samples 10 --at hl=1 --at cl=1n`, 2026-12-25, 19:56 to 20:10 UTC, on commit 803d389
+(the first stage and the DAC extracted, the other blocks schematic), results in
+build/sweeps/heavy_load.
+
+| corner | offset before trim, mV | after calibration, mV | 1 us later, mV | error after the step, mV | EN to done, us |
+|---|---|---|---|---|---|
+| typical | -0.909 to 1.085 | -0.120 to 0.105 | -0.121 to 0.105 | -0.141 to 0.076 | 57.2 |
+| slow_cold | -0.906 to 0.952 | -0.063 to 0.058 | -0.062 to 0.058 | -0.093 to 0.031 | 57.2 |
+| slow_hot | 0.037 to 2.001 | -0.162 to 0.145 | -0.165 to 0.144 | -0.265 to 0.047 | 57.2 |
+| fast_cold | -1.196 to 0.787 | -0.111 to 0.117 | -0.111 to 0.117 | -0.127 to 0.099 | 57.2 |
+
+Every one of the 40 seeded runs holds the mode's rows. The same command also ran the
+bench once at each corner without mismatch; at slow_cold that run stopped on
+"timestep too small" at 10.5 us (ngspice: "trouble with node inp"), just after EN's
+second rise. With ngspice's default pivot threshold or gmin, or with a largest step of
+10 ns in place of 20 ns, the same run goes on (tried to 13 us); with the project's
+options (pivrel 1e-2, gmin 1e-11, which two other runs needed) it stops. It is listed
+in signoff/pending.
