@@ -2,6 +2,8 @@
 
 BUILD   ?= build
 PYTHON  ?= python3
+# the kit, where the machine keeps it unless the environment says otherwise
+export PDK_ROOT ?= /opt/pdk
 VENV    := $(BUILD)/venv
 # The project's Python packages (requirements.txt) live in a virtual environment
 # under build/, first on PATH for every recipe: pytest, the benches' post
