@@ -4,8 +4,12 @@ import argparse
 import csv
 import json
 import math
+import re
 import sys
+import tomllib
+from dataclasses import dataclass
 from pathlib import Path
+from typing import NamedTuple
 
 import matplotlib
 
@@ -19,7 +23,8 @@ sys.path.insert(0, str(ROOT))
 from meas.loop import read_tian  # noqa: E402
 from meas.printed import PrintedError, figure, read_printed  # noqa: E402
 from meas.probes import OUT_PROBE  # noqa: E402
-from meas.raw import read_raw  # noqa: E402
+from meas.raw import RawError, read_raw  # noqa: E402
+from meas.whole import CLK, CODE_BITS, CODE_SETTLE, WholeError, held_codes  # noqa: E402
 
 CORNERS = ("typical", "slow_cold", "slow_hot", "fast_cold")
 CORNER_WORDS = {
@@ -36,6 +41,10 @@ class Missing(Exception):
     """A figure that the datasheet needs is not in the runs."""
 
 
+class NoRange(Exception):
+    """A mode's typical load fails one of the mode's rules: no load range to state."""
+
+
 def corner_folder(spec: Path, bench: str, corner: str) -> str:
     """The run folder's name of BENCH at CORNER: the corner itself, or the corner
     with the run's parameters (typical_cl_1n_hl_1.0 for --at hl=1 --at cl=1n)."""
@@ -48,15 +57,194 @@ def corner_folder(spec: Path, bench: str, corner: str) -> str:
     return found[0]
 
 
+NORMAL, HEAVY = "normal", "heavy-load"
+LOADS = ("47p", "100p", "220p", "470p", "1n", "2n2")     # as loop_cl_post names them
+LOAD_PF = {"47p": 47, "100p": 100, "220p": 220, "470p": 470, "1n": 1000, "2n2": 2200}
+LOAD_WORDS = {"47p": "47 pF", "100p": "100 pF", "220p": "220 pF", "470p": "470 pF",
+              "1n": "1 nF", "2n2": "2.2 nF"}
+# each mode's load in the operating conditions; its range is the run of loads around it
+TYPICAL_LOAD = {NORMAL: "100p", HEAVY: "1n"}
+
+
+class Rule(NamedTuple):
+    key: str
+    figure: str         # loop_cl's post figure, {} standing for the load's tag
+    minimum: float
+    unit: str
+    words: str
+    short: str
+    row: str            # the sign-off row that holds the limit
+
+
+# loop_cl's post figure of each key, and its words in sentences and in table heads
+FIGURES = {
+    "pm": ("pm_cl{}_deg", "phase margin at OUT", "phase margin at OUT"),
+    "cond_inner": ("cond_inner_cl{}_db",
+                   "least gain of the loop broken at M5's gate where its phase lies "
+                   "beyond -180 deg", "least gain beyond -180 deg, M5's gate"),
+    "gm_inner": ("gm_inner_cl{}_db",
+                 "gain margin of the loop broken at M5's gate above its unity-gain "
+                 "frequency", "gain margin, M5's gate"),
+}
+# each mode's rules for a load: the sign-off rows (at 100 pF or 1 nF) whose limits
+# hold at every load of the mode's range, and the key of the figure they read
+LOAD_ROWS = {
+    NORMAL: (("phase_margin", "pm"),),
+    HEAVY: (("hl_phase_margin", "pm"), ("hl_inner_conditional", "cond_inner"),
+            ("hl_inner_gain_margin", "gm_inner")),
+}
+# the rule that every mode's loads meet before any limit: loop_cl's post prints
+# no margin for a load whose loops fail it
+STABILITY_WORDS = {
+    NORMAL: "the loop at OUT and the loop broken at M5's gate both stable, "
+            "each with a positive phase margin and no gain above unity at -180 deg",
+    HEAVY: "the loop at OUT stable as in the normal mode, the loop broken at M5's "
+           "gate stable by the Nyquist criterion (its phase within -180 to +180 deg "
+           "at every unity-gain crossing)",
+}
+INNER_VERDICT = "the loop broken at M5's gate fails the stability rules"
+OUTER_VERDICT = "the loop at OUT fails the stability rules"
+
+
+class Unstable(NamedTuple):
+    """A load and corner whose loop fails the stability rules (loop_cl's post)."""
+    words: str
+
+
+def load_rules(config: Path = ROOT / "signoff" / "jindamp.toml") -> dict:
+    """Each mode's rules for a load, {mode: (Rule, ...)}, their limits read from
+    the rows of LOAD_ROWS in config and the files that it includes (an include
+    is named from the project's root, the parent of config's folder)."""
+    config = Path(config)
+    root = config.resolve().parents[1]
+    specs, todo, seen = {}, [config], set()
+    while todo:
+        path = todo.pop()
+        if path.resolve() in seen:
+            raise ValueError(f"{path} is included twice")
+        seen.add(path.resolve())
+        with open(path, "rb") as fh:
+            data = tomllib.load(fh)
+        for row in data.get("spec", []):
+            specs.setdefault(row.get("name"), row)
+        more = data.get("include", [])
+        todo += [root / name for name in ([more] if isinstance(more, str) else more)]
+    rules = {}
+    for mode, rows in LOAD_ROWS.items():
+        made = []
+        for row, key in rows:
+            if row not in specs or "min" not in specs[row]:
+                raise Missing(f"{config}: no row {row} with a minimum")
+            figure, words, short = FIGURES[key]
+            made.append(Rule(key, figure, float(specs[row]["min"]),
+                             specs[row].get("unit", ""), words, short, row))
+        rules[mode] = tuple(made)
+    return rules
+
+
+@dataclass(frozen=True)
+class Breach:
+    """One rule that fails at a load: the corners where it fails and, for a
+    limit, the least value there and its corner."""
+    words: str
+    corners: tuple
+    rule: Rule = None
+    least: float = None
+    at: str = None
+
+
+def breaches(reading: dict, rules) -> list:
+    """What fails at one load ({corner: figures or Unstable}): each stability
+    verdict with its corners, then each rule whose figure lies below its limit
+    at some corner."""
+    out = []
+    verdicts = dict.fromkeys(v.words for v in reading.values() if isinstance(v, Unstable))
+    for words in verdicts:
+        out.append(Breach(words, tuple(c for c, v in reading.items() if v == Unstable(words))))
+    for rule in rules:
+        low = [(c, v[rule.key]) for c, v in reading.items()
+               if not isinstance(v, Unstable) and v[rule.key] < rule.minimum]
+        if low:
+            at, least = min(low, key=lambda cv: cv[1])
+            out.append(Breach(rule.words, tuple(c for c, _ in low), rule, least, at))
+    return out
+
+
+@dataclass(frozen=True)
+class LoadRange:
+    """The loads around the mode's typical one at which every rule holds at
+    every corner, and what fails at the next load on either side (None where
+    the curve ends)."""
+    low: str
+    high: str
+    below: tuple = None     # (load, [Breach, ...])
+    above: tuple = None
+
+
+def load_range(readings: dict, rules, typical: str) -> LoadRange:
+    """The range of readings ({load: reading} over LOADS) around typical."""
+    missing = [cl for cl in LOADS if cl not in readings]
+    if missing:
+        raise Missing(f"no reading for {', '.join(missing)}")
+    judged = {cl: breaches(readings[cl], rules) for cl in LOADS}
+    if judged[typical]:
+        raise NoRange(f"with {LOAD_WORDS[typical]}, "
+                      + and_words([breach_words(b) for b in judged[typical]]))
+    low = high = LOADS.index(typical)
+    while low > 0 and not judged[LOADS[low - 1]]:
+        low -= 1
+    while high < len(LOADS) - 1 and not judged[LOADS[high + 1]]:
+        high += 1
+    below = (LOADS[low - 1], judged[LOADS[low - 1]]) if low > 0 else None
+    above = (LOADS[high + 1], judged[LOADS[high + 1]]) if high < len(LOADS) - 1 else None
+    return LoadRange(LOADS[low], LOADS[high], below, above)
+
+
+def and_words(items) -> str:
+    items = list(items)
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
+def corner_words(corners) -> str:
+    return "every corner" if set(corners) == set(CORNERS) else and_words(corners)
+
+
+def breach_words(b: Breach) -> str:
+    if b.rule is None:
+        return f"{b.words} at {corner_words(b.corners)}"
+    least = (f"{fmt(b.least)} {b.rule.unit}" if len(b.corners) == 1
+             else f"least {fmt(b.least)} {b.rule.unit}, at {b.at}")
+    return (f"the {b.words} is below {fmt(b.rule.minimum)} {b.rule.unit} at "
+            f"{corner_words(b.corners)} ({least})")
+
+
+def range_words(mode: str, r: LoadRange) -> str:
+    """The mode's range in sentences, with what ends it at each side."""
+    text = [f"In the {mode} mode every rule holds at every corner from "
+            f"{LOAD_WORDS[r.low]} to {LOAD_WORDS[r.high]}."]
+    for side, end, words in (("below", r.below, "starts at"), ("above", r.above, "ends at")):
+        if end is None:
+            edge, which = (r.low, "smallest") if side == "below" else (r.high, "largest")
+            text.append(f"The range {words} {LOAD_WORDS[edge]}, the {which} load run.")
+        else:
+            cl, found = end
+            text.append(f"At {LOAD_WORDS[cl]}, {side} the range, "
+                        + and_words([breach_words(b) for b in found]) + ".")
+    return " ".join(text)
+
+
 class Runs:
     """The runs that the datasheet reads: the sign-off run (signoff run
     signoff/jindamp.toml) and the datasheet runs (signoff sim sweeps/datasheet.toml),
     in the normal mode (d) and in the heavy-load mode (dh, hl = 1 with 1 nF)."""
 
-    def __init__(self, signoff_spec: Path, datasheet_spec: Path, heavy_spec: Path = None):
+    def __init__(self, signoff_spec: Path, datasheet_spec: Path, heavy_spec: Path = None,
+                 rules: dict = None):
         self.s = signoff_spec
         self.d = datasheet_spec
         self.dh = heavy_spec
+        self.rules = rules if rules is not None else load_rules()
+        self._loads = {}
         self.rows = {}
         with open(self.s / "values.csv", newline="") as fh:
             for r in csv.DictReader(fh):
@@ -68,25 +256,43 @@ class Runs:
             raise Missing(f"row {name} is not in the sign-off run")
         return self.rows[name]
 
-    def load_margin(self, cl, heavy=False):
-        """The phase margin with load cl at each corner where the loop passes the
-        stability rules, and the corners where loop_cl's post says that it fails them
-        (heavy: the heavy-load mode's run, bench loop_cl_hl)."""
-        spec, bench = (self.dh, "loop_cl_hl") if heavy else (self.d, "loop_cl")
-        pairs, unstable = [], []
+    def load_reading(self, cl, mode):
+        """The mode's rule figures with load cl at each corner, {corner: {key: value}},
+        or Unstable where loop_cl's post says that the loop fails the stability
+        rules. A rule figure that is neither printed nor excused by that verdict
+        is Missing, with the post's own note on it where it left one."""
+        spec, bench = (self.dh, "loop_cl_hl") if mode == HEAVY else (self.d, "loop_cl")
+        out = {}
         for c in CORNERS:
             d = spec / bench / corner_folder(spec, bench, c)
             try:
                 figs = read_printed(d)
             except PrintedError as exc:
                 raise Missing(str(exc)) from None
-            if f"pm_cl{cl}_deg" in figs:
-                pairs.append((c, figs[f"pm_cl{cl}_deg"]))
-            elif f"CL {cl}: loop fails the stability rules" in (d / "post.log").read_text():
-                unstable.append(c)
-            else:
-                raise Missing(f"{bench} at {c}: no margin and no verdict for {cl}")
-        return pairs, unstable
+            log = (d / "post.log").read_text() if (d / "post.log").is_file() else ""
+            verdict = f"CL {cl}: loop fails the stability rules: "
+            said = [ln.split(verdict, 1)[1] for ln in log.splitlines() if verdict in ln]
+            if f"pm_cl{cl}_deg" not in figs:
+                if not said:
+                    raise Missing(f"{bench} at {c}: no margin and no verdict for {cl}")
+                out[c] = Unstable(INNER_VERDICT if said[0].startswith("InnerLoopUnstable")
+                                  else OUTER_VERDICT)
+                continue
+            out[c] = {}
+            for rule in self.rules[mode]:
+                name = rule.figure.format(cl)
+                if name not in figs:
+                    notes = [ln.strip() for ln in log.splitlines() if f"CL {cl}:" in ln]
+                    raise Missing(f"{bench} at {c}: {name} was not printed"
+                                  + (f" ({'; '.join(notes)})" if notes else ""))
+                out[c][rule.key] = figs[name]
+        return out
+
+    def loads(self, mode):
+        """load_reading of every load of the curve, {load: reading}, read once."""
+        if mode not in self._loads:
+            self._loads[mode] = {cl: self.load_reading(cl, mode) for cl in LOADS}
+        return self._loads[mode]
 
     def printed(self, spec, bench, name, corners=CORNERS):
         out = []
@@ -96,10 +302,6 @@ class Runs:
             except PrintedError as exc:
                 raise Missing(str(exc)) from None
         return out
-
-
-LOADS = ("47p", "100p", "220p", "470p", "1n", "2n2")     # as loop_cl_post names them
-LOAD_PF = {"47p": 47, "100p": 100, "220p": 220, "470p": 470, "1n": 1000, "2n2": 2200}
 
 
 def span(pairs):
@@ -138,18 +340,6 @@ def table(runs: Runs):
     add("Open loop and stability", "Phase margin, 10 seeds a corner", follower,
         runs.row("phase_margin_mismatch"), "deg", EXT, rs)
     add("Open loop and stability", "Gain margin", follower, runs.printed(S, "loop", "gm_db"), "dB", EXT, rs)
-    def load_rows(group, loads, heavy, cond, run):
-        for cl in loads:
-            pairs, unstable = runs.load_margin(cl, heavy)
-            words = f"Phase margin, CL = {LOAD_PF[cl]} pF"
-            if pairs:
-                add(group, words, cond, pairs, "deg", EXT, run)
-            if unstable:
-                out.append((group, words, cond + ": fails the stability rules at "
-                            + ", ".join(unstable), None, None, None, "deg", EXT, run))
-
-    load_rows("Open loop and stability", ("47p", "100p", "220p", "470p"), False,
-              "follower, 10 kOhm", rd)
     add("Open loop and stability", "Supply rejection (PSRR), DC", "follower, referred to the input",
         runs.printed(D, "psrr", "psrr_1_db"), "dB", EXT, rd)
     add("Open loop and stability", "Supply rejection (PSRR), 100 kHz", "follower, referred to the input",
@@ -218,7 +408,7 @@ def table(runs: Runs):
     add("Model", "Damping of the inner pole pair (model)", follower, runs.row("model_inner_damping"),
         "", MODEL, rs)
 
-    heavy(runs, add, load_rows, out)
+    heavy(runs, add)
     clock(runs, out)
 
     add("Logic", "Self-checking bench, failed checks", "RTL in Icarus, offsets in LSB/16 steps",
@@ -235,7 +425,7 @@ def table(runs: Runs):
     return out
 
 
-def heavy(runs: Runs, add, load_rows, out):
+def heavy(runs: Runs, add):
     """The heavy-load mode's figures (HEAVY_LOAD high, 10 kOhm || 1 nF)."""
     S, DH = runs.s, runs.dh
     rs, rh = "sign-off", "datasheet, heavy-load"
@@ -249,7 +439,6 @@ def heavy(runs: Runs, add, load_rows, out):
         f1n + ", 10 seeds a corner", runs.row("hl_inner_conditional"), "dB", EXT, rs)
     add(g, "Loop broken at M5's gate: gain margin", f1n + ", 10 seeds a corner",
         runs.row("hl_inner_gain_margin"), "dB", EXT, rs)
-    load_rows(g, ("220p", "470p", "1n", "2n2"), True, "follower, 10 kOhm", rh)
     add(g, "Slew rate, rising", "follower, 1 nF, 0.2 to 0.4 V, 10% to 90%",
         runs.printed(DH, "slew", "slew_rise_v_us"), "V/us", EXT, rh)
     add(g, "Slew rate, falling", "follower, 1 nF, 0.4 to 0.2 V, 90% to 10%",
@@ -329,6 +518,84 @@ def clock(runs: Runs, out):
                     f"{decide:.2f} us; {p['recover']} periods before DONE, out within 0.1 mV "
                     f"after {recover:.2f} us), every corner",
                     low, None, high, "MHz", EXT, "datasheet" if mode == "normal" else "datasheet, heavy-load"))
+
+
+# ---------------------------------------------------------------- loads
+
+MODES = (NORMAL, HEAVY)
+
+
+def rules_table(rules: dict) -> str:
+    lines = ["| mode | rule | limit | sign-off row |",
+             "|---|---|---|---|"]
+    for mode in MODES:
+        lines.append(f"| {mode} | {STABILITY_WORDS[mode]} | - | - |")
+        for r in rules[mode]:
+            lines.append(f"| {mode} | {r.words} | at least {fmt(r.minimum)} {r.unit} | {r.row} |")
+    return "\n".join(lines)
+
+
+def load_cell(reading: dict, key: str) -> str:
+    """min / typ / max of one figure over the corners where the loop is stable,
+    and the corners where it is not."""
+    pairs = [(c, v[key]) for c, v in reading.items() if not isinstance(v, Unstable)]
+    gone = [c for c, v in reading.items() if isinstance(v, Unstable)]
+    text = " / ".join(fmt(x) for x in span(pairs)) if pairs else ""
+    if gone:
+        text += ("; " if text else "") + f"unstable at {corner_words(gone)}"
+    return text
+
+
+def verdict_cell(found) -> str:
+    if not found:
+        return "yes"
+    words = []
+    for b in found:
+        if b.rule is None:
+            words.append(breach_words(b))
+        else:
+            words.append(f"{b.rule.short} below {fmt(b.rule.minimum)} {b.rule.unit} "
+                         f"at {corner_words(b.corners)}")
+    return "no: " + and_words(words)
+
+
+def load_table(runs: Runs) -> str:
+    """Each mode's rule figures at every load, min / typ / max over the corners,
+    and whether every rule holds at every corner."""
+    heads = {r.key: f"{r.short} ({r.unit}), min / typ / max"
+             for mode in MODES for r in runs.rules[mode]}
+    keys = list(heads)
+    head = " | ".join(heads.values())
+    lines = [f"| mode | CL (pF) | {head} | every rule at every corner |",
+             "|---|---|" + "---|" * len(keys) + "---|"]
+    for mode in MODES:
+        mine = {r.key for r in runs.rules[mode]}
+        for cl, reading in runs.loads(mode).items():
+            cells = [load_cell(reading, k) if k in mine else "-" for k in keys]
+            found = breaches(reading, runs.rules[mode])
+            lines.append(f"| {mode} | {LOAD_PF[cl]} | " + " | ".join(cells)
+                         + f" | {verdict_cell(found)} |")
+    return "\n".join(lines)
+
+
+def load_words(runs: Runs) -> dict:
+    """The placeholders of doc/datasheet.in.md that the load ranges fill."""
+    out, ranges = {}, []
+    for mode, tag in ((NORMAL, "NORMAL"), (HEAVY, "HEAVY")):
+        r = load_range(runs.loads(mode), runs.rules[mode], TYPICAL_LOAD[mode])
+        out[f"{tag}_CL_MIN"] = f"{LOAD_PF[r.low]}"
+        out[f"{tag}_CL_MAX"] = f"{LOAD_PF[r.high]}"
+        out[f"{tag}_CL_TYP"] = f"{LOAD_PF[TYPICAL_LOAD[mode]]}"
+        out[f"{tag}_RANGE"] = f"{LOAD_WORDS[r.low]} to {LOAD_WORDS[r.high]}"
+        ranges.append(range_words(mode, r))
+        if mode == NORMAL:
+            inside = LOADS[LOADS.index(r.low):LOADS.index(r.high) + 1]
+            least = min(runs.loads(mode)[cl][c]["pm"] for cl in inside for c in CORNERS)
+            out["NORMAL_PM"] = f"{math.floor(least)}"
+    out["LOADRANGES"] = "\n\n".join(ranges)
+    out["LOADRULES"] = rules_table(runs.rules)
+    out["LOADTABLE"] = load_table(runs)
+    return out
 
 
 # ---------------------------------------------------------------- curves
@@ -423,17 +690,25 @@ def curve_noise(runs: Runs, path: Path):
     _save(fig, path)
 
 
+TYPICAL_VDD = 1.2
+
+
+def calibration_codes(path: Path, vdd: float = TYPICAL_VDD):
+    """The trim code of a whole-bench raw file as the logic holds it: (times in s,
+    codes), one a CLK rising edge (meas.whole.held_codes)."""
+    return held_codes(read_raw(path, [CLK, *CODE_BITS], "time"), vdd)
+
+
 def curve_calibration(runs: Runs, path: Path):
-    names = ["v(en)", "v(done)", "v(out)", "v(t5)", "v(t4)", "v(t3)", "v(t2)", "v(t1)", "v(t0)",
-             "v(xj.cal)"]
-    tr = read_raw(runs.s / "whole" / "typical_sample_1" / "whole.raw", names, "time")
-    vdd = 1.2
-    code = sum((tr[f"v(t{k})"] > vdd / 2).astype(int) << k for k in range(6))
+    raw = runs.s / "whole" / "typical_sample_1" / "whole.raw"
+    tr = read_raw(raw, ["v(en)", "v(done)", "v(out)", "v(xj.cal)"], "time")
+    edges, codes = calibration_codes(raw)
     t = tr.axis * 1e6
     fig, (a1, a2, a3) = plt.subplots(3, 1, figsize=(6.4, 5.0), sharex=True)
     a1.plot(t, tr["v(out)"], lw=0.8)
     a1.set_ylabel("out (V)")
-    a2.step(t, code, where="post", lw=0.8)
+    a2.step(np.append(edges, tr.axis[-1]) * 1e6, np.append(codes, codes[-1]),
+            where="post", lw=0.8)
     a2.set_ylabel("code")
     a3.plot(t, tr["v(en)"], lw=0.8, label="en")
     a3.plot(t, tr["v(xj.cal)"], lw=0.8, label="cal")
@@ -441,30 +716,50 @@ def curve_calibration(runs: Runs, path: Path):
     a3.set_ylabel("V")
     a3.set_xlabel("time (us)")
     a3.legend(fontsize=7)
-    a1.set_title("Calibration at enable, typical corner, seed 1 (whole bench)", fontsize=9)
+    a1.set_title("Calibration at enable, typical corner, seed 1: sign-off run, whole bench,\n"
+                 "first stage and trim DAC extracted; code read "
+                 f"{CODE_SETTLE * 1e9:.0f} ns after each CLK rising edge", fontsize=8)
     _save(fig, path)
 
 
 def curve_pm_load(runs: Runs, path: Path):
-    """Both modes on one axis: the normal mode solid, the heavy-load mode dashed; a
-    load whose loop fails the stability rules at a corner has no point there."""
-    fig, a = plt.subplots(figsize=(6.0, 3.6))
+    """Above, the phase margin at OUT in both modes (normal solid, heavy-load
+    dashed); below, the heavy-load mode's figures of the loop broken at M5's gate.
+    A load whose loop fails the stability rules at a corner has no point there."""
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6.4, 6.0), sharex=True)
     missing = []
-    for heavy, style, mode in ((False, "o-", "normal"), (True, "s--", "heavy-load")):
-        margins = {cl: dict(runs.load_margin(cl, heavy)[0]) for cl in LOADS}
+    for mode, style in ((NORMAL, "o-"), (HEAVY, "s--")):
+        loads = runs.loads(mode)
         for i, c in enumerate(CORNERS):
-            pts = [(LOAD_PF[cl], margins[cl][c]) for cl in LOADS if c in margins[cl]]
-            a.semilogx([p for p, _ in pts], [m for _, m in pts], style, color=f"C{i}",
-                       label=f"{mode}, {c}", ms=4)
-        gone = [f"{LOAD_PF[cl]}" for cl in LOADS if not margins[cl]]
+            pts = [(LOAD_PF[cl], r[c]["pm"]) for cl, r in loads.items()
+                   if not isinstance(r[c], Unstable)]
+            a1.semilogx([p for p, _ in pts], [m for _, m in pts], style, color=f"C{i}",
+                        label=f"{mode}, {c}", ms=4)
+        gone = [f"{LOAD_PF[cl]}" for cl, r in loads.items()
+                if all(isinstance(v, Unstable) for v in r.values())]
         if gone:
             missing.append(f"{mode} mode at {', '.join(gone)} pF")
+    title = "Phase margin at OUT: datasheet runs, first stage and trim DAC extracted"
     if missing:
-        a.set_title("fails the stability rules at every corner: " + "; ".join(missing), fontsize=8)
-    a.axhline(50, color="k", lw=0.8, ls=":")
-    a.set_xlabel("load capacitance (pF), with 10 kOhm")
-    a.set_ylabel("phase margin (deg)")
-    a.legend(fontsize=6, ncol=2)
+        title += "\nunstable at every corner: " + "; ".join(missing)
+    a1.set_title(title, fontsize=8)
+    limits = {r.key: r.minimum for r in runs.rules[HEAVY]}
+    a1.axhline(limits["pm"], color="k", lw=0.8, ls=":")
+    a1.set_ylabel("phase margin (deg)")
+    a1.legend(fontsize=6, ncol=2)
+    heavy = runs.loads(HEAVY)
+    for key, style, words in (("gm_inner", "s-", "gain margin"),
+                              ("cond_inner", "^--", "least gain beyond -180 deg")):
+        for i, c in enumerate(CORNERS):
+            pts = [(LOAD_PF[cl], r[c][key]) for cl, r in heavy.items()
+                   if not isinstance(r[c], Unstable)]
+            a2.semilogx([p for p, _ in pts], [v for _, v in pts], style, color=f"C{i}",
+                        label=f"{words}, {c}", ms=4)
+    a2.axhline(limits["gm_inner"], color="k", lw=0.8, ls=":")
+    a2.set_title("Heavy-load mode, loop broken at M5's gate", fontsize=8)
+    a2.set_xlabel("load capacitance (pF), with 10 kOhm")
+    a2.set_ylabel("dB")
+    a2.legend(fontsize=6, ncol=2)
     _save(fig, path)
 
 
@@ -519,8 +814,11 @@ def write(runs: Runs, labels: dict, doc: Path):
     # a lower bound, so rounded down
     hl_ugb = min(v for _, v in runs.row("hl_unity_gain_bw"))
     text = text.replace("@HLUGB@", f"{math.floor(hl_ugb * 100) / 100:.2f}")
-    for k, v in labels.items():
+    for k, v in {**load_words(runs), **labels}.items():
         text = text.replace(f"@{k.upper()}@", v)
+    left = sorted(set(re.findall(r"@[A-Z_]+@", text)))
+    if left:
+        raise Missing(f"doc/datasheet.in.md: nothing fills {', '.join(left)}")
     head = ("<!-- Generated by doc/datasheet.py from doc/datasheet.in.md and the runs named "
             "below; do not edit by hand: run `make datasheet`. -->\n")
     (doc / "datasheet.md").write_text(head + text)
@@ -539,7 +837,7 @@ def main(argv=None):
     try:
         runs = Runs(a.signoff, a.datasheet, a.datasheet_hl)
         write(runs, {"signoff": a.signoff_run, "datasheet": a.datasheet_run}, a.doc)
-    except (Missing, OSError, KeyError, ValueError) as exc:
+    except (Missing, NoRange, RawError, WholeError, OSError, KeyError, ValueError) as exc:
         print(f"datasheet: {type(exc).__name__}: {exc}", file=sys.stderr)
         return 1
     return 0

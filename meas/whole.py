@@ -35,6 +35,7 @@ from .raw import read_raw
 
 CODE_BITS = ("v(t5)", "v(t4)", "v(t3)", "v(t2)", "v(t1)", "v(t0)")  # MSB first
 CAL = "v(xj.cal)"           # the core's cal, inside the bench's instance XJ
+CLK = "v(clk)"
 VECTORS = ("v(en)", "v(cal_en)", "v(done)", "v(inp)", "v(out)",
            "i(vdd)") + CODE_BITS + (CAL,)
 UNTRIMMED_CODE = 0b100000
@@ -46,6 +47,7 @@ SETTLE_BAND = 0.01         # of the step
 FINAL_DRIFT = 0.01         # of the band: largest out drift in the final window
 INP_MOVE_V = 1e-3          # inp departs from rest by more than this: a move
 MIN_STEP_V = 10e-3         # a smaller rise of inp is not a step
+CODE_SETTLE = 50e-9        # after a CLK rising edge: the flops' outputs have settled
 
 
 class WholeError(Exception):
@@ -135,6 +137,25 @@ def code_at(tr, vdd, tx):
                             "logic level")
         code = (code << 1) | int(v >= 0.5 * vdd)
     return code
+
+
+def held_codes(tr, vdd, settle=CODE_SETTLE):
+    """The trim code as the logic holds it: t5..t0 read settle after each rising
+    edge of CLK (at vdd/2, interpolated) and held to the next edge. Returns
+    (edge times, codes); edges too close to the run's end to be read are left
+    out. The bits of one edge may change a few ps apart, so a code read at an
+    arbitrary instant can be one that the flops never held."""
+    vdd = _check_vdd(vdd)
+    t = tr.axis
+    edges = _edges(t, tr[CLK], 0.5 * vdd, True)
+    edges = edges[edges + settle <= t[-1]]
+    if edges.size == 0:
+        raise MissingEvent("clk never rises")
+    if edges.size > 1 and np.min(np.diff(edges)) <= settle:
+        raise BadSignal(f"clk rises twice within {settle * 1e9:.0f} ns: the bits "
+                        "cannot be read between its edges")
+    codes = np.array([code_at(tr, vdd, e + settle) for e in edges])
+    return edges, codes
 
 
 def timeline(tr, vdd) -> Timeline:

@@ -9,7 +9,7 @@ from scipy.optimize import brentq
 from conftest import CASES, run_post
 from meas.datasheet import (BadInput, NoLimit, NotSettled, read_table,
                             settle_times, swing_limits)
-from meas.loop import conditional_margins, margins, read_tian
+from meas.loop import conditional_gain_margin_db, conditional_margins, margins, read_tian
 
 # ------------------------------------------------------------ settling
 
@@ -288,7 +288,9 @@ def test_loop_cl_post_missing_file_fails(run_deck, tmp_path):
 
 # the heavy-load mode: tests/cases/loop_cond.sp, whose in probe's loop is
 # conditionally stable (22.25 dB at ain = 3000, 20 log10(ain/3000) more at
-# another gain) and whose out probe's gain aout sets the unity-gain frequency
+# another gain; its phase passes -180 deg again at 175.2 kHz, 20.25 dB below
+# unity at ain = 3000 and 20 log10(ain/3000) less at another gain) and whose
+# out probe's gain aout sets the unity-gain frequency
 LOAD_COND = {"47p": (2000, 2e3), "100p": (2500, 4e3), "220p": (3000, 6e3),
              "470p": (3500, 1e4), "1n": (4000, 1.5e4), "2n2": (4500, 2e4)}
 
@@ -312,7 +314,7 @@ def test_loop_cl_post_conditional_each_load(run_deck, tmp_path):
     stable = [tag for tag in LOAD_FILES if tag != "1n"]
     assert set(figs) == {f"{k}_cl{tag}_{u}" for tag in stable
                          for k, u in (("pm", "deg"), ("ugb", "mhz"), ("gm", "db"),
-                                      ("cond_inner", "db"))}
+                                      ("cond_inner", "db"), ("gm_inner", "db"))}
     for tag in stable:
         ain, aout = LOAD_COND[tag]
         load = LOAD_FILES[tag]
@@ -324,6 +326,40 @@ def test_loop_cl_post_conditional_each_load(run_deck, tmp_path):
             22.249 + 20 * math.log10(ain / 3000), abs=0.02)
         assert figs[f"ugb_cl{tag}_mhz"] == pytest.approx(_three_pole_ugb(aout) / 1e6, rel=0.002)
     assert "CL 1n" in err and "stability rules" in err and "UnstableLoop" in err
+
+
+def test_loop_cl_post_inner_gain_margin_each_load(run_deck, tmp_path):
+    """A factor of 2 in ain moves the margin 6 dB; a swapped sign reads -20 dB."""
+    d = _cond_folder(run_deck, tmp_path)
+    rc, figs, err = _post_cl(d, "--inner", "conditional")
+    assert rc == 0, err
+    for tag, (ain, _) in LOAD_COND.items():
+        load = LOAD_FILES[tag]
+        fi, ti = read_tian(d / f"loop_cl{load}_in_v.raw",
+                           d / f"loop_cl{load}_in_i.raw", "v1g", "vtpi")
+        assert figs[f"gm_inner_cl{tag}_db"] == pytest.approx(
+            conditional_gain_margin_db(fi, ti), abs=1e-4)
+        assert figs[f"gm_inner_cl{tag}_db"] == pytest.approx(
+            20.251 - 20 * math.log10(ain / 3000), abs=0.03)
+
+
+def test_loop_cl_post_inner_gain_margin_only_with_the_conditional_rule(run_deck, tmp_path):
+    d = _nested_folder(run_deck, tmp_path)
+    rc, figs, err = _post_cl(d)
+    assert rc == 0, err
+    assert not any(name.startswith(("gm_inner", "cond_inner")) for name in figs)
+
+
+def test_loop_cl_post_inner_gain_margin_garbled_file_fails(run_deck, tmp_path):
+    d = _cond_folder(run_deck, tmp_path)
+    raw = d / "loop_cl1n_in_i.raw"
+    data = raw.read_bytes()
+    raw.write_bytes(data[:len(data) - 64])
+    rc, figs, err = _post_cl(d, "--inner", "conditional")
+    assert rc == 1
+    assert not any(name.endswith("_cl1n_db") or name.endswith("_cl1n_deg") for name in figs)
+    assert "gm_inner_cl470p_db" in figs and "gm_inner_cl2n2_db" in figs
+    assert "CL 1n: not measured" in err and "loop_cl1n_in_i.raw" in err
 
 
 def test_loop_cl_post_conditional_loads_fail_the_ordinary_rule(run_deck, tmp_path):

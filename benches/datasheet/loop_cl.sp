@@ -9,7 +9,7 @@ Vcm  cm  0 0.3
 Ibias vdd ibias 5u
 Rbias vdd ibias 10meg
 Ven  en  0 {vdd}
-* the mode pin as the logic's latched copy: hl = 1 for the heavy-load mode
+* the mode as the logic's flop holds it: hl = 1 for the heavy-load mode
 .param hl=0
 Vhl  hl  0 {hl*vdd}
 Vcal cal 0 0

@@ -3,7 +3,8 @@
 
 For each CL the two Tian probes are judged as benches/loop_post.py judges them
 (meas.loop.nested_margins; with --inner conditional the in probe by
-meas.loop.conditional_margins, and cond_inner_cl<load>_db is printed too): a load
+meas.loop.conditional_margins, and cond_inner_cl<load>_db and gm_inner_cl<load>_db,
+meas.loop.conditional_gain_margin_db, are printed too): a load
 whose loop fails the stability rules prints no margin and says why on stderr (exit 0,
 a measured outcome); a load whose files cannot be read or measured makes the exit
 status 1.
@@ -14,8 +15,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from meas.loop import (LoopError, NoPhaseCrossing, conditional_margins,  # noqa: E402
-                       gain_margin_db, is_verdict, margins, nested_margins)
+from meas.loop import (LoopError, NoPhaseCrossing, conditional_gain_margin_db,  # noqa: E402
+                       conditional_margins, gain_margin_db, is_verdict, margins,
+                       nested_margins)
 from meas.probes import INNER_RULES, IN_PROBE, OUT_PROBE, inner_rule  # noqa: E402
 from meas.raw import RawError  # noqa: E402
 
@@ -44,6 +46,11 @@ def measure_load(folder, tag, rule=margins):
                   "frequency, with no dip", file=sys.stderr)
         else:
             figs[f"cond_inner_cl{tag}_db"] = mi.cond_db
+        try:
+            figs[f"gm_inner_cl{tag}_db"] = conditional_gain_margin_db(*inner)
+        except NoPhaseCrossing as exc:
+            print(f"loop_cl_post: CL {tag}: inner gain margin not measured: {exc}",
+                  file=sys.stderr)
     return figs
 
 

@@ -2,9 +2,9 @@
 
 ## Features
 
-- Unity-gain follower for 10 kOhm in parallel with 100 pF; phase margin 56 deg or more
-  from 47 pF to 220 pF
-- Heavy-load mode (HEAVY_LOAD high) for 220 pF to 1 nF: the input pair's tail at about
+- Unity-gain follower for 10 kOhm in parallel with 100 pF; phase margin @NORMAL_PM@ deg or
+  more from @NORMAL_RANGE@
+- Heavy-load mode (HEAVY_LOAD high) for @HEAVY_RANGE@: the input pair's tail at about
   1/9 of its current, @HLUGB@ MHz or more into 1 nF, trimmed in the mode
 - Unity-gain bandwidth 2.4 MHz or more over process, 1.08 to 1.32 V and -40 to 125 C
 - Offset trimmed at every enable: a 6-bit current DAC set by an on-chip successive-
@@ -26,9 +26,14 @@ as a comparator and searches the code of a 6-bit current DAC in the first stage'
 MSB first; it then closes the loop and raises DONE. The amplifier's input offset after
 calibration is a fraction of one DAC step.
 
-A load above 220 pF needs the heavy-load mode. With HEAVY_LOAD high at EN's rise, the
-bias block runs the input pair's tail at about 1/9 of its current, which lowers gm1 and
-with it the unity-gain frequency, so that the output pole of a 1 nF load stays above it.
+A load beyond the normal mode's range needs the heavy-load mode. The logic reads
+HEAVY_LOAD with a flop at the same CLK edge where it reads CAL_EN, which is the first
+rising edge at which its two-flop synchroniser shows EN high (two to three clock periods
+after EN rises). The bias starts every enable in the normal mode and switches to the
+mode's currents at that edge. A change of HEAVY_LOAD after that edge waits for the next
+enable. In the mode the bias block runs the input pair's tail at about 1/9 of its
+current, which lowers gm1 and with it the unity-gain frequency, so that the output pole
+of a 1 nF load stays above it.
 The trim DAC and its start-up detector run at about 1/3, which keeps the trim range wide
 enough for the mode's larger raw offset, and the second stage's sink at about 0.6, which
 keeps the input range down to 0.2 V. The output stage and the DFC block are unchanged.
@@ -50,7 +55,7 @@ found at full current would not hold at the lower ones.
      TRIM DAC: 64 units of 20 nA, bit k = 2^k units steered to v1 (1) or d1 (0);
                a half-LSB unit into d1 only during the search
  IBIAS (5 uA) -> BIAS -> every gate line;  EN low: every branch off
-                 HEAVY_LOAD (latched at EN's rise): tail 1/8, DAC line 1/3, stage 2 0.6
+                 hl (a flop in the logic): tail 1/8, DAC line 1/3, stage 2 0.6
  CLK, EN, CAL_EN, HEAVY_LOAD -> CALIBRATION LOGIC (successive approximation)
                  -> cal, TRIM[5:0], DONE, hl
                  COMP <- NAND(OUT, cal)
@@ -68,8 +73,8 @@ found at full current would not hold at the lower ones.
 | IBIAS | analog | in | 5 uA into the pin | bias reference from the microcontroller |
 | EN | digital | in | VSS / VDD | enable; low: every bias branch off, the logic reset (code 100000, DONE low) |
 | CLK | digital | in | 1 MHz, VSS / VDD | calibration clock; without it DONE never rises |
-| CAL_EN | digital | in | VSS / VDD | high at EN's rise: calibrate; low: keep mid-scale 100000 |
-| HEAVY_LOAD | digital | in | VSS / VDD | high at EN's rise: the heavy-load mode until EN falls; a change while EN is high takes effect at the next enable |
+| CAL_EN | digital | in | VSS / VDD | read at the first CLK rising edge at which the synchroniser shows EN high; high: calibrate, low: keep mid-scale 100000 |
+| HEAVY_LOAD | digital | in | VSS / VDD | read at the same CLK edge as CAL_EN; high: the heavy-load mode until EN falls, and a later change waits for the next enable |
 | DONE | digital | out | VSS / VDD | high once the amplifier is trimmed and compensated again |
 | TRIM[5:0] | digital | out | VSS / VDD | the trim code, for observation |
 
@@ -81,8 +86,8 @@ found at full current would not hold at the lower ones.
 | Junction temperature | both | -40 | 27 | 125 | C |
 | Input common mode (follower) | both | 0.2 | 0.3 | 0.4 | V |
 | Load resistance, to 0.3 V | both | 10 | | | kOhm |
-| Load capacitance (with 10 kOhm) | normal (HEAVY_LOAD low) | 47 | 100 | 220 | pF |
-| Load capacitance (with 10 kOhm) | heavy-load (HEAVY_LOAD high) | 220 | 1000 | 1000 | pF |
+| Load capacitance (with 10 kOhm) | normal (HEAVY_LOAD low) | @NORMAL_CL_MIN@ | @NORMAL_CL_TYP@ | @NORMAL_CL_MAX@ | pF |
+| Load capacitance (with 10 kOhm) | heavy-load (HEAVY_LOAD high) | @HEAVY_CL_MIN@ | @HEAVY_CL_TYP@ | @HEAVY_CL_MAX@ | pF |
 | Bias current into IBIAS | both | | 5 | | uA |
 | Calibration clock CLK | both | | 1 | | MHz |
 
@@ -91,7 +96,8 @@ keeps EN to DONE within the specified time (20 us in the normal mode, 60 us in t
 heavy-load mode). Its high end comes from the periods that the logic gives each step.
 Each bit must outlast the comparator's slowest decision, and the wait between the
 reconnection and DONE must outlast the output's return to within 0.1 mV of its final
-value, so that the offset holds when DONE rises. HEAVY_LOAD must be stable when EN rises.
+value, so that the offset holds when DONE rises. HEAVY_LOAD must be steady at the CLK
+edge where the logic reads it.
 
 ## Electrical characteristics
 
@@ -112,6 +118,36 @@ Not run for this table: mismatch seeds in the datasheet run's benches (corners o
 periodic or transient noise (ngspice has none: the noise figures are .noise estimates of
 the follower with the logic idle); the crossings of the ranges beyond the four corners,
 which doc/crossings.md reports for the rows of the specification on the schematic.
+
+## Capacitive load
+
+The follower drives 10 kOhm in parallel with each of six loads from 47 pF to 2.2 nF, at
+the four corners and in both modes (datasheet runs, benches loop_cl and loop_cl_hl,
+first stage and trim DAC extracted). Two Tian probes read the loop gain. One breaks the
+follower's loop at OUT, the other breaks the loop at M5's gate, which opens Cm1's loop
+around the second and output stages as well. In the heavy-load mode the loop broken at M5's gate is
+conditionally stable by design. Its phase passes beyond -180 deg below its unity-gain
+frequency and comes back, and the loop is stable as long as its gain stays well above
+unity there and well below unity where the phase passes -180 deg again above the
+unity-gain frequency. The mode's large-signal rows in the table above (the reconnection
+with OUT at either rail, the 0.2 V step) show no ringing.
+
+A load lies in a mode's range when every rule of the mode holds at every corner, and the
+range is the unbroken run of such loads around the mode's typical load (operating
+conditions). Each limit is the one that the sign-off row sets at the typical load:
+
+@LOADRULES@
+
+Each figure below is the least, typical-corner and greatest value over the four corners:
+
+@LOADTABLE@
+
+@LOADRANGES@
+
+Phase margin at OUT in both modes, and the heavy-load mode's figures of the loop broken
+at M5's gate, against the load (datasheet runs, first stage and trim DAC extracted):
+
+![phase margin against load](datasheet_pm_load.png)
 
 ## Typical performance curves
 
@@ -134,20 +170,6 @@ line is the specification's 25 nV/rtHz at 100 kHz:
 
 ![noise](datasheet_noise.png)
 
-Phase margin against load capacitance, with 10 kOhm, in both modes (datasheet runs).
-In the normal mode, with 470 pF the loop broken at M5's gate (Cm1's loop around the
-second and output stages) fails the project's stability rule at every corner, and the
-follower overshoots a 10 mV step by 19 to 33% (table): above 220 pF the heavy-load mode
-is needed. In the heavy-load mode that loop is conditionally stable. Its phase passes
-beyond -180 deg below its unity-gain frequency and comes back while the gain is still
-more than 10 dB above unity, which the table gives, and the large-signal runs (the
-reconnection with OUT at either rail, the 0.2 V step) leave no ringing.
-
-![phase margin against load](datasheet_pm_load.png)
-
-With 2.2 nF in the heavy-load mode the phase margin falls to 35 to 50 deg over the
-corners (table), so the mode's conditions stop at 1 nF.
-
 The heavy-load mode's 0.2 V step into 10 kOhm || 1 nF at the four corners (datasheet
 run, heavy-load; code at mid-scale, not calibrated, so each level carries its corner's
 offset):
@@ -155,7 +177,10 @@ offset):
 ![heavy-load step](datasheet_step_heavy.png)
 
 The calibration sequence at enable: OUT, the trim code and EN, cal and DONE against time
-(sign-off run, whole bench, typical corner, mismatch seed 1):
+(sign-off run, whole bench, first stage and trim DAC extracted, typical corner, mismatch
+seed 1). The code is read just after each CLK rising edge, once the flops' outputs have
+settled, and held to the next edge. Where several bits change a few picoseconds apart,
+the raw traces pass through codes that the logic never holds:
 
 ![calibration](datasheet_calibration.png)
 
@@ -173,7 +198,6 @@ zero, plus the comparator's difference from the follower (about 0.1 mV).
 In the heavy-load mode the sequence is the same at other lengths: the first bit waits
 one period more for the DAC line to start, each bit takes eight periods and DONE rises
 six periods after cal falls, 58 periods from EN to DONE at most (9 with CAL_EN low).
-HEAVY_LOAD is read while EN is low and held from EN's rise until EN falls.
 
 ## Layout
 
