@@ -1,11 +1,10 @@
 // jindamp_cal: the offset-trim search of jindamp. EN low resets it asynchronously to
-// mid-scale with cal and done low, and lets hl follow heavy_load, which it then holds
-// while EN is high. After EN passes a two-flop synchroniser, the search raises cal and
-// decides one trim bit every two clock periods from comp, MSB first, keeping a bit while
-// comp = 0, then drops cal and raises done two periods later (with cal_en low it keeps
-// mid-scale and only waits those two periods). With hl high the bias runs at 1/8 current,
-// so the search first waits W periods for the DAC line, gives each bit K periods and
-// waits R periods before done.
+// mid-scale with cal, done and hl low. The first clock edge that sees EN through the
+// two-flop synchroniser reads cal_en and heavy_load, copies heavy_load to hl for the bias
+// and starts the search, one trim bit every two periods from comp, MSB first, then done
+// two periods after cal falls (with cal_en low only those two periods, at mid-scale).
+// With hl high the bias runs at 1/8 current, so the search first waits W periods, gives
+// each bit K periods and waits R periods before done.
 
 module jindamp_cal (
     input  logic       clk,
@@ -21,11 +20,13 @@ module jindamp_cal (
 
   localparam logic [5:0] MID = 6'b100000;
 
-  // Heavy-load mode, in clock periods: en to done takes at most 3 + W + 6K + R = 58 of the
-  // 60 allowed. With the tail at 1/8 the comparator needs up to 5.5 us for a half-LSB
-  // decision after a full-scale one (slow_cold, 1 nF), so a bit gets 8 periods; the bias is
-  // within 2 % by 3.9 us (slow_hot) and the first decision comes 11 periods after en at
-  // the earliest; the output recovers into 1 nF within 1 mV in 2.7 us after the
+  // Heavy-load mode, in clock periods. heavy_load is read with cal_en at the third clock
+  // edge after en rises, where the synchronised en is first seen, and en to done takes at
+  // most 3 + W + 6K + R = 58 of the 60 allowed. With the tail at 1/8 the comparator needs
+  // up to 5.5 us for a half-LSB decision after a full-scale one (slow_cold, 1 nF), so a bit
+  // gets 8 periods. The bias switches to the mode at the reading edge and has W + K = 9
+  // periods before the first decision, where a start from off takes 3.9 us to come within
+  // 2 % (slow_hot). The output recovers into 1 nF within 1 mV in 2.7 us after the
   // reconnection.
   localparam int K = 8;   // each bit
   localparam int W = 1;   // DAC line start-up, before the first bit
@@ -46,22 +47,20 @@ module jindamp_cal (
   } state_t;
 
   logic       en_s1, en_s2;  // two-flop synchroniser of en, cleared by en low
-  // every output is a flop's or the latch's Q: no decoding glitch reaches the analog core
+  // every output is a flop's Q: no decoding glitch reaches the analog core
   state_t     state;
   logic [5:0] sel;           // one-hot: the bit on trial
   count_t     count;         // periods left in the current wait, minus one
   logic [5:0] kept;          // code with the trial bit decided from comp
+  logic       heavy;         // the mode of the wait loaded at this edge
   count_t     first_wait, bit_wait, recover_wait;
 
-  // Mode latch, transparent while en is low: the bias sees heavy_load before en rises and
-  // keeps that mode until en falls. In the logic only the search reads hl, from the third
-  // clock edge after en's rise, when it has long been stable.
-  always_latch
-    if (!en) hl = heavy_load;
+  // hl only takes heavy_load at the reading edge, so the waits loaded there come from the pin.
+  assign heavy = state == IDLE ? heavy_load : hl;
 
-  assign first_wait   = hl ? count_t'(W + K - 1) : count_t'(BIT_PERIODS - 1);
-  assign bit_wait     = hl ? count_t'(K - 1)     : count_t'(BIT_PERIODS - 1);
-  assign recover_wait = hl ? count_t'(R - 1)     : count_t'(RECOVER_PERIODS - 1);
+  assign first_wait   = heavy ? count_t'(W + K - 1) : count_t'(BIT_PERIODS - 1);
+  assign bit_wait     = heavy ? count_t'(K - 1)     : count_t'(BIT_PERIODS - 1);
+  assign recover_wait = heavy ? count_t'(R - 1)     : count_t'(RECOVER_PERIODS - 1);
 
   // Keep the trial bit while the correction is still too small (comp = 0). With
   // comp = 1 iff the trial code exceeds x, the search ends on floor(x), within 0..63.
@@ -73,6 +72,7 @@ module jindamp_cal (
       en_s2 <= 1'b0;
       state <= IDLE;
       sel   <= 6'b000000;
+      hl    <= 1'b0;
       count <= '0;
       trim  <= MID;
       cal   <= 1'b0;
@@ -83,6 +83,7 @@ module jindamp_cal (
       unique case (state)
         IDLE: begin
           if (en_s2) begin
+            hl <= heavy_load;      // the mode until en falls
             if (cal_en) begin
               cal   <= 1'b1;
               trim  <= MID;        // code 000000 with bit 5 on trial

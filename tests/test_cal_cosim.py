@@ -43,6 +43,10 @@ CLK_RESTART = 101.2e-6
 HEAVY_RISE = 102e-6
 HEAVY_FALL = 125e-6      # while the heavy-load search runs
 EN_FALL_6 = 170e-6
+EN_RISE_7 = 172.3e-6     # with heavy_load
+EN_FALL_7 = 235e-6
+READ_EDGE = 3            # clk edges after en: cal_en and heavy_load are read at the third
+CLK_TO_HL = (0.2e-9, 2e-9)   # from clk's crossing to hl's, through the buffers and d_cosim
 
 # (X of the first search, X of the second): every value is used once in each.
 CASES = [(0, 45.9), (17.3, 63), (31.5, -3), (45.9, 70), (63, 0), (-3, 17.3), (70, 31.5)]
@@ -181,6 +185,11 @@ def run(request, tmp_path_factory):
 
 # ---------------------------------------------------------------- the checks
 
+def reading_edge(run, t_en):
+    """The clk rise that reads cal_en and heavy_load after en rises at t_en."""
+    return run.edges("clk", True, t0=t_en)[READ_EDGE - 1]
+
+
 def test_reset_at_time_zero(run):
     """en low from the start: mid-scale, done and cal low, before any clk edge too."""
     for when in (0.05e-6, 0.3e-6, 0.7e-6, 3e-6, 5.2e-6):
@@ -190,12 +199,12 @@ def test_reset_at_time_zero(run):
         assert run.at("hl", when) < 0.1 * VDD, when
 
 
-def test_hl_follows_heavy_load_while_en_low(run):
-    rise, fall = HEAVY_PULSE
-    assert run.edges("hl", True, t1=T_END) == pytest.approx([rise + 1e-9], abs=2e-9)
-    assert run.edges("hl", False, t1=T_END) == pytest.approx([fall + 1e-9], abs=2e-9)
-    # the searches at normal load
-    assert np.all(run.window("hl", 3e-6, HEAVY_RISE) < 0.1 * VDD)
+def test_hl_low_until_read(run):
+    """heavy_load's pulse while en is low and its rise before search 3 leave hl low."""
+    t_read = reading_edge(run, run.en_to_done(4)[0])
+    assert np.all(run.window("hl", 0, t_read) < 0.1 * VDD)
+    assert run.edges("hl", True, t1=t_read) == []
+    assert run.at("heavy_load", sum(HEAVY_PULSE) / 2) > 0.9 * VDD
 
 
 def test_first_search(run):
@@ -222,7 +231,7 @@ def test_second_en_recalibrates(run):
 
 def test_cal_high_only_during_search(run):
     cals = run.high_intervals("cal")
-    assert len(cals) == 3, cals            # the three searches with cal_en high
+    assert len(cals) == 4, cals            # the four searches with cal_en high
     for k, (rise, fall) in enumerate(cals[:2]):
         t_en, t_done, _, _ = run.en_to_done(k)
         assert t_en < rise < fall < t_done
@@ -230,7 +239,7 @@ def test_cal_high_only_during_search(run):
         assert abs((t_done - fall) - 2 * T) < 20e-9    # recovery after cal falls
         # the search starts two clk edges after the first edge that sees en
         n_clk = len(run.edges("clk", True, t0=t_en, t1=rise))
-        assert n_clk == 3
+        assert n_clk == READ_EDGE
 
 
 def test_en_low_resets_asynchronously(run):
@@ -264,26 +273,46 @@ def test_no_clock_no_done(run):
     assert np.all(np.abs(code - MID) < 0.05)
 
 
-def test_heavy_load_search(run):
-    """heavy_load high before en rises: the mode's waits, the same code, hl held while en is high."""
-    k, w, r = heavy_periods()
-    t_en, t_done, periods, n_clk = run.en_to_done(4)
-    print(f"search 3 (X={run.xa}, heavy-load mode): en->done {periods:.3f} periods, "
-          f"{n_clk} clk edges")
-    assert t_en == pytest.approx(103.3e-6, abs=5e-9)
+def check_heavy_search(run, k, x, en_rise, en_fall, cal_index):
+    """A search in the heavy-load mode: its waits, its code, and hl high from the reading
+    edge until en falls."""
+    kk, w, r = heavy_periods()
+    t_en, t_done, periods, n_clk = run.en_to_done(k)
+    print(f"search (X={x}, heavy-load mode, en at {t_en * 1e6:.3f} us): en->done "
+          f"{periods:.3f} periods, {n_clk} clk edges")
+    assert t_en == pytest.approx(en_rise, abs=5e-9)
     assert periods <= BUDGET_HEAVY
-    assert n_clk == 3 + w + 6 * k + r
-    want = expected_code(run.xa)
-    code = run.window("code", t_done, EN_FALL_6 - 10e-9)
+    assert n_clk == 3 + w + 6 * kk + r
+    want = expected_code(x)
+    code = run.window("code", t_done, en_fall - 10e-9)
     assert np.all(np.abs(code - want) < 0.05)
 
-    rise, fall = run.high_intervals("cal")[2]
+    rise, fall = run.high_intervals("cal")[cal_index]
     assert t_en < rise < fall < t_done
-    assert len(run.edges("clk", True, t0=t_en, t1=rise)) == 3
-    assert abs((fall - rise) - (w + 6 * k) * T) < 20e-9   # start-up wait, then K periods a bit
+    assert len(run.edges("clk", True, t0=t_en, t1=rise)) == READ_EDGE
+    assert abs((fall - rise) - (w + 6 * kk) * T) < 20e-9   # start-up wait, then K periods a bit
     assert abs((t_done - fall) - r * T) < 20e-9
 
-    # hl rises with heavy_load before en, ignores its fall at 125 us, and drops with en
-    assert run.edges("hl", True, t0=T_END) == pytest.approx([HEAVY_RISE + 1e-9], abs=2e-9)
-    assert np.all(run.window("hl", HEAVY_RISE + 10e-9, EN_FALL_6) > 0.9 * VDD)
-    assert run.edges("hl", False, t0=T_END) == pytest.approx([EN_FALL_6 + 1e-9], abs=2e-9)
+    # hl rises at the reading edge, holds until en falls and drops with it
+    t_read = reading_edge(run, t_en)
+    hl_rise = run.edges("hl", True, t0=t_en, t1=en_fall)
+    assert len(hl_rise) == 1
+    assert CLK_TO_HL[0] < hl_rise[0] - t_read < CLK_TO_HL[1]
+    assert np.all(run.window("hl", t_en, t_read) < 0.1 * VDD)
+    assert np.all(run.window("hl", t_read + 10e-9, en_fall) > 0.9 * VDD)
+    hl_fall = run.edges("hl", False, t0=t_en)
+    assert hl_fall[0] == pytest.approx(en_fall + 1e-9, abs=2e-9)
+
+
+def test_heavy_load_search(run):
+    """heavy_load high before en rises, falling during the search: the mode's waits, hl from
+    the reading edge until en falls."""
+    check_heavy_search(run, 4, run.xa, 103.3e-6, EN_FALL_6, 2)
+    assert run.at("heavy_load", HEAVY_FALL + 1e-6) < 0.1 * VDD
+
+
+def test_heavy_load_rising_with_en(run):
+    """heavy_load and en rise together: still read, the same search as with heavy_load set first."""
+    assert run.edges("heavy_load", True, t0=EN_RISE_7 - 1e-6) == pytest.approx(
+        run.edges("en", True, t0=EN_RISE_7 - 1e-6), abs=1e-12)
+    check_heavy_search(run, 5, run.xb, EN_RISE_7, EN_FALL_7, 3)

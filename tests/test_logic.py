@@ -74,21 +74,33 @@ def test_planted_fault_fails(tmp_path):
     assert figs["residual_max_lsb"] > 1
 
 
-# Deliberate bugs of the heavy-load mode, made in a copy: hl taken straight from the pin
-# (no latch), and the search's first bit without the start-up wait W.
+# Deliberate bugs of the heavy-load mode, made in a copy, each as (old, new) replacements:
+# hl in a latch that closes at en's rise, hl straight from the pin, hl not cleared by en
+# low, the first wait taken from hl instead of the pin, and the first bit without the
+# start-up wait W.
+HL_CLEAR = "      hl    <= 1'b0;\n"
+HL_LOAD = "            hl <= heavy_load;      // the mode until en falls\n"
 MODE_BUGS = {
-    "no_latch": ("  always_latch\n    if (!en) hl = heavy_load;\n", "  assign hl = heavy_load;\n"),
-    "no_wait": ("count_t'(W + K - 1)", "count_t'(K - 1)"),
+    "latch_at_en_rise": ((HL_CLEAR, ""), (HL_LOAD, ""),
+                         ("  assign heavy =", "  always_latch\n    if (!en) hl = heavy_load;\n\n"
+                                             "  assign heavy =")),
+    "hl_follows_pin": ((HL_CLEAR, ""), (HL_LOAD, ""),
+                       ("  assign heavy =", "  assign hl = heavy_load;\n\n  assign heavy =")),
+    "hl_not_cleared": ((HL_CLEAR, ""),),
+    "first_wait_from_hl": (("assign heavy = state == IDLE ? heavy_load : hl;",
+                            "assign heavy = hl;"),),
+    "no_wait": (("count_t'(W + K - 1)", "count_t'(K - 1)"),),
 }
 
 
 @pytest.mark.parametrize("bug", sorted(MODE_BUGS))
 def test_mode_bug_fails(tmp_path, bug):
-    old, new = MODE_BUGS[bug]
     text = RTL.read_text()
-    assert text.count(old) == 1, f"{bug}: the line to break is not in {RTL.name}"
+    for old, new in MODE_BUGS[bug]:
+        assert text.count(old) == 1, f"{bug}: the line to break is not in {RTL.name}"
+        text = text.replace(old, new)
     copy = tmp_path / RTL.name
-    copy.write_text(text.replace(old, new))
+    copy.write_text(text)
     rc, figs, err = bench(tmp_path / "run", copy)
     assert rc == 0, err
     assert figs["failures"] > 0

@@ -75,6 +75,13 @@ module jindamp_cal_reset_tb;
     #(13.6 * T);    heavy_load = 1'b0;
     #(3.1 * T);     en = 1'b0;
     #(1.7 * T);     en = 1'b1;
+    #(20 * T);      en = 1'b0;
+    // heavy_load rising with en, then one period after en and moved again after the reading edge
+    #(2.2 * T);     heavy_load = 1'b1; en = 1'b1;
+    #(62 * T);      heavy_load = 1'b0; en = 1'b0;
+    #(1.4 * T);     en = 1'b1;
+    #(1 * T);       heavy_load = 1'b1;
+    #(2.8 * T);     heavy_load = 1'b0;
     #(20 * T);
     $display("samples = %0d", samples);
     $display("unknown_outputs = %0d", unknown);

@@ -7,7 +7,8 @@ module jindamp_cal_tb;
   localparam logic [5:0] MID   = 6'b100000;
   localparam int         N_CAL = 17;         // clk periods from en to done, cal_en high (README, Pins)
   localparam int         N_SKIP = 5;         // the same with cal_en low
-  localparam int         CAL_RISE = 3;       // cal rises at en's third clk edge (two-flop synchroniser)
+  localparam int         CAL_RISE = 3;       // cal rises at en's third clk edge (two-flop synchroniser),
+                                             // where cal_en and heavy_load are read
   localparam int         CAL_FALL = 15;      // and falls at the edge that decides bit 0
   localparam int         N_HL_MAX = 60;      // en to done in the heavy-load mode, at most
 
@@ -36,7 +37,7 @@ module jindamp_cal_tb;
   // ---- the two modes' timing in clk edges after en's rise; K, W and R are read from the
   // RTL, and the mode's en-to-done limit is checked on its own
   bit heavy = 1'b0;                          // heavy_load set by enable() before en rises
-  bit mode  = 1'b0;                          // the mode of the running search: heavy at en's rise
+  bit mode  = 1'b0;                          // the mode of the running search, read at CAL_RISE
 
   function automatic int decide_edge(input bit m, input int j);  // edge that decides bit j
     return m ? CAL_RISE + dut.W + (6 - j) * dut.K : CAL_RISE + (6 - j) * 2;
@@ -101,6 +102,11 @@ module jindamp_cal_tb;
   logic [5:0] trim_last = MID;               // trim at the edge before
   int         bit_next;                      // the bit whose decision is due next
 
+  // hl is low while en is low and until the reading edge, then holds the mode
+  function automatic logic hl_want();
+    return en && n_edge >= CAL_RISE ? mode : 1'b0;
+  endfunction
+
   always @(negedge en) n_edge = 0;
 
   always @(posedge clk) begin
@@ -108,13 +114,13 @@ module jindamp_cal_tb;
     if (!en) begin
       if (cal !== 1'b0 || done !== 1'b0 || trim !== MID)
         fail($sformatf("en low: cal %b done %b trim %b, not 0 0 100000", cal, done, trim));
-      if (hl !== heavy_load)
+      if (hl !== 1'b0)
         fail($sformatf("en low: hl %b, heavy_load %b", hl, heavy_load));
       trim_last = MID;
     end else begin
       n_edge++;
-      if (hl !== mode)
-        fail($sformatf("edge %0d: hl %b, heavy_load was %b at en's rise", n_edge, hl, mode));
+      if (hl !== hl_want())
+        fail($sformatf("mode %b, edge %0d: hl %b", mode, n_edge, hl));
       if (cal_en) begin
         if (cal !== (n_edge >= CAL_RISE && n_edge < cal_fall(mode)))
           fail($sformatf("cal_en high, mode %b, edge %0d: cal = %b", mode, n_edge, cal));
@@ -142,11 +148,12 @@ module jindamp_cal_tb;
     end
   end
 
-  // hl follows heavy_load at once while en is low and ignores it while en is high
+  // a move of heavy_load alone never moves hl
   always @(heavy_load) begin
     #0.001;
-    if (!en && hl !== heavy_load) fail($sformatf("en low: hl %b, heavy_load %b", hl, heavy_load));
-    if (en && hl !== mode) fail($sformatf("en high: heavy_load to %b moved hl", heavy_load));
+    if (hl !== hl_want())
+      fail($sformatf("en %b, edge %0d: heavy_load to %b moved hl to %b", en, n_edge, heavy_load,
+                     hl));
   end
 
   real n_done;
@@ -183,8 +190,8 @@ module jindamp_cal_tb;
     #0.001;
     if (cal !== 1'b0 || done !== 1'b0 || trim !== MID)
       fail($sformatf("1 ps after en fell: cal %b done %b trim %b", cal, done, trim));
-    if (hl !== heavy_load)
-      fail($sformatf("1 ps after en fell: hl %b, heavy_load %b", hl, heavy_load));
+    if (hl !== 1'b0)
+      fail($sformatf("1 ps after en fell: hl %b", hl));
   endtask
 
   task automatic wait_edges(input int n);
@@ -221,8 +228,14 @@ module jindamp_cal_tb;
   int  fall_edges[10] = '{1, 2, 3, 4, 8, 14, 15, 16, 17, 20};
   int  skip_k[3]     = '{-16 * 20 - 3, 7, 16 * 25 + 9};
   int  stop_edges[6] = '{2, 3, 4, 9, 14, 16};
-  int  toggle_edges[6] = '{1, 3, 4, 9, 15, 18};
+  int  toggle_edges[6] = '{3, 4, 9, 14, 15, 18};
   bit  modes[2]      = '{1'b0, 1'b1};
+  bit  cal_ens[2]    = '{1'b1, 1'b0};
+  real phases[3]     = '{0.02, 0.3, 0.98};   // en's rise after a clk rise, in periods
+  real lags[2]       = '{0.0, 1.0};          // heavy_load's move after en's rise, in periods
+  // heavy_load back to the mode 1 ns after en, midway between edges 2 and 3, and 10 ns
+  // before the reading edge; ns after the clk rise before en
+  real backs[3]      = '{0.3 * T + 1, 2.5 * T, 3.0 * T - 10};
   int  dec_k[2]      = '{16 * 10 + 5, -16 * 13 - 11};
   // the mode's edges of the same cases, from K, W and R (set at time zero)
   int  hl_fall_edges[14], hl_stop_edges[6], hl_toggle_edges[6];
@@ -234,6 +247,7 @@ module jindamp_cal_tb;
   int         e_set, e_dec;
   real        res;
   int         k_ref;
+  string      what;
 
   initial begin
     #0 en = 1'b0;                            // X to 0 once every process waits: the reset at power-up
@@ -243,7 +257,7 @@ module jindamp_cal_tb;
                       done_edge(1'b1, 1'b1), done_edge(1'b1, 1'b1) + 3};
     hl_stop_edges = '{2, CAL_RISE + 1, decide_edge(1'b1, 5) - 1, decide_edge(1'b1, 2) + 2,
                       cal_fall(1'b1) + 1, done_edge(1'b1, 1'b1) - 1};
-    hl_toggle_edges = '{1, CAL_RISE, decide_edge(1'b1, 5) - 1, decide_edge(1'b1, 2),
+    hl_toggle_edges = '{CAL_RISE, CAL_RISE + dut.W, decide_edge(1'b1, 5) - 1, decide_edge(1'b1, 2),
                         cal_fall(1'b1), done_edge(1'b1, 1'b1) + 1};
     #(2.2 * T);
 
@@ -419,36 +433,79 @@ module jindamp_cal_tb;
     end
     heavy = 1'b0;
 
-    // 6. heavy_load is taken at en's rise. (a) It changes 1 ns before en rises and back 1 ns
-    // after: the new value holds for the whole search.
+    // 6. heavy_load is read with cal_en at edge CAL_RISE, two to three periods after en
+    // rises. (a) It moves to the mode at the instant en rises, or one period later, with en
+    // early, midway or late in a clock period and cal_en high or low.
     foreach (modes[m]) begin
-      k_ref = 16 * 7 + 3;
-      x_mv = k_ref * lsb_mv / 16.0;
-      heavy = modes[m];
-      heavy_load = ~heavy;
-      cal_en = 1'b1;
-      @(posedge clk);
-      #(0.3 * T - 1);
-      heavy_load = heavy;
-      #1;
-      mode = heavy;
-      en = 1'b1;
-      t_en = $realtime;
-      #1;
-      heavy_load = ~heavy;
-      wait_edges(done_edge(heavy, 1'b1) + 2);
-      cases++;
-      if (hl !== heavy || done !== 1'b1)
-        fail($sformatf("heavy_load %b only around en's rise: hl %b done %b", heavy, hl, done));
-      check_code(k_ref, trim, $sformatf("heavy_load %b only around en's rise", heavy));
-      @(posedge clk);
-      #(0.6 * T);
-      disable_now();
-      heavy_load = 1'b0;
+      foreach (lags[l]) begin
+        foreach (phases[p]) begin
+          foreach (cal_ens[c]) begin
+            k_ref = 16 * 7 + 3;
+            x_mv = k_ref * lsb_mv / 16.0;
+            heavy = modes[m];
+            heavy_load = ~heavy;
+            cal_en = cal_ens[c];
+            @(posedge clk);
+            #(phases[p] * T);
+            mode = heavy;
+            if (lags[l] == 0.0) heavy_load = heavy;
+            en = 1'b1;
+            t_en = $realtime;
+            if (lags[l] != 0.0) begin
+              #(lags[l] * T);
+              heavy_load = heavy;
+            end
+            what = $sformatf("heavy_load to %b at en + %.0f T, en %.2f T after clk, cal_en %b",
+                             heavy, lags[l], phases[p], cal_en);
+            wait_edges(done_edge(heavy, cal_en) + 2);
+            cases++;
+            if (hl !== heavy || done !== 1'b1)
+              fail($sformatf("%s: hl %b done %b", what, hl, done));
+            if (cal_en)
+              check_code(k_ref, trim, what);
+            else if (trim !== MID)
+              fail($sformatf("%s: trim %b", what, trim));
+            @(posedge clk);
+            #(0.6 * T);
+            disable_now();
+          end
+        end
+      end
+    end
+    cal_en = 1'b1;
+
+    // (b) heavy_load leaves the mode 1 ns before en rises and is back before the reading
+    // edge: the value at that edge holds for the whole search.
+    foreach (modes[m]) begin
+      foreach (backs[b]) begin
+        k_ref = 16 * 7 + 3;
+        x_mv = k_ref * lsb_mv / 16.0;
+        heavy = modes[m];
+        heavy_load = heavy;
+        @(posedge clk);
+        #(0.3 * T - 1);
+        heavy_load = ~heavy;
+        #1;
+        mode = heavy;
+        en = 1'b1;
+        t_en = $realtime;
+        #(backs[b] - 0.3 * T);
+        heavy_load = heavy;
+        what = $sformatf("heavy_load %b only around en's rise, back %.0f ns after it", ~heavy,
+                         backs[b] - 0.3 * T);
+        wait_edges(done_edge(heavy, 1'b1) + 2);
+        cases++;
+        if (hl !== heavy || done !== 1'b1)
+          fail($sformatf("%s: hl %b done %b", what, hl, done));
+        check_code(k_ref, trim, what);
+        @(posedge clk);
+        #(0.6 * T);
+        disable_now();
+      end
     end
 
-    // (b) heavy_load changes while enabled, in every phase of the search: ignored until
-    // en falls, then taken by the next enable.
+    // (c) heavy_load changes after the reading edge, in every phase of the search: ignored
+    // until en falls, then read by the next enable.
     foreach (modes[m]) begin
       foreach (hl_toggle_edges[i]) begin
         k_ref = -16 * 17 - 9;
@@ -472,6 +529,37 @@ module jindamp_cal_tb;
         heavy = ~heavy;                      // the value left on the pin
         search(k_ref, code);
         check_code(k_ref, code, $sformatf("mode %b, the enable after the change", heavy));
+      end
+    end
+
+    // and with cal_en low, in the recovery and after done
+    foreach (modes[m]) begin
+      for (int r = 0; r < 2; r++) begin
+        heavy = modes[m];
+        enable(1'b0);
+        e_set = r == 0 ? CAL_RISE : done_edge(heavy, 1'b0) + 1;
+        wait_edges(e_set);
+        #(0.5 * T);
+        heavy_load = ~heavy;
+        wait_edges(done_edge(heavy, 1'b0) + 3);
+        cases++;
+        if (hl !== heavy || done !== 1'b1 || trim !== MID)
+          fail($sformatf("cal_en low, mode %b, heavy_load moved at edge %0d: hl %b done %b trim %b",
+                         heavy, e_set, hl, done, trim));
+        @(posedge clk);
+        #(0.6 * T);
+        disable_now();
+
+        heavy = ~heavy;
+        enable(1'b0);
+        wait_edges(done_edge(heavy, 1'b0) + 2);
+        cases++;
+        if (hl !== heavy || done !== 1'b1)
+          fail($sformatf("cal_en low, mode %b, the enable after the change: hl %b done %b", heavy,
+                         hl, done));
+        @(posedge clk);
+        #(0.6 * T);
+        disable_now();
       end
     end
     heavy = 1'b0;
