@@ -5,7 +5,7 @@ Ibias vdd ibias 5u
 Rbias vdd ibias 10meg
 Ven   en  0 {vdd}
 Vhl   hl  0 0
-XB vdd 0 ibias en hl nb pb1 pbo pbx pbd xb jindamp_bias
+XB vdd 0 ibias en hl nb pb1 pbo pbx pbd xb enb jindamp_bias
 * the tail's device on pb1, into the pair's common source (~0.65 V)
 XT    dt pb1 vdd vdd sg13_lv_pmos w=16u l=1u ng=4
 Vit   dt 0 0.65

@@ -7,50 +7,43 @@ XU2  n1   g    n2   b    sg13_lv_nmos w=0.5u l=2u
 XU3  n2   g    s    b    sg13_lv_nmos w=0.5u l=2u
 .ends jindamp_bias_leg3
 
-.subckt jindamp_bias vdd vss ibias en hl nb pb1 pbo pbx pbd xb
-* enable inverter (transistors): enb drives the NMOS pull-down of the reference
+.subckt jindamp_bias vdd vss ibias en hl nb pb1 pbo pbx pbd xb enb
+* enable inverter: enb also turns stage 2 off
 XIP  enb  en   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u
 XIN  enb  en   vss  vss  sg13_lv_nmos w=0.3u l=0.13u
-* mode inverter: hl is the logic's copy of heavy_load, latched at EN's rise
+* mode inverter (hl from the logic)
 XHP  hlb  hl   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u
 XHN  hlb  hl   vss  vss  sg13_lv_nmos w=0.3u l=0.13u
 * reference diode: 5 uA, W/L 4u/2u, Vgs ~ 0.42 V; L 2u for mirror accuracy
 XMB0 ibias ibias vss vss sg13_lv_nmos w=4u l=2u
 * EN low: the bench current is sunk here, the reference node sits at 0 V
 XMEN ibias enb  vss  vss  sg13_lv_nmos w=1u l=0.13u
-* nb: stage 2's own line, 10 kOhm of rppd from the reference node; with M8's
-* gate it filters the line and keeps a fault on it off the other branches
+
+* nb: stage 2's line, 10 kOhm of rppd from its diode; with M8's gate it
+* filters the line and keeps a fault on it off the other branches
 XRNB nbs  nb   vss  rppd w=0.5u l=19u b=0
-* In the heavy-load mode stage 2's sink runs at about 0.6 of its current, so
-* that M5's density, and with it v1, comes nearer the mirror M3/M4's (at 1/8):
-* with M5 at full current v1 stood ~0.1 V above d1, which took M2 out of
-* saturation at 0.2 V in at slow_hot. At 1/8, as the mirror, the inner pole
-* pair fell near the unity-gain frequency (phase margin 28 deg at fast_cold);
-* here it keeps 64 deg. nb then comes from a diode of a quarter of the
-* reference's width, fed by a copy of pb1's diode (0.625 uA in the mode),
-* switched on in the mode only.
+* nb's diode in the heavy-load mode: 1.4u/2u fed by a copy of pb1's diode
+* (0.625 uA), so stage 2 runs at about 0.45 of its current and v1 comes down
+* towards d1, which leaves M2 saturated at 0.2 V in (doc/notes/heavy_load_input_range.md)
 XSNN nbs  hlb  ibias vss  sg13_lv_nmos w=0.5u l=0.13u
 XSNH nbs  hl   nh   vss  sg13_lv_nmos w=0.5u l=0.13u
 XSPH ph   hlb  vdd  vdd  sg13_lv_pmos w=2u l=0.13u
 XPNH nh   pb1  ph   vdd  sg13_lv_pmos w=4u l=1u
-XMNH nh   nh   vss  vss  sg13_lv_nmos w=1u l=2u
-* the heavy-load mode's legs: pb1, pbd and the kick's detector sink each have a
-* normal leg on gn and a mode leg on gh, each device of the normal leg there
-* several times in series: eight for the tail (1/8), three for the DAC line
-* and the detector sink (1/3). With the DAC at 1/8 too, the trim range (31.5
-* steps of 2 Iu/gm1, 1.9 mV at slow_cold) fell short of the mode's raw offset
-* (0.6 mV mean, 1 mV sigma there). The switches steer gates only: no current
-* flows through them, and the normal legs are the devices they were before
-* the mode. Off legs have their gate at vss.
+XMNH nh   nh   vss  vss  sg13_lv_nmos w=1.4u l=2u
+
+* mode legs: the switches steer gates only (gn normal, gh heavy load, the
+* off line at vss), so no current flows through them and the normal legs
+* are untouched (doc/notes/bias_mode_legs.md)
 XGN  gn   hlb  ibias vss  sg13_lv_nmos w=0.5u l=0.13u
 XGNL gn   hl   vss  vss  sg13_lv_nmos w=0.3u l=0.13u
 XGH  gh   hl   ibias vss  sg13_lv_nmos w=0.5u l=0.13u
 XGHL gh   hlb  vss  vss  sg13_lv_nmos w=0.3u l=0.13u
+
 * NMOS mirrors, 1:1 (5 uA each), into the PMOS diodes
 XMN1 pb1  gn   vss  vss  sg13_lv_nmos w=4u l=2u
 XMN2 pbo  ibias vss  vss  sg13_lv_nmos w=4u l=2u
 XMN3 pbx  ibias vss  vss  sg13_lv_nmos w=4u l=2u
-* pb1's mode leg: 0.625 uA, the tail at 1/8
+* pb1's mode leg: XMN1 eight times in series, the tail at 1/8
 XMH1A pb1 gh   h1a  vss  sg13_lv_nmos w=4u l=2u
 XMH1B h1a gh   h1b  vss  sg13_lv_nmos w=4u l=2u
 XMH1C h1b gh   h1c  vss  sg13_lv_nmos w=4u l=2u
@@ -60,29 +53,30 @@ XMH1F h1e gh   h1f  vss  sg13_lv_nmos w=4u l=2u
 XMH1G h1f gh   h1g  vss  sg13_lv_nmos w=4u l=2u
 XMH1H h1g gh   vss  vss  sg13_lv_nmos w=4u l=2u
 * DAC branch: 1/8 of a 5 uA mirror, ~0.64 uA into the trim DAC's reference
-* diode (32 units of 20 nA, in jindamp_trimdac's array); in the mode 0.21 uA
+* diode (32 units of 20 nA); its mode leg takes 1/3, since at 1/8 the trim
+* range fell short of the mode's raw offset (doc/notes/heavy_load_trim_range.md)
 XMN4 pbd  gn   vss  vss  sg13_lv_nmos w=0.5u l=2u
 XMHD pbd  gh   vss  vss  jindamp_bias_leg3
-* cascode-free simple mirrors: each PMOS diode sets one consumer's line
+
+* PMOS diodes, one a consumer's line
 * pb1: 5 uA in W 4u L 1u; the tail is 4 copies (20 uA)
 XPD1 pb1  pb1  vdd  vdd  sg13_lv_pmos w=4u l=1u
 * pbo: 5 uA in one 1u/0.25u finger, MP's unit; MP is 84 of them (0.5 mA)
 XPD2 pbo  pbo  vdd  vdd  sg13_lv_pmos w=1u l=0.25u
 * pbx: as pbo, for the DFC replica M10 and the xb level
 XPD3 pbx  pbx  vdd  vdd  sg13_lv_pmos w=1u l=0.25u
+
 * start-up kick for pbd: the DAC line carries ~3 pF of unit gates and only
-* 0.64 uA, ~2.6 us from vdd to its level. While enabled and pbd is still high,
-* a second 5 uA mirror pulls it down, once per enable: a detector of 16 DAC
-* units on pbd (XMDT) outruns its sink (8 Iu) once the units carry half of
-* Iu, ~35 mV before pbd's final level; that sets a latch that keeps the kick
-* off until EN falls again. Without the latch, a detector left near its
-* threshold at steady state fired the kick again every ~1 us.
+* 0.64 uA, ~2.6 us from vdd to its level. A second 5 uA mirror pulls it down
+* until a detector of 16 DAC units on pbd (XMDT) outruns its sink (8 Iu),
+* ~35 mV before pbd's final level, and sets a latch that keeps the kick off
+* until EN falls again. Without the latch, a detector left near its
+* threshold fired the kick again every ~1 us (doc/notes/bias_startup_dac_line.md).
 XMKS kd   ibias vss  vss  sg13_lv_nmos w=4u l=2u
 XMKW pbd  kg   kd   vss  sg13_lv_nmos w=1u l=0.13u
 XMDT det  pbd  vdd  vdd  sg13_lv_pmos w=0.5u l=10u m=16
-* detector sink: XMN4's device four times in series, ~1/4 of its 0.64 uA
-* (8 Iu), so its ratio to the detector's 16 Iu holds over corners; its mode
-* leg is four three-device legs in series (8 of the mode's Iu)
+* detector sink: XMN4's device four times in series (8 Iu), so its ratio to
+* the detector holds over corners; its mode leg scales as the DAC line's
 XMS1 det  gn   s1   vss  sg13_lv_nmos w=0.5u l=2u
 XMS2 s1   gn   s2   vss  sg13_lv_nmos w=0.5u l=2u
 XMS3 s2   gn   s3   vss  sg13_lv_nmos w=0.5u l=2u
@@ -93,9 +87,7 @@ XMHS3 hs2 gh   hs3  vss  jindamp_bias_leg3
 XMHS4 hs3 gh   vss  vss  jindamp_bias_leg3
 * EN low: det held low, so no gate input floats
 XMDL det  enb  vss  vss  sg13_lv_nmos w=0.3u l=0.13u
-* latch, in transistors (minimum devices; each node drives two or three
-* gates): q = NOR(enb, qb), qb = NOR(det, q); EN low arms it (q = 0), det
-* high sets it (q = 1)
+* latch: q = NOR(enb, qb), qb = NOR(det, q); EN low arms it, det sets it
 XQP1 qn1  enb  vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u
 XQP2 q    qb   qn1  vdd  sg13_lv_pmos w=0.5u l=0.13u
 XQN1 q    enb  vss  vss  sg13_lv_nmos w=0.3u l=0.13u
@@ -111,14 +103,14 @@ XKP3 kg   det  kn2  vdd  sg13_lv_pmos w=0.5u l=0.13u
 XKN1 kg   q    vss  vss  sg13_lv_nmos w=0.3u l=0.13u
 XKN2 kg   enb  vss  vss  sg13_lv_nmos w=0.3u l=0.13u
 XKN3 kg   det  vss  vss  sg13_lv_nmos w=0.3u l=0.13u
-* xb: 10 uA from two copies of the pbx diode's finger into 33 kOhm of rppd:
-* 0.33 V, near out's level, so that X sits where the DFC replicas match ML
-* and MP and the NMOS of the DFC switch keeps ~0.75 V of drive at 1.08 V. A
-* resistor level does not rise with NMOS threshold at cold slow corners, as
-* a diode's Vgs did (0.54 to 0.6 V there). Its 33 kOhm is in series with the
-* DFC's Rx (30 kOhm) at X.
+
+* xb: 10 uA from two copies of the pbx diode's finger into 33 kOhm of rppd,
+* 0.33 V near out's level, so that X sits where the DFC replicas match ML
+* and MP. A resistor level, since a diode's Vgs rose to 0.54 to 0.6 V at
+* the cold slow corners and starved the DFC switch's NMOS at 1.08 V.
 XPXB xb   pbx  vdd  vdd  sg13_lv_pmos w=2u l=0.25u ng=2
 XRXB xb   vss  vss  rppd w=0.5u l=63u b=0
+
 * EN low: PMOS lines to vdd
 XPU1 pb1  en   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u
 XPU2 pbo  en   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u

@@ -4,10 +4,10 @@
 * input (M5's gate, v1g) brought out, so that the loop bench can break the
 * loop there (a break that opens the Cm1 loop as well as the outer one)
 .subckt jindamp_core_split vdd vss inp inn out ibias en hl cal t5 t4 t3 t2 t1 t0 comp v1 v1g
-XBIAS vdd vss ibias en hl nb pb1 pbo pbx pbd xb jindamp_bias
+XBIAS vdd vss ibias en hl nb pb1 pbo pbx pbd xb enb jindamp_bias
 XS1   vdd vss inp inn cal calb pb1 v1 d1 jindamp_stage1
 XDAC  vdd vss pbd t5 t4 t3 t2 t1 t0 cal d1 v1 jindamp_trimdac
-XS2   vdd vss v1g nb v2 jindamp_stage2
+XS2   vdd vss v1g nb en enb v2 jindamp_stage2
 XOUT  vdd vss v2 v1 pbo out cal calb jindamp_out
 XDFC  vdd vss v2 pbx xb cal calb jindamp_dfc
 * calb for the calibration switches

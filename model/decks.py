@@ -30,7 +30,7 @@ NODES = {"v1": "v(v1)", "d1": "v(xdut.d1)", "v2": "v(xdut.v2)", "out": "v(out)",
          "x": "v(xdut.xdfc.x)"}
 
 # Bias lines for a block alone: the bias block itself, as in the core.
-BIAS = "XBIAS vdd 0 ibias en {hl} nb pb1 pbo pbx pbd xb jindamp_bias\n"
+BIAS = "XBIAS vdd 0 ibias en {hl} nb pb1 pbo pbx pbd xb enb jindamp_bias\n"
 
 # Small-signal frequencies: conductances and transconductances well below every
 # pole (1 kHz), capacitances where the susceptance is far above them (1 MHz).
@@ -141,7 +141,7 @@ def stage1_deck(paths: dict, lv: dict, mode: Mode = NORMAL) -> str:
 def stage2_deck(paths: dict, lv: dict, mode: Mode = NORMAL) -> str:
     """Second stage from v1 to v2: gm2, its input capacitance and the admittance at v2."""
     circuit = (f"Vv1   v1 0 dc {lv['v1']:.6f} ac 0\nVv2   v2 0 dc {lv['v2']:.6f} ac 0\n"
-               "XS2   vdd 0 v1 nb v2 jindamp_stage2\n")
+               "XS2   vdd 0 v1 nb en enb v2 jindamp_stage2\n")
     return _twoport("model: second stage as a two-port", paths, mode, circuit,
                     ["vv1", "vv2"], ["vv1", "vv2"])
 

@@ -24,3 +24,12 @@ the phase margin is 63.6 deg or more (fast_cold) and the error stays within
 1 mV of its value at 0.3 V from 0.197 V up at slow_hot (dr2_range with hl = 1),
 though M2 is 15 mV short of saturation at 0.2 V there. The normal mode's lines
 are unchanged (startup bench, the four corners).
+
+**Later.** M2's 15 mV shortfall at 0.2 V stayed a listed miss until the
+mode's sink was taken further down: nb's mode diode at 1.4u/2u (from 1u/2u)
+runs stage 2 at about 0.45 of its current, and M2 keeps 12.4 mV at slow_hot
+(dr2_range with hl = 1, own row hl_m2_saturation). Each 0.1u of that diode
+moves M2's margin by about 6 mV and the mode's worst phase margin at 1 nF
+(fast_cold, 10 seeds) by about 1.4 deg, which ends at 51.6 deg here against
+58.6 before. Tried: 1.0u (-14.5 mV), 1.3u (+6.6 mV), 1.4u (+12.4 mV), 1.6u
+(+22.5 mV, but 55.3 deg at 1 nF without mismatch, about 50 with it).
