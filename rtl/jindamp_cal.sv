@@ -23,10 +23,10 @@ module jindamp_cal (
   // Heavy-load mode, in clock periods. heavy_load is read with cal_en at the third clock
   // edge after en rises, where the synchronised en is first seen, and en to done takes at
   // most 3 + W + 6K + R = 58 of the 60 allowed. With the tail at 1/8 the comparator needs
-  // up to 5.5 us for a half-LSB decision after a full-scale one (slow_cold, 1 nF), so a bit
+  // up to 5.7 us for a half-LSB decision after a full-scale one (slow_cold, 1 nF), so a bit
   // gets 8 periods. The bias switches to the mode at the reading edge and has W + K = 9
-  // periods before the first decision, where a start from off takes 3.9 us to come within
-  // 2 % (slow_hot). The output recovers into 1 nF within 1 mV in 2.7 us after the
+  // periods before the first decision; it is within 2 % 3.4 us after the switch
+  // (slow_hot). The output recovers into 1 nF within 1 mV in 2.7 us after the
   // reconnection.
   localparam int K = 8;   // each bit
   localparam int W = 1;   // DAC line start-up, before the first bit

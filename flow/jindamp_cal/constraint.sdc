@@ -18,10 +18,11 @@ set_load 0.010 [all_outputs]
 # path from the pin to the registers. -min 0 takes each as changing right at an edge.
 #  comp: sampled at the edge that ends a bit's periods (two, or K with hl); whether the
 #        comparator settles by then is checked in the logic's testbench, not here.
-#  cal_en: the microcontroller's setting, read once when the synchronised en rises.
+#  cal_en, heavy_load: the microcontroller's settings, read once when the synchronised
+#      en rises.
 #  en: reaches only the registers' asynchronous clears; half a period bounds its
 #      recovery path.
-set inputs [get_ports {en cal_en comp}]
+set inputs [get_ports {en cal_en heavy_load comp}]
 set_input_delay -clock clk -max [expr {0.5 * $clk_period}] $inputs
 set_input_delay -clock clk -min 0 $inputs
 
@@ -34,15 +35,3 @@ set_false_path -hold -from [get_ports en]
 # the following periods; a tenth of the period keeps their edges near the clock's.
 set_output_delay -clock clk -max [expr {0.1 * $clk_period}] [all_outputs]
 set_output_delay -clock clk -min 0 [all_outputs]
-
-# hl's latch is enabled by en low and closes at en's rise. Its enable pin alone gets a clock,
-# mode_latch, so that en stays data at the clears and keeps its recovery budget above.
-# heavy_load, which the microcontroller sets before en rises, is taken as changing right as
-# en's rise reaches the latch: that checks the latch's hold, and leaves its setup half a period.
-create_clock -name mode_latch -period $clk_period [all_registers -level_sensitive -clock_pins]
-set_input_delay -clock mode_latch 0 [get_ports heavy_load]
-
-# No path between the latch and clk is timed, hl's output budget above included. hl moves
-# only while en is low, when every register is held in its clear and the bias is off, and
-# the search first reads it at the third clk edge after en rises.
-set_clock_groups -asynchronous -group clk -group mode_latch

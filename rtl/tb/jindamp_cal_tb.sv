@@ -24,8 +24,8 @@ module jindamp_cal_tb;
                                              // crossing of bench dr1_comparator (extracted), 0.83 us
   localparam real T_COMP_MAX = 1500.0;       // and the limit of that bench, 1.5 us
   // The heavy-load mode's comparator: the largest crossing of bench dr1_comparator with
-  // hl = 1 and 1 nF (slow_cold; the tail at 1/8 and the DAC at 1/3 of their current), 5.48 us
-  localparam real T_COMP_HL  = 5480.0;
+  // hl = 1 and 1 nF (slow_cold; the tail at 1/8 and the DAC at 1/3 of their current), 5.73 us
+  localparam real T_COMP_HL  = 5730.0;
 
   logic       clk = 1'b0, en, cal_en = 1'b0, heavy_load = 1'b0;
   logic       comp;
