@@ -24,20 +24,53 @@ CL   out cm 100p
 .control
 set num_threads=1
 * the calibration, done statically: the code nearest the zero of out - inp
-* is the one the search ends on (its half-LSB unit centres the residual);
-* codes at their middles (x.5), so each step is read away from its edge
-dc vcode 0.5 63.5 1
-let off = (v(out) - v(cm))*1e3
-meas dc off_lo find off at=0.5
-meas dc off_hi find off at=63.5
-meas dc xstar when off=0 cross=1
+* is the one the search ends on (its half-LSB unit centres the residual).
+* Codes at their middles (x.5), so each step is read away from its edge; a
+* bisection between 0 and 63 finds the two codes around the zero, and of those
+* the one nearer to it, as a sweep of every code with its zero crossing
+* interpolated would (xstar)
+set clo = 0
+set chi = 63
+alter vcode dc = 0.5
+op
+let o = (v(out) - v(cm))*1e3
+set olo = "$&o"
+alter vcode dc = 63.5
+op
+let o = (v(out) - v(cm))*1e3
+set ohi = "$&o"
+echo "off_lo = $olo"
+echo "off_hi = $ohi"
+let same = $olo*$ohi
+if same > 0
+  echo "drift: out - inp keeps its sign from code 0 to 63, no calibration"
+  quit 1
+end
+while $chi - $clo > 1
+  let m = floor(($clo + $chi)/2)
+  set mid = "$&m"
+  alter vcode dc = $mid + 0.5
+  op
+  let o = (v(out) - v(cm))*1e3
+  let same = o*$olo
+  if same > 0
+    set clo = "$mid"
+    set olo = "$&o"
+  else
+    set chi = "$mid"
+    set ohi = "$&o"
+  end
+end
+let xstar = $clo + 0.5 + $olo/($olo - $ohi)
+echo "xstar = $&xstar"
 let code = floor(xstar)
 set codes = $&code
 echo "code = $&code"
-alter vcode dc = $codes + 0.5
-op
-let off27 = (v(out) - v(cm))*1e3
-set o27 = $&off27
+if code > $clo
+  set o27 = "$ohi"
+else
+  set o27 = "$olo"
+end
 dc vcode 32.5 32.5 1
 let mid = (v(out) - v(cm))*1e3
 set omid = $&mid

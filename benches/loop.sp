@@ -9,7 +9,7 @@ Vcm  cm  0 0.3
 Ibias vdd ibias 5u
 Rbias vdd ibias 10meg
 Ven  en  0 {vdd}
-* the mode pin as the logic's latched copy, and the load beside 10 kOhm
+* the logic's mode copy hl, and the load beside 10 kOhm
 .param hl=0 cl=100p
 Vhl  hl  0 {hl*vdd}
 Vcal cal 0 0

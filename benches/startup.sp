@@ -8,10 +8,12 @@ Ibias vdd ibias 5u
 Rbias vdd ibias 10meg
 Ven   enx 0 pulse(0 {vdd} 0.5u 0.2n 0.2n 1 2)
 Ren   enx en 1k
-* the mode pin as the logic's latched copy: hl = 1 for the heavy-load mode
+* hl = 1: the heavy-load mode. The logic reads the pin at the synchronised
+* EN's first clock edge, so the bias starts in the normal mode and switches
+* 2 us after EN at the earliest (the first decision comes 9 us later)
 .param hl=0
-Vhl   hl 0 {hl*vdd}
-XB vdd 0 ibias en hl nb pb1 pbo pbx pbd xb jindamp_bias
+Vhl   hl 0 pwl(0 0 2.5u 0 2.5002u {hl*vdd})
+XB vdd 0 ibias en hl nb pb1 pbo pbx pbd xb enb jindamp_bias
 
 * consumers, held at their operating drain levels
 * stage 1 tail (into the pair's common source, ~0.65 V)
@@ -42,6 +44,7 @@ Vix  xl 0 0.45
 * the heavy-load mode's DAC line settles slowly at 1/8 (80 nA into ~3.5 pF):
 * a longer run there, read over its last 0.5 us as before
 .csparam tstop={4u + hl*16u}
+.csparam mode={hl}
 
 .control
 set num_threads=1
@@ -68,5 +71,9 @@ let settle = max(settle, ts_ix)
 let settle_us = (settle - t_en)*1e6
 print fin_it fin_imp fin_im10 fin_im8 fin_idu fin_ix
 echo "settle_us = $&settle_us"
+if mode > 0.5
+  let switch_settle_us = (settle - 2.5u)*1e6
+  echo "switch_settle_us = $&switch_settle_us"
+end
 .endc
 .end

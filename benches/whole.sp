@@ -35,10 +35,10 @@ CL    out cm {cl}
 
 .control
 set num_threads=1
-save v(en) v(cal_en) v(done) v(inp) v(out) i(vdd) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(xj.cal)
+save v(en) v(cal_en) v(done) v(inp) v(out) i(vdd) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(xj.cal) v(clk)
 * the largest step 20 ns (5 ns by default from the print step): the same figures within
 * 0.1 uV of offset and 1 % of settling, and a little less time
 tran 5n $&tstop 0 20n
-write whole.raw v(en) v(cal_en) v(done) v(inp) v(out) i(vdd) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(xj.cal)
+write whole.raw v(en) v(cal_en) v(done) v(inp) v(out) i(vdd) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(xj.cal) v(clk)
 .endc
 .end

@@ -9,7 +9,7 @@ Ibias vdd ibias 5u
 Rbias vdd ibias 10meg
 Ven  en  0 {vdd}
 Vcal cal 0 {vdd}
-* the mode pin as the logic's latched copy (hl = 1: the heavy-load mode, with
+* the logic's mode copy hl (hl = 1: the heavy-load mode, with
 * its 1 nF), and the load beside 10 kOhm
 .param hl=0 cl=100p
 Vhl  hl  0 {hl*vdd}
@@ -59,7 +59,7 @@ set t3 = "$&t"
 let t = 4*tph
 set tend = "$&t"
 alter @ix[pwl] = [ 0 $&ixhi $t2 $&ixhi $t2e $&ixlo ]
-tran 2n $tend
+tran 2n $tend 0 10n
 meas tran t_a when v(comp)={vdd/2} rise=1 from=$t1
 meas tran t_b when v(comp)={vdd/2} fall=1 from=$t3
 let t_rise_us = (t_a - $t1)*1e6

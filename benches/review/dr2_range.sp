@@ -19,19 +19,27 @@ XDUT vdd 0 inp out out ibias en hl cal t5 t0 t0 t0 t0 t0 comp jindamp_core
 RL   out cm 10k
 CL   out cm {cl}
 
+* the drawn first stage's devices renumber when extracted, so the tail and
+* one M2 unit are read as bench copies held at their nodes' voltages
+Bpbr pbr 0 v = v(xdut.xc.pb1)
+Btlr tlr 0 v = v(xdut.xc.xs1.tail)
+Bg2r g2r 0 v = v(xdut.xc.xs1.g2)
+Bv1r v1r 0 v = v(xdut.v1)
+XM0R tlr pbr vdd vdd sg13_lv_pmos w=16u l=1u ng=4
+XM2R v1r g2r tlr tlr sg13_lv_pmos w=20u l=1u ng=4
+
 .control
 set num_threads=1
-save v(vdd) v(out) v(inp) v(xdut.xc.xs1.tail) v(xdut.v1) v(xdut.xc.v2) v(xdut.xc.xdfc.x)
-+ @n.xdut.xc.xs1.xm0.nsg13_lv_pmos[vdss] @n.xdut.xc.xs1.xm2a.nsg13_lv_pmos[vdss]
+save v(vdd) v(out) v(inp) v(tlr) v(v1r) v(xdut.xc.v2) v(xdut.xc.xdfc.x)
++ @n.xm0r.nsg13_lv_pmos[vdss] @n.xm2r.nsg13_lv_pmos[vdss]
 + @n.xdut.xc.xout.xml.nsg13_lv_nmos[vdss] @n.xdut.xc.xdfc.xm9.nsg13_lv_nmos[vdss]
 dc vin 0 0.6 2m
 * follower error (mV) and saturation margins (V; positive: saturated) of the
 * tail and M2 (one of its eight units; Vsd - Vsd,sat), ML and the DFC replica
-* M9 (Vds - Vds,sat); device probes: run with --schematic once the first stage
-* is simulated from its layout
+* M9 (Vds - Vds,sat)
 let err = (v(out) - v(inp))*1e3
-let m_tail = v(vdd) - v(xdut.xc.xs1.tail) - abs(@n.xdut.xc.xs1.xm0.nsg13_lv_pmos[vdss])
-let m_m2 = v(xdut.xc.xs1.tail) - v(xdut.v1) - abs(@n.xdut.xc.xs1.xm2a.nsg13_lv_pmos[vdss])
+let m_tail = v(vdd) - v(tlr) - abs(@n.xm0r.nsg13_lv_pmos[vdss])
+let m_m2 = v(tlr) - v(v1r) - abs(@n.xm2r.nsg13_lv_pmos[vdss])
 let m_ml = v(out) - @n.xdut.xc.xout.xml.nsg13_lv_nmos[vdss]
 let m_m9 = v(xdut.xc.xdfc.x) - @n.xdut.xc.xdfc.xm9.nsg13_lv_nmos[vdss]
 meas dc err_0p2_mv find err at=0.2
