@@ -397,6 +397,8 @@ def table(runs: Runs):
         runs.printed(D, "idd_off", "idd_off_na"), "nA", EXT, rd)
     add("Supply", "Current into IBIAS, EN low", "the 5 uA reference left on",
         runs.printed(D, "idd_off", "ibias_pin_ua"), "uA", EXT, rd)
+    add("Supply", "Current into OUT, EN low", "10 kOhm to 0.3 V",
+        runs.printed(D, "idd_off", "out_off_na"), "nA", EXT, rd)
     add("Supply", "Bias start-up, every branch within 2%", "EN step",
         runs.row("bias_startup"), "us", EXT, rs)
 

@@ -33,9 +33,13 @@ save i(vdd) i(vref) v(out) v(done)
 tran 10n 10u 0 100n
 meas tran idd_off_a avg i(vdd) from=9u to=10u
 meas tran iref_off_a avg i(vref) from=9u to=10u
+* what OUT sinks from its load (stage 2 holds ML off)
+meas tran out_off_v avg v(out) from=9u to=10u
 let idd_off_na = -idd_off_a*1e9
 let ibias_pin_ua = -iref_off_a*1e6
+let out_off_na = (0.3 - out_off_v)/10k*1e9
 echo "idd_off_na = $&idd_off_na"
 echo "ibias_pin_ua = $&ibias_pin_ua"
+echo "out_off_na = $&out_off_na"
 .endc
 .end

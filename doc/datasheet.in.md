@@ -10,7 +10,7 @@
 - Offset trimmed at every enable: a 6-bit current DAC set by an on-chip successive-
   approximation search, about 0.13 mV a step at 27 C; 17 clock periods from EN to DONE
 - Damping-factor-control (DFCFC) frequency compensation: 11.7 pF and 8 pF of MIM capacitance
-- 0.6 mA from a 1.2 V supply; every branch off with EN low
+- 0.6 mA from a 1.2 V supply; every branch off with EN low, OUT left to its load
 - sg13_lv MOS, cap_cmim and rppd only; the input stage and the trim DAC drawn in
   common centroid
 
@@ -35,7 +35,7 @@ enable. In the mode the bias block runs the input pair's tail at about 1/9 of it
 current, which lowers gm1 and with it the unity-gain frequency, so that the output pole
 of a 1 nF load stays above it.
 The trim DAC and its start-up detector run at about 1/3, which keeps the trim range wide
-enough for the mode's larger raw offset, and the second stage's sink at about 0.6, which
+enough for the mode's larger raw offset, and the second stage's sink at about 0.45, which
 keeps the input range down to 0.2 V. The output stage and the DFC block are unchanged.
 The search then runs at these currents, with eight clock periods a bit, since a code
 found at full current would not hold at the lower ones.
@@ -55,7 +55,7 @@ found at full current would not hold at the lower ones.
      TRIM DAC: 64 units of 20 nA, bit k = 2^k units steered to v1 (1) or d1 (0);
                a half-LSB unit into d1 only during the search
  IBIAS (5 uA) -> BIAS -> every gate line;  EN low: every branch off
-                 hl (a flop in the logic): tail 1/8, DAC line 1/3, stage 2 0.6
+                 hl (a flop in the logic): tail 1/8, DAC line 1/3, stage 2 0.45
  CLK, EN, CAL_EN, HEAVY_LOAD -> CALIBRATION LOGIC (successive approximation)
                  -> cal, TRIM[5:0], DONE, hl
                  COMP <- NAND(OUT, cal)
