@@ -21,7 +21,7 @@ DRAWN   := jindamp_stage1 jindamp_trimdac
 GDS     := $(DRAWN:%=$(BUILD)/layout/%.gds)
 # the crossings of the ranges (sweeps/crossings.toml) and the benches run there
 CROSSINGS := fast_hot_low,slow_cold_high,slow_cold_bcs,fast_hot_wcs
-CROSS_BENCHES := loop startup noise trimdac stage1 dr1_comparator dr4_polarity whole
+CROSS_BENCHES := loop startup noise trimdac stage1 dr1_comparator dr2_range dr4_polarity whole
 
 include rtl/rtl.mk
 

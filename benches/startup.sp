@@ -11,8 +11,8 @@ Ren   enx en 1k
 * hl = 1: the heavy-load mode. The logic reads the pin at the synchronised
 * EN's first clock edge, so the bias starts in the normal mode and switches
 * 2 us after EN at the earliest (the first decision comes 9 us later)
-.param hl=0
-Vhl   hl 0 pwl(0 0 2.5u 0 2.5002u {hl*vdd})
+.param hl=0 tsw=2.5u
+Vhl   hl 0 pwl(0 0 {tsw} 0 {tsw+0.2n} {hl*vdd})
 XB vdd 0 ibias en hl nb pb1 pbo pbx pbd xb enb jindamp_bias
 
 * consumers, held at their operating drain levels
@@ -45,6 +45,7 @@ Vix  xl 0 0.45
 * a longer run there, read over its last 0.5 us as before
 .csparam tstop={4u + hl*16u}
 .csparam mode={hl}
+.csparam tsw={tsw}
 
 .control
 set num_threads=1
@@ -72,7 +73,7 @@ let settle_us = (settle - t_en)*1e6
 print fin_it fin_imp fin_im10 fin_im8 fin_idu fin_ix
 echo "settle_us = $&settle_us"
 if mode > 0.5
-  let switch_settle_us = (settle - 2.5u)*1e6
+  let switch_settle_us = (settle - tsw)*1e6
   echo "switch_settle_us = $&switch_settle_us"
 end
 .endc

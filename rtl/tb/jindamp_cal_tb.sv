@@ -219,6 +219,22 @@ module jindamp_cal_tb;
                      where, k16, lsb_mv, code, want));
   endtask
 
+  // a search in the mode that heavy sets, started by the caller: hl and done at its end,
+  // the code it found (mid-scale with cal_en low), then en low
+  task automatic check_mode_case(input string what, input int k16);
+    wait_edges(done_edge(heavy, cal_en) + 2);
+    cases++;
+    if (hl !== heavy || done !== 1'b1)
+      fail($sformatf("%s: hl %b done %b", what, hl, done));
+    if (cal_en)
+      check_code(k16, trim, what);
+    else if (trim !== MID)
+      fail($sformatf("%s: trim %b", what, trim));
+    @(posedge clk);
+    #(0.6 * T);
+    disable_now();
+  endtask
+
   // LSB = 2 Iu / gm1 (mV with Iu in nA and gm1 in uS). The heavy-load mode cuts the DAC's
   // units and gm1 alike (both at 1/8 current, the pair in weak inversion), so its sweep
   // is run at the typical LSB.
@@ -457,17 +473,7 @@ module jindamp_cal_tb;
             end
             what = $sformatf("heavy_load to %b at en + %.0f T, en %.2f T after clk, cal_en %b",
                              heavy, lags[l], phases[p], cal_en);
-            wait_edges(done_edge(heavy, cal_en) + 2);
-            cases++;
-            if (hl !== heavy || done !== 1'b1)
-              fail($sformatf("%s: hl %b done %b", what, hl, done));
-            if (cal_en)
-              check_code(k_ref, trim, what);
-            else if (trim !== MID)
-              fail($sformatf("%s: trim %b", what, trim));
-            @(posedge clk);
-            #(0.6 * T);
-            disable_now();
+            check_mode_case(what, k_ref);
           end
         end
       end
@@ -493,14 +499,7 @@ module jindamp_cal_tb;
         heavy_load = heavy;
         what = $sformatf("heavy_load %b only around en's rise, back %.0f ns after it", ~heavy,
                          backs[b] - 0.3 * T);
-        wait_edges(done_edge(heavy, 1'b1) + 2);
-        cases++;
-        if (hl !== heavy || done !== 1'b1)
-          fail($sformatf("%s: hl %b done %b", what, hl, done));
-        check_code(k_ref, trim, what);
-        @(posedge clk);
-        #(0.6 * T);
-        disable_now();
+        check_mode_case(what, k_ref);
       end
     end
 
