@@ -3,7 +3,7 @@ jindamp: review table
 
 One row for each finding of the plan's design review (DR-1 to DR-11), of its second
 reading (R2-1, R2-2), of the review of the heavy-load mode (H-1 to H-4), of the reviews
-of the landings (R3-1 to R3-3, R4-1 to R4-5), the model's agreement with the
+of the landings (R3-1 to R3-3, R4-1 to R4-5, R5-1 to R5-7), the model's agreement with the
 transistors (M-1), and of what was found while building (B-1 to B-6). Severity: *high* where the finding, left alone, fails a
 locked row or the chip's function; *medium* where it costs a margin or one corner;
 *low* where it costs the project's checks or its documents, not the circuit.
@@ -38,7 +38,7 @@ BENCH --corner ...` on the same sources (runs of 2026-12-25, no mismatch).
        then a residual of -+1/2 LSB of the other sign; comp must cross within 1.5 us.
        Second part: each seed's final code within one code of offset_raw_mv / LSB
        (whole, 20 seeds a corner; LSB as the slope of a fit of code on raw offset).
-     - dr1_comparator (extracted): comp crosses within 0.65 / 0.79 us (typical), 0.74 / 0.83 (slow_cold), 0.72 / 0.79 (slow_hot), 0.54 / 0.71 (fast_cold) against 1.5 us: done. Second part: final codes within 0.76, 1.20, 0.66 and 1.10 codes of the fit (typical, slow_cold, slow_hot, fast_cold); a listed miss of the one-code rule at slow_cold and fast_cold (LSB 0.077 and 0.114 mV there), with offset_calibrated held in every seed (signoff/pending)
+     - dr1_comparator (extracted): comp crosses within 0.65 / 0.79 us (typical), 0.74 / 0.83 (slow_cold), 0.72 / 0.79 (slow_hot), 0.54 / 0.71 (fast_cold) against 1.5 us: done. Second part, in the sign-off run of 2026-12-26 (00:52 UTC): final codes within 0.68, 0.81, 0.54 and 0.97 codes of the fit (typical, slow_cold, slow_hot, fast_cold; LSB 0.141, 0.088, 0.175 and 0.128 mV), so the one-code rule holds at every corner; in the run of 2026-12-25 (18:10 UTC), on mismatch draws that the circuit's changes since have moved, it read 1.20 and 1.10 codes at slow_cold and fast_cold, with offset_calibrated held in every seed
    * - DR-2
      - The follower step left the input and output ranges at slow_cold (follower_error).
      - high
@@ -120,7 +120,7 @@ BENCH --corner ...` on the same sources (runs of 2026-12-25, no mismatch).
      - low
      - Size for sigma(offset) <= 0.5 mV, M5's current density matched to M3/M4.
      - drift over 20 seeds at typical: box drift against the correction.
-     - 0.23 to 6.61 uV/C over 20 seeds, three seeds above the stretch goal of 5 (signoff/pending); 0.07 to 4.90 uV/C over the draws before the heavy-load mode; raw offset sigma 0.76 mV at typical in the model's 20 seeds
+     - 0.17 to 6.56 uV/C over 20 seeds in the sign-off run of 2026-12-26 (00:52 UTC), three seeds (5.04, 5.36, 6.56) above the stretch goal of 5 (signoff/pending); 0.07 to 4.90 uV/C over the draws before the heavy-load mode; raw offset sigma 0.76 mV at typical in the model's 20 seeds
    * - R2-1
      - Mismatch of the DFC replicas times the resistance at X can push M9 out of
        saturation; no stability row ran with mismatch.
@@ -137,7 +137,7 @@ BENCH --corner ...` on the same sources (runs of 2026-12-25, no mismatch).
        the same rules.
      - tests/test_loop.py (the case GB/(s(1 + a s + b s^2)) with a < 0 reads 98 deg at
        the outer probe alone and must fail); the loop bench at every corner and seed.
-     - done: tests pass; the inner loop stable at every corner and seed (its margin 41.9 deg at fast_cold, 37.1 deg in its worst seed, against the own stretch goal of 45: signoff/pending)
+     - done: tests pass; the inner loop stable at every corner and seed; its margin 50.2 deg at fast_cold (sign-off run of 2026-12-26, 00:52 UTC) against the own stretch goal of 45, since the stage-2 mirror runs at L 0.5u (R5-3; 41.9 deg before)
    * - R3-1
      - .ci/run stopped at its first pip call on a clean clone: the system Python is
        externally managed (PEP 668), so CI failed before any test.
@@ -216,14 +216,15 @@ BENCH --corner ...` on the same sources (runs of 2026-12-25, no mismatch).
        moves to weaker inversion than the pair and stage 2's sink is not scaled, so v1
        and d1 part by 70 to 150 mV (a systematic offset of 0.1 to 0.7 mV).
      - high
-     - The search runs at the mode's own currents: the logic latches heavy_load at EN's
-       rise (hl), the bias scales the tail (1/8) and the DAC line (1/3) from that copy
-       before the first decision, and each bit gets K = 8 periods. The DAC line takes
+     - The search runs at the mode's own currents: the logic reads heavy_load into a
+       flop (hl) with CAL_EN at the synchronised EN's first edge (R5-1), the bias scales
+       the tail (1/8) and the DAC line (1/3) from that copy before the first decision,
+       and each bit gets K = 8 periods. The DAC line takes
        1/3, not 1/8: at 1/8 the trim range fell short of the mode's raw offset
        (doc/notes/heavy_load_trim_range.md). Unlike the plan, stage 2's sink runs at
-       about 0.6 of its current too, so that v1 comes nearer d1's level: with it at
-       full current the follower left its range at 0.2 V at slow_hot; at 1/8 the
-       inner pole pair fell to the unity-gain frequency
+       about 0.45 of its current too (0.6 before R5-4), so that v1 comes nearer d1's
+       level: with it at full current the follower left its range at 0.2 V at
+       slow_hot; at 1/8 the inner pole pair fell to the unity-gain frequency
        (doc/notes/heavy_load_input_range.md).
      - dr1_comparator with hl = 1 at every corner (sets K: own rows
        hl_comparator_rise and hl_comparator_fall, 6 us); whole with hl = 1 and 1 nF
@@ -231,18 +232,21 @@ BENCH --corner ...` on the same sources (runs of 2026-12-25, no mismatch).
        `make sweeps`, 10 seeds); the model's record in the mode (model_hl);
        dr2_range with hl = 1; bias_hl (own rows hl_tail_ratio, hl_sink_ratio,
        hl_dac_step_ratio).
-     - sign-off run of 2026-12-25 (18:10 UTC): dr1_comparator with hl = 1 and 1 nF decides within 5.48 us (slow_cold; K = 8); offset after a calibration in the mode -0.109 to 0.098 mV over the 12 runs (3 seeds a corner), raw offset -1.20 to 1.89 mV; the model's record in the mode: every one of 10,000 seeds a corner within +-0.19 mV (LSB 0.17 to 0.38 mV); dr2_range in the mode flat to 1 mV from 0.197 V up at slow_hot: done
+     - sign-off run of 2026-12-26 (00:52 UTC): dr1_comparator with hl = 1 and 1 nF decides within 5.73 us (slow_cold; K = 8); offset after a calibration in the mode -0.112 to 0.078 mV over the 12 runs (3 seeds a corner), raw offset -1.31 to 1.52 mV; M2 saturated at 0.2 V in the mode (12.4 mV at slow_hot, R5-4): done
    * - H-2
      - At 1/8 the DAC line settles in microseconds (80 nA into ~3.5 pF), and the
        start-up kick's detector would trip at four times the mode's unit current.
      - high
      - The detector's sink takes the same mode leg as the DAC line (each of its devices
-       three times in series); the logic waits W = 1 period before the first bit, so the
-       first decision comes 11 periods after EN at the earliest.
-     - startup with hl = 1 at every corner (own row hl_bias_startup: every branch
-       within 2 % by 11 us); bias_hl (own rows hl_tail_ratio and hl_dac_step_ratio);
+       three times in series). The bias switches to the mode's legs when the logic reads
+       heavy_load, two periods after EN at the earliest (R5-1), and the logic waits
+       W = 1 period before the first bit, so the first decision comes nine periods after
+       the switch.
+     - startup with hl rising 2 us after EN at every corner (own rows hl_bias_startup:
+       every branch within 2 % by 11 us after EN; hl_bias_switch: by 9 us after the
+       switch); bias_hl (own rows hl_tail_ratio and hl_dac_step_ratio);
        the planted fault pbd_full_in_heavy_load must fail hl_dac_step_ratio.
-     - same run: every branch within 2 % by 3.85 us (slow_hot) against 11 us; tail at 1/8.4 to 1/10.0, the DAC's step at 1/3.2 to 1/3.5, stage 2's sink at 1/1.5 to 1/1.7; the fault pbd_full_in_heavy_load caught by hl_dac_step_ratio: done
+     - same run: every branch within 2 % 3.36 us after the switch (slow_hot) against 9 us, 5.36 us after EN against 11 us; tail at 1/8.4 to 1/10.0, the DAC's step at 1/3.2 to 1/3.5, stage 2's sink at 1/2.16 to 1/2.27; the fault pbd_full_in_heavy_load caught by hl_dac_step_ratio: done
    * - H-3
      - The loop broken at M5's gate is conditionally stable in the mode: its phase
        passes beyond -180 deg and comes back while the gain is 20 to 30 dB above unity,
@@ -345,6 +349,101 @@ BENCH --corner ...` on the same sources (runs of 2026-12-25, no mismatch).
      - tests/test_loop.py (a dip short of -180 deg, its gain known; a shallow dip gives
        no figure); hl_inner_conditional at slow_hot over 10 seeds.
      - done: hl_inner_conditional has a figure in every seed (17.1 to 30.3 dB)
+
+   * - R5-1
+     - EN, CAL_EN and HEAVY_LOAD strapped to a supply ramping from 0 in 10 us: DONE
+       after the normal mode's 17 periods and hl low, at every corner, with 1 nF on OUT.
+     - high
+     - hl is a flop that takes heavy_load at the edge where the logic reads CAL_EN,
+       the first that sees the synchronised EN; the bias starts in the normal mode and
+       switches to the mode's legs there (doc/notes/heavy_load_read_at_enable.md).
+     - Logic bench: heavy_load rising with EN and one period after it, high only
+       around EN's rise, changed after the reading edge; planted mode bugs (a latch at
+       EN's rise, hl following the pin, hl not cleared, the first wait from hl) must
+       fail it. powerup (own rows hl_powerup_mode, hl_powerup_done, hl_powerup_offset)
+       and startup with hl rising 2 us after EN (hl_bias_switch, H-2's wait measured
+       again) at every corner.
+     - sign-off run of 2026-12-26 (00:52 UTC, `make signoff` on the tree committed with
+       this row): powerup in the mode at every corner, DONE 56.5 us after the supply
+       passes vdd/2, offset -0.063 to 0.114 mV; every bias branch within 2 % 2.3 to
+       3.4 us after the switch against the nine periods before the first decision, so
+       W stays 1; logic bench 0 failures in 5601 cases, each planted mode bug fails it:
+       done
+   * - R5-2
+     - The heavy-load mode's whole bench without mismatch at slow_cold stopped on
+       "timestep too small" at 10.5 us with the sign-off options, and every slow_cold
+       whole run's first operating point came from the transient fallback.
+     - medium
+     - Stage 2 floated with EN low (v2 near 0.7 V from leakage, ML on and sinking the
+       load's current): two clamps hold v2 at vss and the mirror off while EN is low
+       (doc/notes/stage2_floating_when_disabled.md).
+     - Every whole run of the sign-off run and of `make sweeps` (the mode at the four
+       corners, without mismatch and with ten seeds), each run's log; idd_off's
+       out_off_na in the datasheet.
+     - sign-off run of 2026-12-26 (00:52 UTC): all 96 whole runs and the 4 powerup runs
+       ran to their ends, each operating point by gmin stepping; `make sweeps` (01:17 to
+       01:36 UTC): the 44 runs of the mode at the four corners, with and without
+       mismatch, ran to their ends and hold the mode's rows (doc/crossings.md); with EN
+       low OUT sinks 0.55 nA at typical and sources 12 nA at slow_hot (idd_off): done
+   * - R5-3
+     - The datasheet's load curve judged the heavy-load mode by its conditional margin
+       alone; by both rules the mode served 100 pF to 1 nF (inner gain margin 9.0 dB at
+       47 pF, slow_cold), and 220 pF stood as its lower end without a reason.
+     - medium
+     - The stage-2 mirror at L 0.5u (the same W/L), which moves its pole above the
+       loop's -180 deg crossing near 58 MHz; the datasheet judges every load by every
+       rule of its mode and states each range with the rule that ends it
+       (doc/notes/heavy_load_light_load_margin.md).
+     - loop_cl and loop_cl_hl at the four corners (`make datasheet`), gm_inner_cl*_db
+       printed for each load; tests/test_datasheet.py and test_datasheet_table.py.
+     - `make datasheet` on f7950ec (2026-12-26, 01:18 to 01:41 UTC): the mode's inner
+       gain margin at 47 pF 13.2 to 14.9 dB over the corners (9.0 to 11.2 before), its
+       phase margin at 1 nF unchanged (58.0 deg at fast_cold); the datasheet states 47 pF
+       to 220 pF in the normal mode (the loop at M5's gate unstable at 470 pF) and 47 pF
+       to 1 nF in the heavy-load mode (at 2.2 nF the phase margin at OUT falls to 28 deg
+       at fast_cold): done
+   * - R5-4
+     - In the heavy-load mode M2 was 15 mV short of saturation at a 0.2 V input at
+       slow_hot, so a calibration there landed further from zero.
+     - medium
+     - Stage 2's sink at about 0.45 of its current in the mode (nb's mode diode 1.4u/2u),
+       which brings v1 down towards d1; the cost is the mode's phase margin at 1 nF over
+       mismatch (doc/notes/heavy_load_input_range.md).
+     - dr2_range with bench copies of the tail and of one M2 unit held at the extracted
+       nodes' voltages: own rows m2_saturation and hl_m2_saturation at every corner.
+     - same sign-off run: M2's margin at 0.2 V 12.4 mV in the mode and 33.8 mV in the
+       normal mode (slow_hot, the least); the mode's phase margin at 1 nF 51.6 deg in
+       its worst seed (fast_cold) against 58.6 before; its comparator's slowest decision
+       5.73 us (slow_cold) against 6 us: done
+   * - R5-5
+     - The datasheet's calibration plot showed codes that the logic never held where the
+       trim bits change a few picoseconds apart (48 at 9.5 us in the typical seed).
+     - low
+     - The code is read 50 ns after each rising edge of CLK (saved by the whole bench)
+       and held to the next (meas.whole.held_codes).
+     - tests/test_datasheet_table.py: bits 10 ps apart show no intermediate code; a
+       file without v(clk), cut short or missing fails.
+     - done (`make datasheet` of 2026-12-26)
+   * - R5-6
+     - The bias block's comments told the heavy-load mode's design story in six to eight
+       lines beside the devices.
+     - low
+     - Each comment gives the action and its reason; the story stays in doc/notes/.
+     - Read of circuits/jindamp_bias.sp.
+     - done
+   * - R5-7
+     - .ci/run took 35 min and 204 core-minutes of CPU on a clean clone; on two cores
+       that is about 105 of the 120 minutes allowed.
+     - medium
+     - xtrtol=7 (ngspice had cut trtol to 1 in every deck with XSPICE devices), the
+       stage-2 clamps (no transient fallback at slow_cold), the drift bench by
+       bisection, the heavy-load comparator bench at a 10 ns largest step
+       (doc/notes/ci_time_whole_bench.md).
+     - The same run folders timed before and after in one session; .ci/run on a clean
+       clone timed (README).
+     - The runs in the note: the whole bench 0.65 to 0.71 of its time with its figures
+       unchanged in the digits printed; `make signoff` on 1265f04 took 25 min 5 s and
+       145 core-minutes (user plus sys) on 8 cores; .ci/run as the README records it
 
 The second reading's two cases, in brief
 ----------------------------------------

@@ -3,15 +3,15 @@
 
 ## Features
 
-- Unity-gain follower for 10 kOhm in parallel with 100 pF; phase margin 56 deg or more
-  from 47 pF to 220 pF
-- Heavy-load mode (HEAVY_LOAD high) for 220 pF to 1 nF: the input pair's tail at about
+- Unity-gain follower for 10 kOhm in parallel with 100 pF; phase margin 56 deg or
+  more from 47 pF to 220 pF
+- Heavy-load mode (HEAVY_LOAD high) for 47 pF to 1 nF: the input pair's tail at about
   1/9 of its current, 0.39 MHz or more into 1 nF, trimmed in the mode
 - Unity-gain bandwidth 2.4 MHz or more over process, 1.08 to 1.32 V and -40 to 125 C
 - Offset trimmed at every enable: a 6-bit current DAC set by an on-chip successive-
   approximation search, about 0.13 mV a step at 27 C; 17 clock periods from EN to DONE
 - Damping-factor-control (DFCFC) frequency compensation: 11.7 pF and 8 pF of MIM capacitance
-- 0.6 mA from a 1.2 V supply; every branch off with EN low
+- 0.6 mA from a 1.2 V supply; every branch off with EN low, OUT left to its load
 - sg13_lv MOS, cap_cmim and rppd only; the input stage and the trim DAC drawn in
   common centroid
 
@@ -27,11 +27,16 @@ as a comparator and searches the code of a 6-bit current DAC in the first stage'
 MSB first; it then closes the loop and raises DONE. The amplifier's input offset after
 calibration is a fraction of one DAC step.
 
-A load above 220 pF needs the heavy-load mode. With HEAVY_LOAD high at EN's rise, the
-bias block runs the input pair's tail at about 1/9 of its current, which lowers gm1 and
-with it the unity-gain frequency, so that the output pole of a 1 nF load stays above it.
+A load beyond the normal mode's range needs the heavy-load mode. The logic reads
+HEAVY_LOAD with a flop at the same CLK edge where it reads CAL_EN, which is the first
+rising edge at which its two-flop synchroniser shows EN high (two to three clock periods
+after EN rises). The bias starts every enable in the normal mode and switches to the
+mode's currents at that edge. A change of HEAVY_LOAD after that edge waits for the next
+enable. In the mode the bias block runs the input pair's tail at about 1/9 of its
+current, which lowers gm1 and with it the unity-gain frequency, so that the output pole
+of a 1 nF load stays above it.
 The trim DAC and its start-up detector run at about 1/3, which keeps the trim range wide
-enough for the mode's larger raw offset, and the second stage's sink at about 0.6, which
+enough for the mode's larger raw offset, and the second stage's sink at about 0.45, which
 keeps the input range down to 0.2 V. The output stage and the DFC block are unchanged.
 The search then runs at these currents, with eight clock periods a bit, since a code
 found at full current would not hold at the lower ones.
@@ -51,7 +56,7 @@ found at full current would not hold at the lower ones.
      TRIM DAC: 64 units of 20 nA, bit k = 2^k units steered to v1 (1) or d1 (0);
                a half-LSB unit into d1 only during the search
  IBIAS (5 uA) -> BIAS -> every gate line;  EN low: every branch off
-                 HEAVY_LOAD (latched at EN's rise): tail 1/8, DAC line 1/3, stage 2 0.6
+                 hl (a flop in the logic): tail 1/8, DAC line 1/3, stage 2 0.45
  CLK, EN, CAL_EN, HEAVY_LOAD -> CALIBRATION LOGIC (successive approximation)
                  -> cal, TRIM[5:0], DONE, hl
                  COMP <- NAND(OUT, cal)
@@ -69,8 +74,8 @@ found at full current would not hold at the lower ones.
 | IBIAS | analog | in | 5 uA into the pin | bias reference from the microcontroller |
 | EN | digital | in | VSS / VDD | enable; low: every bias branch off, the logic reset (code 100000, DONE low) |
 | CLK | digital | in | 1 MHz, VSS / VDD | calibration clock; without it DONE never rises |
-| CAL_EN | digital | in | VSS / VDD | high at EN's rise: calibrate; low: keep mid-scale 100000 |
-| HEAVY_LOAD | digital | in | VSS / VDD | high at EN's rise: the heavy-load mode until EN falls; a change while EN is high takes effect at the next enable |
+| CAL_EN | digital | in | VSS / VDD | read at the first CLK rising edge at which the synchroniser shows EN high; high: calibrate, low: keep mid-scale 100000 |
+| HEAVY_LOAD | digital | in | VSS / VDD | read at the same CLK edge as CAL_EN; high: the heavy-load mode until EN falls, and a later change waits for the next enable |
 | DONE | digital | out | VSS / VDD | high once the amplifier is trimmed and compensated again |
 | TRIM[5:0] | digital | out | VSS / VDD | the trim code, for observation |
 
@@ -83,7 +88,7 @@ found at full current would not hold at the lower ones.
 | Input common mode (follower) | both | 0.2 | 0.3 | 0.4 | V |
 | Load resistance, to 0.3 V | both | 10 | | | kOhm |
 | Load capacitance (with 10 kOhm) | normal (HEAVY_LOAD low) | 47 | 100 | 220 | pF |
-| Load capacitance (with 10 kOhm) | heavy-load (HEAVY_LOAD high) | 220 | 1000 | 1000 | pF |
+| Load capacitance (with 10 kOhm) | heavy-load (HEAVY_LOAD high) | 47 | 1000 | 1000 | pF |
 | Bias current into IBIAS | both | | 5 | | uA |
 | Calibration clock CLK | both | | 1 | | MHz |
 
@@ -92,7 +97,8 @@ keeps EN to DONE within the specified time (20 us in the normal mode, 60 us in t
 heavy-load mode). Its high end comes from the periods that the logic gives each step.
 Each bit must outlast the comparator's slowest decision, and the wait between the
 reconnection and DONE must outlast the output's return to within 0.1 mV of its final
-value, so that the offset holds when DONE rises. HEAVY_LOAD must be stable when EN rises.
+value, so that the offset holds when DONE rises. HEAVY_LOAD must be steady at the CLK
+edge where the logic reads it.
 
 ## Electrical characteristics
 
@@ -105,108 +111,153 @@ ngspice with the drawn first stage and trim DAC extracted (Magic, capacitance on
 the bias, second stage, output stage and DFC block as schematics; **model** = the Python
 model (model/), its parameters from block simulations at the same corner; **RTL** = the
 logic's bench in Icarus; **flow** = the kit's stock OpenROAD flow. Runs: **sign-off** =
-signoff run signoff/jindamp.toml of 2026-12-25, 18:10 to 18:50 UTC (SIGNOFF PASS); **datasheet** = the datasheet's benches (make datasheet) of 2026-12-25, 18:10 to 18:55 UTC, and recon in the normal mode at 19:00 UTC.
+make signoff on 1265f04, 2026-12-26, 00:52 to 01:17 UTC, results in build/signoff/jindamp; **datasheet** = make datasheet on f7950ec, 2026-12-26, 01:18 to 01:41 UTC, results in build/datasheet and build/datasheet_hl.
 
 | parameter | conditions | min | typ | max | unit | source | run |
 |---|---|---|---|---|---|---|---|
 | **Open loop and stability** | | | | | | | |
-| DC open-loop gain | follower, 10 kOhm \|\| 100 pF to 0.3 V | 90.5 | 96.4 | 100 | dB | ext. | sign-off |
-| Unity-gain bandwidth | follower, 10 kOhm \|\| 100 pF to 0.3 V | 2.41 | 3.72 | 5.6 | MHz | ext. | sign-off |
-| Phase margin | follower, 10 kOhm \|\| 100 pF to 0.3 V | 70.1 | 73.5 | 76.5 | deg | ext. | sign-off |
-| Phase margin, 10 seeds a corner | follower, 10 kOhm \|\| 100 pF to 0.3 V | 69.3 | 73.6 | 77.7 | deg | ext. | sign-off |
-| Gain margin | follower, 10 kOhm \|\| 100 pF to 0.3 V | 11.8 | 14.3 | 16.7 | dB | ext. | sign-off |
-| Phase margin, CL = 47 pF | follower, 10 kOhm | 76.9 | 79.1 | 81.4 | deg | ext. | datasheet |
-| Phase margin, CL = 100 pF | follower, 10 kOhm | 70.1 | 73.5 | 76.5 | deg | ext. | datasheet |
-| Phase margin, CL = 220 pF | follower, 10 kOhm | 56 | 61.5 | 65.8 | deg | ext. | datasheet |
-| Phase margin, CL = 470 pF | follower, 10 kOhm: fails the stability rules at typical, slow_cold, slow_hot, fast_cold | - | - | - | deg | ext. | datasheet |
-| Supply rejection (PSRR), DC | follower, referred to the input | 63.5 | 68.1 | 70.9 | dB | ext. | datasheet |
-| Supply rejection (PSRR), 100 kHz | follower, referred to the input | 59.8 | 65.5 | 69.5 | dB | ext. | datasheet |
-| Common-mode rejection (CMRR), DC | open loop at 0.3 V | 73.9 | 78.8 | 103 | dB | ext. | datasheet |
-| Common-mode rejection (CMRR), 100 kHz | open loop at 0.3 V | 73.8 | 78.7 | 92.8 | dB | ext. | datasheet |
+| DC open-loop gain | follower, 10 kOhm \|\| 100 pF to 0.3 V | 88.8 | 94.7 | 98.8 | dB | ext. | sign-off |
+| Unity-gain bandwidth | follower, 10 kOhm \|\| 100 pF to 0.3 V | 2.4 | 3.69 | 5.54 | MHz | ext. | sign-off |
+| Phase margin | follower, 10 kOhm \|\| 100 pF to 0.3 V | 70.3 | 73.7 | 76.6 | deg | ext. | sign-off |
+| Phase margin, 10 seeds a corner | follower, 10 kOhm \|\| 100 pF to 0.3 V | 68.9 | 73.7 | 77.5 | deg | ext. | sign-off |
+| Gain margin | follower, 10 kOhm \|\| 100 pF to 0.3 V | 13.9 | 16.3 | 18.5 | dB | ext. | sign-off |
+| Supply rejection (PSRR), DC | follower, referred to the input | 62.9 | 67.4 | 70.2 | dB | ext. | datasheet |
+| Supply rejection (PSRR), 100 kHz | follower, referred to the input | 58.5 | 64.3 | 68.4 | dB | ext. | datasheet |
+| Common-mode rejection (CMRR), DC | open loop at 0.3 V | 73.4 | 78.4 | 102 | dB | ext. | datasheet |
+| Common-mode rejection (CMRR), 100 kHz | open loop at 0.3 V | 73.4 | 78.3 | 92.8 | dB | ext. | datasheet |
 | **Output** | | | | | | | |
 | Output swing, low | 10 kOhm to 0.3 V, gain 6 dB below its 0.3 V value | 0.105 | 0.112 | 0.119 | V | ext. | datasheet |
-| Output swing, high | 10 kOhm to 0.3 V, gain 6 dB below its 0.3 V value | 0.929 | 1.06 | 1.18 | V | ext. | datasheet |
-| Slew rate, rising | follower, 0.2 to 0.4 V, 10% to 90% | 1.12 | 1.53 | 2.06 | V/us | ext. | datasheet |
-| Slew rate, falling | follower, 0.4 to 0.2 V, 90% to 10% | 1.09 | 1.51 | 2.03 | V/us | ext. | datasheet |
-| Settling to 1%, 0.2 V step | follower, 10 kOhm \|\| 100 pF to 0.3 V, typical corner | - | 0.182 | - | us | ext. | sign-off |
-| Settling to 0.1%, 0.2 V step, rising | follower, 10 kOhm \|\| 100 pF to 0.3 V | 0.356 | 0.647 | 1.06 | us | ext. | datasheet |
-| Settling to 0.1%, 0.2 V step, falling | follower, 10 kOhm \|\| 100 pF to 0.3 V | 0.361 | 0.649 | 1.04 | us | ext. | datasheet |
+| Output swing, high | 10 kOhm to 0.3 V, gain 6 dB below its 0.3 V value | 0.931 | 1.06 | 1.18 | V | ext. | datasheet |
+| Slew rate, rising | follower, 0.2 to 0.4 V, 10% to 90% | 1.11 | 1.52 | 2.03 | V/us | ext. | datasheet |
+| Slew rate, falling | follower, 0.4 to 0.2 V, 90% to 10% | 1.09 | 1.5 | 2.01 | V/us | ext. | datasheet |
+| Settling to 1%, 0.2 V step | follower, 10 kOhm \|\| 100 pF to 0.3 V, typical corner | - | 0.176 | - | us | ext. | sign-off |
+| Settling to 0.1%, 0.2 V step, rising | follower, 10 kOhm \|\| 100 pF to 0.3 V | 0.358 | 0.65 | 1.06 | us | ext. | datasheet |
+| Settling to 0.1%, 0.2 V step, falling | follower, 10 kOhm \|\| 100 pF to 0.3 V | 0.363 | 0.652 | 1.04 | us | ext. | datasheet |
 | Settling to 0.01%, 0.2 V step, rising | follower, 10 kOhm \|\| 100 pF to 0.3 V | 1.03 | 1.47 | 2.07 | us | ext. | datasheet |
-| Settling to 0.01%, 0.2 V step, falling | follower, 10 kOhm \|\| 100 pF to 0.3 V | 1.02 | 1.43 | 1.98 | us | ext. | datasheet |
-| Overshoot, 10 mV step | follower, 10 kOhm \|\| 100 pF to 0.3 V | 0.141 | 0.252 | 0.387 | % | ext. | datasheet |
-| Overshoot, 10 mV step, CL = 470 pF | follower, 10 kOhm | 20.1 | 25.5 | 33.6 | % | ext. | datasheet |
-| Error after the 0.2 V step | follower, 10 kOhm \|\| 100 pF to 0.3 V | -0.0282 | 0.0365 | 0.0365 | mV | ext. | sign-off |
+| Settling to 0.01%, 0.2 V step, falling | follower, 10 kOhm \|\| 100 pF to 0.3 V | 1.02 | 1.44 | 1.99 | us | ext. | datasheet |
+| Overshoot, 10 mV step | follower, 10 kOhm \|\| 100 pF to 0.3 V | 0.143 | 0.258 | 0.395 | % | ext. | datasheet |
+| Overshoot, 10 mV step, CL = 470 pF | follower, 10 kOhm | 19.3 | 24.3 | 31.4 | % | ext. | datasheet |
+| Error after the 0.2 V step | follower, 10 kOhm \|\| 100 pF to 0.3 V | -0.0353 | 0.0326 | 0.0326 | mV | ext. | sign-off |
 | **Offset and trim** | | | | | | | |
-| Input offset before trim | follower at 0.3 V, 80 seeds | -1.59 | -0.0805 | 1.63 | mV | ext. | sign-off |
-| Input offset after calibration | follower at 0.3 V, 80 seeds | -0.114 | -0.00137 | 0.118 | mV | ext. | sign-off |
-| Offset drift after calibration | 27 C trim, -40 to 125 C, 20 seeds | 0.23 | 2.16 | 6.61 | uV/C | ext. | sign-off |
+| Input offset before trim | follower at 0.3 V, 80 seeds | -1.6 | -0.0867 | 1.65 | mV | ext. | sign-off |
+| Input offset after calibration | follower at 0.3 V, 80 seeds | -0.081 | -0.00192 | 0.116 | mV | ext. | sign-off |
+| Offset drift after calibration | 27 C trim, -40 to 125 C, 20 seeds | 0.173 | 2.14 | 6.56 | uV/C | ext. | sign-off |
 | Share of seeds within +-0.6 mV after calibration | 10,000 seeds a corner | 100 | 100 | 100 | % | model | sign-off |
 | Trim step (LSB), input-referred | 6-bit DAC, 64 codes | 0.0819 | 0.135 | 0.168 | mV | model | sign-off |
 | Calibration time, EN to DONE | 1 MHz clock, CAL_EN high, EN 0.2 us before a CLK edge, 80 seeds | 16.2 | 16.2 | 16.2 | us | ext. | sign-off |
 | EN to DONE, EN rising just after a CLK edge | 1 MHz clock, CAL_EN high | 17 | 17 | 17 | us | ext. | datasheet |
 | EN to DONE without calibration | 1 MHz clock, CAL_EN low | 4.99 | 4.99 | 4.99 | us | ext. | datasheet |
 | **Noise** | | | | | | | |
-| Input noise density, 1 kHz | follower, .noise estimate | 86.7 | 105 | 128 | nV/rtHz | ext. | datasheet |
-| Input noise density, 100 kHz | follower, .noise estimate | 13.9 | 17.7 | 23.5 | nV/rtHz | ext. | sign-off |
+| Input noise density, 1 kHz | follower, .noise estimate | 86.8 | 105 | 128 | nV/rtHz | ext. | datasheet |
+| Input noise density, 100 kHz | follower, .noise estimate | 13.9 | 17.8 | 23.8 | nV/rtHz | ext. | sign-off |
 | **Supply** | | | | | | | |
 | Supply current | EN high, follower at 0.3 V, typical corner | - | 0.592 | - | mA | ext. | sign-off |
-| Supply current, EN low | every branch off | 7.81 | 12.9 | 165 | nA | ext. | datasheet |
+| Supply current, EN low | every branch off | 0.26 | 10.6 | 131 | nA | ext. | datasheet |
 | Current into IBIAS, EN low | the 5 uA reference left on | 5.11 | 5.12 | 5.13 | uA | ext. | datasheet |
+| Current into OUT, EN low | 10 kOhm to 0.3 V | -12.2 | 0.55 | 0.55 | nA | ext. | datasheet |
 | Bias start-up, every branch within 2% | EN step | 1.13 | 1.42 | 1.75 | us | ext. | sign-off |
 | **Model** | | | | | | | |
-| Unity-gain bandwidth (model) | follower, 10 kOhm \|\| 100 pF to 0.3 V | 2.41 | 3.7 | 5.53 | MHz | model | sign-off |
-| Model against transistors, unity-gain bandwidth | absolute error | 0.0396 | 0.594 | 1.27 | % | model | sign-off |
-| Phase margin (model) | follower, 10 kOhm \|\| 100 pF to 0.3 V | 75.1 | 77.3 | 78.8 | deg | model | sign-off |
-| Damping of the inner pole pair (model) | follower, 10 kOhm \|\| 100 pF to 0.3 V | 0.571 | 0.77 | 0.77 |  | model | sign-off |
+| Unity-gain bandwidth (model) | follower, 10 kOhm \|\| 100 pF to 0.3 V | 2.41 | 3.69 | 5.52 | MHz | model | sign-off |
+| Model against transistors, unity-gain bandwidth | absolute error | 0.0325 | 0.0325 | 0.674 | % | model | sign-off |
+| Phase margin (model) | follower, 10 kOhm \|\| 100 pF to 0.3 V | 75.1 | 77.2 | 78.7 | deg | model | sign-off |
+| Damping of the inner pole pair (model) | follower, 10 kOhm \|\| 100 pF to 0.3 V | 0.579 | 0.779 | 0.779 |  | model | sign-off |
 | **Heavy-load mode** | | | | | | | |
-| DC open-loop gain | follower, 10 kOhm \|\| 1 nF to 0.3 V | 91 | 98.6 | 104 | dB | ext. | sign-off |
-| Unity-gain bandwidth | follower, 10 kOhm \|\| 1 nF to 0.3 V | 0.396 | 0.576 | 0.835 | MHz | ext. | sign-off |
-| Phase margin | follower, 10 kOhm \|\| 1 nF to 0.3 V | 63.6 | 68.8 | 71.7 | deg | ext. | sign-off |
-| Phase margin, 10 seeds a corner | follower, 10 kOhm \|\| 1 nF to 0.3 V | 58.6 | 68.7 | 74.1 | deg | ext. | sign-off |
-| Loop broken at M5's gate: least gain where its phase lies beyond -180 deg | follower, 10 kOhm \|\| 1 nF to 0.3 V, 10 seeds a corner | 17.1 | 22.4 | 30.3 | dB | ext. | sign-off |
-| Loop broken at M5's gate: gain margin | follower, 10 kOhm \|\| 1 nF to 0.3 V, 10 seeds a corner | 32.6 | 34.9 | 36.7 | dB | ext. | sign-off |
-| Phase margin, CL = 220 pF | follower, 10 kOhm | 81.8 | 82.6 | 83.9 | deg | ext. | datasheet, heavy-load |
-| Phase margin, CL = 470 pF | follower, 10 kOhm | 76.9 | 79 | 80.4 | deg | ext. | datasheet, heavy-load |
-| Phase margin, CL = 1000 pF | follower, 10 kOhm | 63.6 | 68.8 | 71.7 | deg | ext. | datasheet, heavy-load |
-| Phase margin, CL = 2200 pF | follower, 10 kOhm | 35.2 | 41.9 | 49.9 | deg | ext. | datasheet, heavy-load |
-| Slew rate, rising | follower, 1 nF, 0.2 to 0.4 V, 10% to 90% | 0.164 | 0.193 | 0.231 | V/us | ext. | datasheet, heavy-load |
-| Slew rate, falling | follower, 1 nF, 0.4 to 0.2 V, 90% to 10% | 0.155 | 0.188 | 0.226 | V/us | ext. | datasheet, heavy-load |
-| Settling to 1%, 0.2 V step, rising | follower, 1 nF | 1.61 | 2.02 | 2.58 | us | ext. | datasheet, heavy-load |
-| Settling to 1%, 0.2 V step, falling | follower, 1 nF | 1.59 | 1.96 | 2.47 | us | ext. | datasheet, heavy-load |
-| Settling to 0.1%, 0.2 V step, rising | follower, 1 nF | 2.4 | 3.04 | 3.91 | us | ext. | datasheet, heavy-load |
-| Settling to 0.1%, 0.2 V step, falling | follower, 1 nF | 2.3 | 2.9 | 3.68 | us | ext. | datasheet, heavy-load |
-| Output within 1 mV, 20 to 25 us after the 0.2 V step | follower, 1 nF, slow_cold and fast_cold | 1.93e-05 | - | 4.24e-05 | mV | ext. | sign-off |
-| Output within 1 mV, 20 to 25 us after the reconnection, out from vdd | follower, 1 nF, slow_cold and fast_cold | 6.03e-06 | - | 4.83e-05 | mV | ext. | sign-off |
-| Output within 1 mV, 20 to 25 us after the reconnection, out from vss | follower, 1 nF, slow_cold and fast_cold | 6.01e-06 | - | 4.8e-05 | mV | ext. | sign-off |
-| Error after the 0.2 V step | follower, 10 kOhm \|\| 1 nF to 0.3 V, 3 seeds a corner | -0.138 | -0.00741 | 0.0658 | mV | ext. | sign-off |
-| Input offset before trim | follower at 0.3 V, 1 nF, 12 seeds | -1.2 | -0.0451 | 1.89 | mV | ext. | sign-off |
-| Input offset after calibration in the mode | follower at 0.3 V, 1 nF, 12 seeds | -0.109 | 0.019 | 0.0977 | mV | ext. | sign-off |
+| DC open-loop gain | follower, 10 kOhm \|\| 1 nF to 0.3 V | 90.3 | 97.5 | 103 | dB | ext. | sign-off |
+| Unity-gain bandwidth | follower, 10 kOhm \|\| 1 nF to 0.3 V | 0.397 | 0.577 | 0.829 | MHz | ext. | sign-off |
+| Phase margin | follower, 10 kOhm \|\| 1 nF to 0.3 V | 58 | 63.5 | 66.9 | deg | ext. | sign-off |
+| Phase margin, 10 seeds a corner | follower, 10 kOhm \|\| 1 nF to 0.3 V | 51.6 | 63.3 | 68.8 | deg | ext. | sign-off |
+| Loop broken at M5's gate: least gain where its phase lies beyond -180 deg | follower, 10 kOhm \|\| 1 nF to 0.3 V, 10 seeds a corner | 15.3 | 20.5 | 29.2 | dB | ext. | sign-off |
+| Loop broken at M5's gate: gain margin | follower, 10 kOhm \|\| 1 nF to 0.3 V, 10 seeds a corner | 37.1 | 39.1 | 40.8 | dB | ext. | sign-off |
+| Slew rate, rising | follower, 1 nF, 0.2 to 0.4 V, 10% to 90% | 0.168 | 0.199 | 0.236 | V/us | ext. | datasheet, heavy-load |
+| Slew rate, falling | follower, 1 nF, 0.4 to 0.2 V, 90% to 10% | 0.16 | 0.192 | 0.23 | V/us | ext. | datasheet, heavy-load |
+| Settling to 1%, 0.2 V step, rising | follower, 1 nF | 1.7 | 2.14 | 2.72 | us | ext. | datasheet, heavy-load |
+| Settling to 1%, 0.2 V step, falling | follower, 1 nF | 1.7 | 2.1 | 2.65 | us | ext. | datasheet, heavy-load |
+| Settling to 0.1%, 0.2 V step, rising | follower, 1 nF | 2.53 | 3.17 | 4.07 | us | ext. | datasheet, heavy-load |
+| Settling to 0.1%, 0.2 V step, falling | follower, 1 nF | 2.5 | 2.93 | 3.7 | us | ext. | datasheet, heavy-load |
+| Output within 1 mV, 20 to 25 us after the 0.2 V step | follower, 1 nF, slow_cold and fast_cold | 3.65e-05 | - | 4.23e-05 | mV | ext. | sign-off |
+| Output within 1 mV, 20 to 25 us after the reconnection, out from vdd | follower, 1 nF, slow_cold and fast_cold | 1.37e-05 | - | 2.83e-05 | mV | ext. | sign-off |
+| Output within 1 mV, 20 to 25 us after the reconnection, out from vss | follower, 1 nF, slow_cold and fast_cold | 1.15e-05 | - | 2.84e-05 | mV | ext. | sign-off |
+| Error after the 0.2 V step | follower, 10 kOhm \|\| 1 nF to 0.3 V, 3 seeds a corner | -0.129 | -0.0868 | 0.0622 | mV | ext. | sign-off |
+| Input offset before trim | follower at 0.3 V, 1 nF, 12 seeds | -1.31 | -0.227 | 1.52 | mV | ext. | sign-off |
+| Input offset after calibration in the mode | follower at 0.3 V, 1 nF, 12 seeds | -0.112 | -0.069 | 0.0778 | mV | ext. | sign-off |
 | Share of seeds within +-0.6 mV after calibration | 10,000 seeds a corner | 100 | 100 | 100 | % | model | sign-off |
-| Trim step (LSB), input-referred | 6-bit DAC, 64 codes | 0.172 | 0.298 | 0.376 | mV | model | sign-off |
+| Trim step (LSB), input-referred | 6-bit DAC, 64 codes | 0.171 | 0.298 | 0.376 | mV | model | sign-off |
 | Calibration time, EN to DONE | 1 MHz clock, CAL_EN high, EN 0.2 us before a CLK edge, 12 seeds | 57.2 | 57.2 | 57.2 | us | ext. | sign-off |
 | EN to DONE, EN rising just after a CLK edge | 1 MHz clock, CAL_EN high | 58 | 58 | 58 | us | ext. | datasheet, heavy-load |
 | EN to DONE without calibration | 1 MHz clock, CAL_EN low | 8.99 | 8.99 | 8.99 | us | ext. | datasheet, heavy-load |
 | Input noise density, 1 kHz | follower, 1 nF, .noise estimate | 114 | 138 | 169 | nV/rtHz | ext. | datasheet, heavy-load |
-| Input noise density, 100 kHz | follower, 1 nF, .noise estimate | 35.5 | 49 | 73.9 | nV/rtHz | ext. | datasheet, heavy-load |
-| Supply current | EN high, follower at 0.3 V, typical corner, 3 seeds | - | 0.54 | - | mA | ext. | sign-off |
-| Bias start-up, every branch within 2% | EN step | 2.65 | 3.21 | 3.85 | us | ext. | sign-off |
-| Model against transistors, unity-gain bandwidth | absolute error, 1 nF | 0.0402 | 0.199 | 0.335 | % | model | sign-off |
+| Input noise density, 100 kHz | follower, 1 nF, .noise estimate | 35.8 | 50 | 76.8 | nV/rtHz | ext. | datasheet, heavy-load |
+| Supply current | EN high, follower at 0.3 V, typical corner, 3 seeds | - | 0.536 | - | mA | ext. | sign-off |
+| Bias start-up, every branch within 2% | EN step | 4.31 | 4.79 | 5.36 | us | ext. | sign-off |
+| Model against transistors, unity-gain bandwidth | absolute error, 1 nF | 0.0641 | 0.08 | 0.141 | % | model | sign-off |
 | **Calibration clock** | | | | | | | |
-| CLK frequency, normal mode | low end: 17 periods within 20 us from EN to DONE; high end set by the output's recovery after the reconnection (2 periods a bit, slowest decision 0.85 us; 2 periods before DONE, out within 0.1 mV after 1.06 us), every corner | 0.85 | - | 1.89 | MHz | ext. | datasheet |
-| CLK frequency, heavy-load mode | low end: 58 periods within 60 us from EN to DONE; high end set by the output's recovery after the reconnection (8 periods a bit, slowest decision 5.48 us; 6 periods before DONE, out within 0.1 mV after 4.25 us), every corner | 0.967 | - | 1.41 | MHz | ext. | datasheet, heavy-load |
+| CLK frequency, normal mode | low end: 17 periods within 20 us from EN to DONE; high end set by the output's recovery after the reconnection (2 periods a bit, slowest decision 0.84 us; 2 periods before DONE, out within 0.1 mV after 1.09 us), every corner | 0.85 | - | 1.84 | MHz | ext. | datasheet |
+| CLK frequency, heavy-load mode | low end: 58 periods within 60 us from EN to DONE; high end set by the comparator's decision (8 periods a bit, slowest decision 5.73 us; 6 periods before DONE, out within 0.1 mV after 4.25 us), every corner | 0.967 | - | 1.4 | MHz | ext. | datasheet, heavy-load |
 | **Logic** | | | | | | | |
 | Self-checking bench, failed checks | RTL in Icarus, offsets in LSB/16 steps | - | 0 | - |  | RTL | sign-off |
 | Reset test, unknown outputs | RTL in Icarus, four-state | - | 0 | - |  | RTL | sign-off |
 | Routing violations | stock OpenROAD flow | - | 0 | - |  | flow | sign-off |
-| Setup slack, slow (1.08 V, 125 C) | 1 MHz clock, 5% derate | - | 498 | - | ns | flow | sign-off |
-| Hold slack, slow (1.08 V, 125 C) | 1 MHz clock, 5% derate | - | 0.298 | - | ns | flow | sign-off |
+| Setup slack, slow (1.08 V, 125 C) | 1 MHz clock, 5% derate | - | 497 | - | ns | flow | sign-off |
+| Hold slack, slow (1.08 V, 125 C) | 1 MHz clock, 5% derate | - | 0.301 | - | ns | flow | sign-off |
 | Setup slack, fast (1.32 V, -40 C) | 1 MHz clock, 5% derate | - | 499 | - | ns | flow | sign-off |
-| Hold slack, fast (1.32 V, -40 C) | 1 MHz clock, 5% derate | - | 0.126 | - | ns | flow | sign-off |
+| Hold slack, fast (1.32 V, -40 C) | 1 MHz clock, 5% derate | - | 0.127 | - | ns | flow | sign-off |
 
 Not run for this table: mismatch seeds in the datasheet run's benches (corners only);
 periodic or transient noise (ngspice has none: the noise figures are .noise estimates of
 the follower with the logic idle); the crossings of the ranges beyond the four corners,
 which doc/crossings.md reports for the rows of the specification on the schematic.
+
+## Capacitive load
+
+The follower drives 10 kOhm in parallel with each of six loads from 47 pF to 2.2 nF, at
+the four corners and in both modes (datasheet runs, benches loop_cl and loop_cl_hl,
+first stage and trim DAC extracted). Two Tian probes read the loop gain. One breaks the
+follower's loop at OUT, the other breaks the loop at M5's gate, which opens Cm1's loop
+around the second and output stages as well. In the heavy-load mode the loop broken at M5's gate is
+conditionally stable by design. Its phase passes beyond -180 deg below its unity-gain
+frequency and comes back, and the loop is stable as long as its gain stays well above
+unity there and well below unity where the phase passes -180 deg again above the
+unity-gain frequency. The mode's large-signal rows in the table above (the reconnection
+with OUT at either rail, the 0.2 V step) show no ringing.
+
+A load lies in a mode's range when every rule of the mode holds at every corner, and the
+range is the unbroken run of such loads around the mode's typical load (operating
+conditions). Each limit is the one that the sign-off row sets at the typical load:
+
+| mode | rule | limit | sign-off row |
+|---|---|---|---|
+| normal | the loop at OUT and the loop broken at M5's gate both stable, each with a positive phase margin and no gain above unity at -180 deg | - | - |
+| normal | phase margin at OUT | at least 50 deg | phase_margin |
+| heavy-load | the loop at OUT stable as in the normal mode, the loop broken at M5's gate stable by the Nyquist criterion (its phase within -180 to +180 deg at every unity-gain crossing) | - | - |
+| heavy-load | phase margin at OUT | at least 50 deg | hl_phase_margin |
+| heavy-load | least gain of the loop broken at M5's gate where its phase lies beyond -180 deg | at least 10 dB | hl_inner_conditional |
+| heavy-load | gain margin of the loop broken at M5's gate above its unity-gain frequency | at least 10 dB | hl_inner_gain_margin |
+
+Each figure below is the least, typical-corner and greatest value over the four corners:
+
+| mode | CL (pF) | phase margin at OUT (deg), min / typ / max | least gain beyond -180 deg, M5's gate (dB), min / typ / max | gain margin, M5's gate (dB), min / typ / max | every rule at every corner |
+|---|---|---|---|---|---|
+| normal | 47 | 77 / 79.2 / 81.4 | - | - | yes |
+| normal | 100 | 70.3 / 73.7 / 76.6 | - | - | yes |
+| normal | 220 | 56.8 / 61.9 / 66 | - | - | yes |
+| normal | 470 | unstable at every corner | - | - | no: the loop broken at M5's gate fails the stability rules at every corner |
+| normal | 1000 | unstable at every corner | - | - | no: the loop broken at M5's gate fails the stability rules at every corner |
+| normal | 2200 | unstable at every corner | - | - | no: the loop broken at M5's gate fails the stability rules at every corner |
+| heavy-load | 47 | 83.6 / 84 / 85.4 | 52.6 / 56.9 / 60.2 | 13.2 / 14.2 / 14.9 | yes |
+| heavy-load | 100 | 83 / 83.3 / 84.6 | 51.8 / 55.7 / 58.6 | 18.9 / 19.8 / 20.6 | yes |
+| heavy-load | 220 | 80.6 / 81.4 / 82.7 | 49.4 / 52.9 / 55.3 | 25.3 / 26.2 / 27 | yes |
+| heavy-load | 470 | 74.3 / 76.7 / 78.2 | 41.3 / 43.5 / 44.9 | 31.7 / 32.6 / 33.4 | yes |
+| heavy-load | 1000 | 58 / 63.5 / 66.9 | 17.3 / 20.4 / 25.9 | 38.2 / 39.1 / 39.8 | yes |
+| heavy-load | 2200 | 28 / 33.6 / 41.4 | 7.53 / 8.82 / 11.5 | 45 / 45.9 / 46.7 | no: phase margin at OUT below 50 deg at every corner and least gain beyond -180 deg, M5's gate below 10 dB at typical, slow_hot and fast_cold |
+
+In the normal mode every rule holds at every corner from 47 pF to 220 pF. The range starts at 47 pF, the smallest load run. At 470 pF, above the range, the loop broken at M5's gate fails the stability rules at every corner.
+
+In the heavy-load mode every rule holds at every corner from 47 pF to 1 nF. The range starts at 47 pF, the smallest load run. At 2.2 nF, above the range, the phase margin at OUT is below 50 deg at every corner (least 28 deg, at fast_cold) and the least gain of the loop broken at M5's gate where its phase lies beyond -180 deg is below 10 dB at typical, slow_hot and fast_cold (least 7.53 dB, at fast_cold).
+
+Phase margin at OUT in both modes, and the heavy-load mode's figures of the loop broken
+at M5's gate, against the load (datasheet runs, first stage and trim DAC extracted):
+
+![phase margin against load](datasheet_pm_load.png)
 
 ## Typical performance curves
 
@@ -229,24 +280,17 @@ line is the specification's 25 nV/rtHz at 100 kHz:
 
 ![noise](datasheet_noise.png)
 
-Phase margin against load capacitance, with 10 kOhm, in both modes (datasheet runs).
-In the normal mode, with 470 pF the loop broken at M5's gate (Cm1's loop around the
-second and output stages) fails the project's stability rule at every corner, and the
-follower overshoots a 10 mV step by 19 to 33% (table): above 220 pF the heavy-load mode
-is needed. In the heavy-load mode that loop is conditionally stable. Its phase passes
-beyond -180 deg below its unity-gain frequency and comes back while the gain is still
-more than 10 dB above unity, which the table gives, and the large-signal runs (the
-reconnection with OUT at either rail, the 0.2 V step) leave no ringing.
-
-![phase margin against load](datasheet_pm_load.png)
-
 The heavy-load mode's 0.2 V step into 10 kOhm || 1 nF at the four corners (datasheet
-run, heavy-load):
+run, heavy-load; code at mid-scale, not calibrated, so each level carries its corner's
+offset):
 
 ![heavy-load step](datasheet_step_heavy.png)
 
 The calibration sequence at enable: OUT, the trim code and EN, cal and DONE against time
-(sign-off run, whole bench, typical corner, mismatch seed 1):
+(sign-off run, whole bench, first stage and trim DAC extracted, typical corner, mismatch
+seed 1). The code is read just after each CLK rising edge, once the flops' outputs have
+settled, and held to the next edge. Where several bits change a few picoseconds apart,
+the raw traces pass through codes that the logic never holds:
 
 ![calibration](datasheet_calibration.png)
 
@@ -264,7 +308,6 @@ zero, plus the comparator's difference from the follower (about 0.1 mV).
 In the heavy-load mode the sequence is the same at other lengths: the first bit waits
 one period more for the DAC line to start, each bit takes eight periods and DONE rises
 six periods after cal falls, 58 periods from EN to DONE at most (9 with CAL_EN low).
-HEAVY_LOAD is read while EN is low and held from EN's rise until EN falls.
 
 ## Layout
 
