@@ -270,7 +270,7 @@ BENCH --corner ...` on the same sources (runs of 2026-12-25, no mismatch).
      - 3 seeds a corner of the mode's whole bench in CI (12 runs of 88 us), 10 in
        `make sweeps`; the model's long record.
      - One whole run per corner in the mode timed; .ci/run timed (README).
-     - One whole run a corner in the mode takes about 3 min of one core (88 us simulated); .ci/run on a clean clone of 803d389 took 32 min 49 s (rows 1415 s, faults 387 s), over the 30-minute aim (signoff/pending)
+     - One whole run a corner in the mode took about 3 min of one core (88 us simulated), 112 s at typical since xtrtol=7 (R5-7); .ci/run on a clean clone of 1917930 took 26 min 54 s (rows 1015 s, faults 388 s) and 141 core-minutes, within the 30-minute aim: done
    * - R4-1
      - The specification's two kit rules (LU.b and the space beside a wide line) had no
        script of the project's own, and the project said nowhere why.
@@ -443,7 +443,9 @@ BENCH --corner ...` on the same sources (runs of 2026-12-25, no mismatch).
        clone timed (README).
      - The runs in the note: the whole bench 0.65 to 0.71 of its time with its figures
        unchanged in the digits printed; `make signoff` on 1265f04 took 25 min 5 s and
-       145 core-minutes (user plus sys) on 8 cores; .ci/run as the README records it
+       145 core-minutes (user plus sys) on 8 cores; .ci/run on a clean clone of 1917930 took
+       26 min 54 s and 141 core-minutes (204 before), under the limit of 200 and over the
+       aim of 120 (signoff/pending)
 
 The second reading's two cases, in brief
 ----------------------------------------

@@ -44,8 +44,9 @@ every figure with its conditions and run, and the curves.
 ## Results
 
 Sign-off run of 1265f04 (`make signoff` in the working tree, 2026-12-26, 00:52 to 01:17
-UTC: SIGNOFF PASS on both configurations, 51 rows and 5 faults; the CI run of the
-landing, below, gave the same verdict on the same circuits). The first stage and the
+UTC: SIGNOFF PASS on both configurations, 51 rows and 5 faults). The CI run of 1917930
+(below) gave the same verdict on the same circuits, with every figure equal to the
+digits shown here. The first stage and the
 trim DAC are **extracted** (Magic, capacitance only); the bias, second stage, output
 stage and DFC block are **schematic** with estimated wire loads.
 
@@ -149,13 +150,19 @@ SG13G2 kit under $PDK_ROOT, and $PYTHON_EXE's klayout module for the layout pict
 
 ## CI time
 
-`make signoff` on 1265f04 (the sign-off part of CI, 8 cores) took 25 min 5 s and 145
-core-minutes of CPU (user plus sys), where the whole of .ci/run on 803d389 had taken 35
-min and about 204 core-minutes. The whole bench is most of it: 84 runs of 28 us in the
-normal mode (20 seeds at each corner) and 12 of 88 us in the heavy-load mode (3 seeds at
-each corner). ngspice had cut trtol to 1 in every deck with XSPICE devices, so each of
-those runs spent a third of its time steps on logic edges; with xtrtol=7 a run takes 0.65
-(normal mode) to 0.71 (heavy-load mode) of its former time, with the same figures to the
-digits printed (doc/notes/ci_time_whole_bench.md). The drift bench finds its code by
-bisection (0.31 of its time) and the heavy-load comparator bench takes a 10 ns largest
-step (0.38).
+`.ci/run` on a clean clone of 1917930 with 8 cores, env -i and an empty HOME took
+26 min 54 s of wall time and 141 core-minutes of CPU (user 8415 s plus sys 68 s, from
+`/usr/bin/time -v`; 2026-12-26, 01:45 to 02:12 UTC, rc 0): the build and pytest about
+3 min, the rows of signoff/jindamp.toml 1015 s, its five faults 388 s and
+signoff/jindamp_core.toml about 40 s. On 2 cores that CPU time is about 71 minutes of the 120
+allowed. Before the cuts below, the run of 803d389 took 35 min and about 204
+core-minutes.
+
+Most of it is the whole bench: 84 runs of 28 us in the normal mode (20 seeds at each
+corner) and 12 of 88 us in the heavy-load mode (3 seeds at each corner). ngspice had cut
+trtol to 1 in every deck with XSPICE devices, so each of those runs spent a third of its
+time steps on logic edges; with xtrtol=7 a run takes 0.65 (normal mode) to 0.71
+(heavy-load mode) of its former time, with the same figures to the digits printed
+(doc/notes/ci_time_whole_bench.md). The drift bench finds its code by bisection (0.31
+of its time) and the heavy-load comparator bench takes a 10 ns largest step (0.38). The
+aim of 120 core-minutes is not reached (signoff/pending).
