@@ -9,13 +9,17 @@ XM5  m5   v1   vss  vss  sg13_lv_nmos w=5.5u l=2u ng=1
 XM5C n6   v1   m5   vss  sg13_lv_nmos w=22u l=1u ng=4
 * M6/M7: mirror 1:2, L 0.5u: at 1u the mirror pole gm6/C(n6) sat near 130 MHz
 * in the heavy-load mode and cost the loop inside Cm1 ~3 dB of gain margin at
-* light loads; |Vgs| ~0.5 V
+* light loads; |Vgs| ~0.5 V. M7 (4u/0.5u) is drawn as two 2u fingers either
+* side of M6, with a dummy at each end of the row
 XM6  n6   n6   vdd  vdd  sg13_lv_pmos w=2u l=0.5u ng=1
-XM7  v2   n6   vdd  vdd  sg13_lv_pmos w=4u l=0.5u ng=2
+XM7A v2   n6   vdd  vdd  sg13_lv_pmos w=2u l=0.5u
+XM7B v2   n6   vdd  vdd  sg13_lv_pmos w=2u l=0.5u
 * M8: ~11 uA sink from the 5 uA reference line, a self-cascode (11u/2u under
 * 44u/1u): the stage's gain is gm2 (ro7 || ro8), and a single NMOS at v2 ~
-* 0.5 V would hold it near 33 dB
-XM8  m8   nb   vss  vss  sg13_lv_nmos w=11u l=2u ng=2
+* 0.5 V would hold it near 33 dB. M8 (11u/2u) is drawn as two 5.5u fingers at
+* the ends of M8C's row
+XM8A m8   nb   vss  vss  sg13_lv_nmos w=5.5u l=2u
+XM8B m8   nb   vss  vss  sg13_lv_nmos w=5.5u l=2u
 XM8C v2   nb   m8   vss  sg13_lv_nmos w=44u l=1u ng=8
 * EN low: v2 to vss and the mirror off, so ML is off and out is left to its
 * load. Floating, v2 sat where leakage put it (~0.7 V at slow_cold), ML sank
