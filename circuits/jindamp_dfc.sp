@@ -9,7 +9,8 @@
 * gm4 ~ 84 uS; L kept at ML's so the replica tracks it
 XM9  x    v2   vss  vss  sg13_lv_nmos w=1.14u l=0.13u
 * M10: MP's share at k = 100 from pb's 1u/0.25u diode: 1.71u/0.5u is ~0.85
-* of the diode's W/L (~4.3 uA); L 0.5u for matching (sigma(Vth) 2.4 mV)
+* of the diode's W/L (~4.3 uA by the ratio, 5.6 uA in benches/dfc.sp at
+* typical, schematic and extracted alike); L 0.5u for matching (sigma(Vth) 2.4 mV)
 XM10 x    pb   vdd  vdd  sg13_lv_pmos w=1.71u l=0.5u
 * Rx: 30 kOhm of rppd, in series with xb's 33 kOhm: 1/(2 pi 63k Cm2) =
 * 0.32 MHz <= GB/10. Upper bound: 3 sigma of the M9/M10 current difference
@@ -18,13 +19,19 @@ XM10 x    pb   vdd  vdd  sg13_lv_pmos w=1.71u l=0.5u
 XRX  x    xb   vss  rppd w=0.5u l=57.4u b=0
 * S2: series switch beside X (~0.33 V), a transmission gate: the NMOS keeps
 * ~0.75 V of drive at 1.08 V (L 0.3u: lower threshold than at 0.13u), the
-* PMOS takes over as X rises; Ron < 0.5 kOhm, Ron Cm2 ~ 4 ns; open in cal
+* PMOS takes over as X rises; open in cal. Ron 0.21 kOhm at typical and
+* 0.46 kOhm at slow_cold and slow_hot with X at ~0.4 V (benches/dfc.sp,
+* schematic and extracted); over 5 mismatch seeds at slow_cold X reached
+* 0.52 V and Ron 1.1 kOhm, inside the switches' 2 kOhm budget
 XS2  c2n  calb x    vss  sg13_lv_nmos w=10u l=0.3u ng=4
 XS2P c2n  cal  x    vdd  sg13_lv_pmos w=10u l=0.3u ng=4
 * S2s: in calibration ties Cm2's freed plate to v2, so Cm2 carries no current
 XS2S c2n  cal  v2   vss  sg13_lv_nmos w=1u l=0.13u
 * Cm2: 8 pF, between C2 (~0.15 pF; the seed design oscillated with its Cm2
 * below C2) and Cm1 (11.7 pF), large so that Rx can be small; four
-* 36.5u x 36.5u MIM units; top plate on v2
-XCM2 v2   c2n  cap_cmim w=36.5u l=36.5u m=4
+* 36.5u x 36.5u MIM units, two by two; top plates on v2
+XCM2A v2  c2n  cap_cmim w=36.5u l=36.5u
+XCM2B v2  c2n  cap_cmim w=36.5u l=36.5u
+XCM2C v2  c2n  cap_cmim w=36.5u l=36.5u
+XCM2D v2  c2n  cap_cmim w=36.5u l=36.5u
 .ends jindamp_dfc
