@@ -1,7 +1,9 @@
 * jindamp_stage2: non-inverting second stage, NMOS M5 into a PMOS mirror 1:2 against the sink M8
 .subckt jindamp_stage2 vdd vss v1 nb en enb v2
-* v1 up -> M5 current up -> M7 current up -> v2 up (+gm2); gm2 = 2 gm5 ~ 0.2 mS,
-* far above the gm4/2 of the Butterworth sizing (the DFC ratio k follows from it)
+* v1 up -> M5 current up -> M7 current up -> v2 up (+gm2); gm2 = 2 gm5 ~ 0.2 mS
+* (0.16 mS in benches/stage2.sp at typical, 0.12 at slow_hot, schematic and
+* extracted alike), far above the gm4/2 of the Butterworth sizing (the DFC
+* ratio k follows from it)
 * M5: half-size copy of stage 1's self-cascode load (11u/2u under 44u/1u) at
 * the same current density (M8 sets 2 x I5 = I3), so v1 = d1 at balance at
 * every corner and temperature
