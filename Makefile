@@ -17,7 +17,7 @@ CORNERS := typical,slow_cold,slow_hot,fast_cold
 CORES   ?= $(shell nproc)
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN   := jindamp_stage1 jindamp_trimdac jindamp_stage2 jindamp_dfc
+DRAWN   := jindamp_bias jindamp_stage1 jindamp_trimdac jindamp_stage2 jindamp_out jindamp_dfc
 GDS     := $(DRAWN:%=$(BUILD)/layout/%.gds)
 # the crossings of the ranges (sweeps/crossings.toml) and the benches run there
 CROSSINGS := fast_hot_low,slow_cold_high,slow_cold_bcs,fast_hot_wcs

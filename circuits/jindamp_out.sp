@@ -11,6 +11,8 @@ XML  out  v2   vss  vss  sg13_lv_nmos w=114u l=0.13u ng=57
 * diode sits at a lower Vsd and MP gains ~19% by channel-length modulation at
 * out = 0.3 V); L 0.25u for output resistance, Vsd,sat ~ 0.2 V
 XMP  out  pb   vdd  vdd  sg13_lv_pmos w=84u l=0.25u ng=84
+* one-finger dummies end both rows (ML's all on vss, MP's all on vdd), not
+* listed, as LVS drops them
 * S1: series switch beside out, where the level is lowest (0.2 to 0.4 V) and
 * an NMOS gate at vdd has the most drive; Ron ~ 0.1 kOhm puts the zero
 * Ron Cm1 near 100 MHz; open in calibration

@@ -5,9 +5,9 @@ import zlib
 
 import klayout.lay as lay
 
-# (layer, datatype): colour; wells, active, poly, contacts and Metal1 to Metal3
+# (layer, datatype): colour; wells, active, poly, contacts, Metal1 to Metal3 and MIM
 LAYERS = {(31, 0): 0xc0e0c0, (1, 0): 0x40a040, (5, 0): 0xd04040, (6, 0): 0x303030,
-          (8, 0): 0x4040d0, (10, 0): 0xd0a020, (30, 0): 0xa020a0}
+          (8, 0): 0x4040d0, (10, 0): 0xd0a020, (30, 0): 0xa020a0, (36, 0): 0xe0d0f0}
 
 
 def tag_png(path, text):
