@@ -49,6 +49,7 @@ $(BUILD)/layout/%.gds: layout/%.tcl circuits/%.sp
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/layout/$*.log 2>&1 \
 	  || { tail -20 $(BUILD)/layout/$*.log; exit 1; }
 	@test -s $@ || { tail -20 $(BUILD)/layout/$*.log; echo "magic wrote no $@"; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
 
 typ: cosim layout venv
 	signoff sim $(CONFIG) $(BENCHES) --corner typical -j $(CORES) --out $(BUILD)/typ

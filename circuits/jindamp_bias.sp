@@ -74,7 +74,23 @@ XPD3 pbx  pbx  vdd  vdd  sg13_lv_pmos w=1u l=0.25u
 * threshold fired the kick again every ~1 us (doc/notes/bias_startup_dac_line.md).
 XMKS kd   ibias vss  vss  sg13_lv_nmos w=4u l=2u
 XMKW pbd  kg   kd   vss  sg13_lv_nmos w=1u l=0.13u
-XMDT det  pbd  vdd  vdd  sg13_lv_pmos w=0.5u l=10u m=16
+* detector: 16 DAC units, drawn as four rows of four fingers
+XMDT1  det pbd vdd vdd sg13_lv_pmos w=0.5u l=10u
+XMDT2  det pbd vdd vdd sg13_lv_pmos w=0.5u l=10u
+XMDT3  det pbd vdd vdd sg13_lv_pmos w=0.5u l=10u
+XMDT4  det pbd vdd vdd sg13_lv_pmos w=0.5u l=10u
+XMDT5  det pbd vdd vdd sg13_lv_pmos w=0.5u l=10u
+XMDT6  det pbd vdd vdd sg13_lv_pmos w=0.5u l=10u
+XMDT7  det pbd vdd vdd sg13_lv_pmos w=0.5u l=10u
+XMDT8  det pbd vdd vdd sg13_lv_pmos w=0.5u l=10u
+XMDT9  det pbd vdd vdd sg13_lv_pmos w=0.5u l=10u
+XMDT10 det pbd vdd vdd sg13_lv_pmos w=0.5u l=10u
+XMDT11 det pbd vdd vdd sg13_lv_pmos w=0.5u l=10u
+XMDT12 det pbd vdd vdd sg13_lv_pmos w=0.5u l=10u
+XMDT13 det pbd vdd vdd sg13_lv_pmos w=0.5u l=10u
+XMDT14 det pbd vdd vdd sg13_lv_pmos w=0.5u l=10u
+XMDT15 det pbd vdd vdd sg13_lv_pmos w=0.5u l=10u
+XMDT16 det pbd vdd vdd sg13_lv_pmos w=0.5u l=10u
 * detector sink: XMN4's device four times in series (8 Iu), so its ratio to
 * the detector holds over corners; its mode leg scales as the DAC line's
 XMS1 det  gn   s1   vss  sg13_lv_nmos w=0.5u l=2u
@@ -108,7 +124,9 @@ XKN3 kg   det  vss  vss  sg13_lv_nmos w=0.3u l=0.13u
 * 0.33 V near out's level, so that X sits where the DFC replicas match ML
 * and MP. A resistor level, since a diode's Vgs rose to 0.54 to 0.6 V at
 * the cold slow corners and starved the DFC switch's NMOS at 1.08 V.
-XPXB xb   pbx  vdd  vdd  sg13_lv_pmos w=2u l=0.25u ng=2
+* XRXB is drawn as three 21u bars in series.
+XPXBA xb  pbx  vdd  vdd  sg13_lv_pmos w=1u l=0.25u
+XPXBB xb  pbx  vdd  vdd  sg13_lv_pmos w=1u l=0.25u
 XRXB xb   vss  vss  rppd w=0.5u l=63u b=0
 
 * EN low: PMOS lines to vdd
