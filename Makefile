@@ -40,7 +40,8 @@ $(VENV)/installed: requirements.txt
 	touch $@
 
 # Magic draws each block from the kit's device generators; a script that
-# fails leaves no GDS behind.
+# fails leaves no GDS behind. Magic writes rppd without EXTBlock, so
+# layout/extblock.py adds it to the GDS.
 layout: $(GDS)
 
 $(BUILD)/layout/%.gds: layout/%.tcl circuits/%.sp

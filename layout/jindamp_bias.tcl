@@ -111,7 +111,7 @@ proc grp {type w l nf x y orient cols gates colch gatech {conn 0}} {
 
 # ---- Row A: the 4u/2u NMOS mirrors on a 2.38 um grid; XMB0 beside XMN1, pb1's mode leg
 # (eight in series) on XMN1's drain; one-finger dummies on their own diffusion.
-set X0 15.5
+set X0 2.0
 set G 2.38
 set yA 5.9
 set N {sg13_lv_nmos}
@@ -140,7 +140,7 @@ foreach yr {17.1 18.55 20.0 21.45} {
 # ---- P row: the PMOS diodes with their dummies, then the mode switch, the pull-ups and
 # the logic's PMOS. Groups are placed left to right, 0.7 um apart.
 set yP 33.25
-set xc [expr {$X0-1.3}]
+set xc [expr {$X0-0.3}]
 proc row {y orient colch gatech items} {
     global xc
     foreach {type w l nf cols gates} $items {
@@ -167,7 +167,7 @@ row $yP 0 C3b C4a [list \
 # ---- N row, gates down: XMNH, the mode switches, XMEN, the kick switch XMKW, and the
 # logic's NMOS (inverters, latch and NOR in one diffusion of eight).
 set yN 48.8
-set xc [expr {$X0-1.3}]
+set xc [expr {$X0-0.3}]
 row $yN v C5a C4b [list \
     $N 1.4 2 1 {nh vss} {nh} \
     $N 0.5 0.13 2 {nh nbs ibias} {hl hlb} \
@@ -182,7 +182,7 @@ row $yN v C5a C4b [list \
 # up and back, vss at the top ring), XRNB (19u) to its right.
 set RX [gen rppd w 0.5 l 21 bar 0]
 set RN [gen rppd w 0.5 l 19 bar 0]
-set xr 26.5
+set xr [expr {$X0+11}]
 set hx 10.74
 foreach yr {59.6 61.1 62.6} {
     getcell $RX 90 child 0 0 parent [g $xr] [g $yr]
@@ -205,7 +205,7 @@ foreach x [list [expr {$xn-9.74}] [expr {$xn+9.74}]] n {nbs nb} {
 }
 
 # ---- N-well over the detector and the P row, with a tie row above each
-set W 69.5
+set W 56.0
 rect nwell 0.7 16.3 [expr {$W-0.7}] 36.8
 foreach y {22.7 36.2} {
     rect nsd 1.1 [expr {$y-0.15}] [expr {$W-1.1}] [expr {$y+0.15}]
@@ -213,12 +213,17 @@ foreach y {22.7 36.2} {
     rect nsc 1.17 [expr {$y-0.08}] [expr {$W-1.17}] [expr {$y+0.08}]
 }
 
-# ---- Links: one Metal4 line a net, west of the rows, with a via3 on each of its tracks;
-# vss also drops to the tap ring at both ends and vdd to both tie rows.
-set links {vss 1.0 vdd 1.6 ibias 2.2 gn 2.8 gh 3.4 kd 4.0 pbo 4.6 pb1 5.2 pbx 5.8 pbd 6.4
-           det 7.0 nh 7.6 xb 8.2 enb 8.8 hlb 9.4 q 10.0 qb 10.6 kg 11.2 en 11.8 hl 12.4
-           nbs 13.0 nb 13.6}
+# ---- Links: one Metal4 line a net over the rows, with a via3 on each of its tracks;
+# vss also drops to the tap ring at both ends (between row A's vss columns) and vdd to
+# both tie rows (east of the P row's gate stubs).
+set links {vss 3.0 vdd 30.0}
+set x 4.2
+foreach n {ibias gn gh kd pbo pb1 pbx pbd det nh xb enb hlb q qb kg en hl nbs nb} {
+    lappend links $n $x
+    set x [expr {$x+0.6}]
+}
 foreach {n x} $links {
+    set x [expr {$X0+$x}]
     set ys {}
     foreach key [array names lo *,$n] {
         set ch [lindex [split $key ,] 0]
