@@ -19,6 +19,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN   := jindamp_bias jindamp_stage1 jindamp_trimdac jindamp_stage2 jindamp_out jindamp_dfc
 GDS     := $(DRAWN:%=$(BUILD)/layout/%.gds)
+PEX     := $(DRAWN:%=$(BUILD)/pex/%.spice)
 # the crossings of the ranges (sweeps/crossings.toml) and the benches run there
 CROSSINGS := fast_hot_low,slow_cold_high,slow_cold_bcs,fast_hot_wcs
 CROSS_BENCHES := loop startup noise trimdac stage1 dr1_comparator dr2_range dr4_polarity whole
@@ -27,7 +28,7 @@ include rtl/rtl.mk
 
 .PHONY: all venv typ test pytest signoff corner mc layout layout-png lvs pex sweeps model logic datasheet
 
-all: cosim layout venv
+all: cosim pex venv
 
 venv: $(VENV)/installed
 
@@ -52,25 +53,25 @@ $(BUILD)/layout/%.gds: layout/%.tcl circuits/%.sp
 	@test -s $@ || { tail -20 $(BUILD)/layout/$*.log; echo "magic wrote no $@"; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
 
-typ: cosim layout venv
+typ: cosim pex venv
 	signoff sim $(CONFIG) $(BENCHES) --corner typical -j $(CORES) --out $(BUILD)/typ
 	cat $(BUILD)/typ/spec/table.md
 
 pytest: cosim venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim layout venv
+signoff: cosim pex venv
 	@set -e; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c; done
 
 test: pytest signoff
 
-corner: cosim layout venv
+corner: cosim pex venv
 	-signoff sim $(CONFIG) $(BENCHES) --corner $(CORNERS) --samples 0 -j $(CORES) --out $(BUILD)/corner
 	cat $(BUILD)/corner/spec/table.md
 
-mc: cosim layout venv
+mc: cosim pex venv
 	-signoff sim $(CONFIG) whole --corner typical --samples 20 -j $(CORES) --out $(BUILD)/mc
 	cat $(BUILD)/mc/spec/table.md
 
@@ -78,13 +79,22 @@ mc: cosim layout venv
 lvs: layout
 	signoff run $(CORE) --only drc,lvs
 
-# the extracted netlists that the benches simulate: build/extracted/CELL.spice
-pex: layout
-	signoff extract $(CORE) $(DRAWN)
+# the extracted netlists that every bench simulates (build/pex/CELL.spice): Magic
+# extracts the wiring's capacitance with each finger an instance, then
+# layout/merge.py joins the parallel fingers, which cuts the devices that the
+# simulator evaluates about fourfold
+pex: $(PEX)
+
+$(BUILD)/pex/%.spice: $(BUILD)/layout/%.gds layout/pex.tcl layout/merge.py
+	@mkdir -p $(BUILD)/pex/$*
+	rm -f $@
+	cd $(BUILD)/pex/$* && CELL=$* GDS=$(abspath $<) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(abspath layout/pex.tcl) > ../$*.log 2>&1 || { tail -20 $(BUILD)/pex/$*.log; exit 1; }
+	$(PYTHON) layout/merge.py $(BUILD)/pex/$*/$*.fingers.spice $@
 
 # outside CI; results are kept when a bench fails (build/sweeps/*/spec): the
 # crossings, and the heavy-load mode's whole bench over 10 seeds a corner
-sweeps: cosim layout venv
+sweeps: cosim pex venv
 	-signoff sim sweeps/crossings.toml $(CROSS_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(CORES) --out $(BUILD)/sweeps/crossings
 	cat $(BUILD)/sweeps/crossings/spec/table.md
 	-signoff sim $(CONFIG) whole --corner $(CORNERS) --samples 10 --at hl=1 --at cl=1n -j $(CORES) --out $(BUILD)/sweeps/heavy_load
@@ -93,7 +103,7 @@ sweeps: cosim layout venv
 # the model at the four corners, in the normal and the heavy-load mode: block
 # simulations, model figures and the transistor loop beside them (build/model/spec;
 # each run's model.json holds the curves)
-model: cosim layout venv
+model: cosim pex venv
 	signoff sim $(CONFIG) model model_hl --corner $(CORNERS) --samples 0 -j $(CORES) --out $(BUILD)/model
 	cat $(BUILD)/model/spec/table.md
 
@@ -111,7 +121,7 @@ DS_HL_BENCHES := slew settle loop_cl_hl en_done noise_curve recon dr1_comparator
 HEAD_WORDS := $(shell git describe --always --dirty 2>/dev/null || echo "no git")
 SIGNOFF_RUN ?= signoff run signoff/jindamp.toml, results in $(BUILD)/signoff/jindamp
 DATASHEET_RUN ?= make datasheet on $(HEAD_WORDS), results in $(BUILD)/datasheet and $(BUILD)/datasheet_hl
-datasheet: cosim layout venv
+datasheet: cosim pex venv
 	-signoff sim sweeps/datasheet.toml $(DS_BENCHES) --corner $(CORNERS) --samples 0 -j $(CORES) --out $(BUILD)/datasheet
 	-signoff sim sweeps/datasheet.toml $(DS_HL_BENCHES) --corner $(CORNERS) --samples 0 --at hl=1 --at cl=1n -j $(CORES) --out $(BUILD)/datasheet_hl
 	$(PYTHON) doc/datasheet.py --signoff $(BUILD)/signoff/jindamp/spec --datasheet $(BUILD)/datasheet/spec \

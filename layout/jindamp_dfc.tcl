@@ -71,12 +71,6 @@ via via2 $xs $yrb
 rect m2 [expr {$xs-0.25}] [expr {$yrb-0.25}] [expr {$xs+0.25}] [expr {$yrb+0.25}]
 rect m2 [expr {$xr-0.18}] [expr {$yrb-0.185}] [expr {$xr+0.18}] [expr {$yrb+0.3}]   ;# head pads, for Metal2 area
 rect m2 [expr {$xr-0.18}] [expr {$yr+28.755}] [expr {$xr+0.18}] [expr {$yr+29.5}]
-# EXTBlock over the resistor and its heads, which Magic's GDS leaves out: a mask hint
-# on the top cell. Its coordinates are read in the current units, so internal ones here.
-box [expr {$xr-0.43}] [expr {$yr-29.31}] [expr {$xr+0.43}] [expr {$yr+29.31}]
-units internal
-property MASKHINTS_EXTBLOCK [box values]
-units microns
 
 # ---- S2 (y = 6) and S2S (y = 11) right of the spine
 set xw 7.0

@@ -15,3 +15,7 @@ wide under `units internal` and 56.6 um wide under `units microns`.
 **Fix.** layout/jindamp_dfc.tcl sets the hint between `units internal` and `units
 microns`, over the resistor's pSD box (bar and heads). The GDS then carries one
 EXTBlock box at (11.07, -1.31) to (11.93, 57.31), and drc and lvs passed.
+
+Later the bias block brought layout/extblock.py, which the layout rule of the
+Makefile runs on every GDS and which puts EXTBlock over every rppd cell. The DFC
+script's hint was then dropped, so that one step covers every resistor.
