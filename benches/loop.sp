@@ -28,13 +28,23 @@ Itpo 0   fb dc 0 ac 0
 Vtpi v1  v1g dc 0 ac 0
 Itpi 0   v1g dc 0 ac 0
 
+* M9 and M10 renumber when extracted, so their saturation voltages are read
+* from bench copies held at the DFC block's nodes (mm_ok=0: no mismatch draw
+* of their own)
+Bv2r v2r 0 v = v(xdut.v2)
+Bxr  xr  0 v = v(xdut.xdfc.x)
+Bpbr pbr 0 v = v(xdut.pbx)
+XM9R xr v2r 0 0 sg13_lv_nmos w=1.14u l=0.13u mm_ok=0
+XM10R xr pbr vdd vdd sg13_lv_pmos w=1.71u l=0.5u mm_ok=0
+
 .control
 set num_threads=1
 save v(fb) i(vtpo) v(v1g) i(vtpi) v(out) v(vdd) v(xdut.xdfc.x)
++ @n.xm9r.nsg13_lv_nmos[vdss] @n.xm10r.nsg13_lv_pmos[vdss]
 op
 * how far the DFC node X sits inside its range (positive: M9, M10 saturated)
-let dfc_m9_margin_v = v(xdut.xdfc.x) - @n.xdut.xdfc.xm9.nsg13_lv_nmos[vdss]
-let dfc_m10_margin_v = v(vdd) - v(xdut.xdfc.x) - abs(@n.xdut.xdfc.xm10.nsg13_lv_pmos[vdss])
+let dfc_m9_margin_v = v(xdut.xdfc.x) - @n.xm9r.nsg13_lv_nmos[vdss]
+let dfc_m10_margin_v = v(vdd) - v(xdut.xdfc.x) - abs(@n.xm10r.nsg13_lv_pmos[vdss])
 echo "dfc_m9_margin_v = $&dfc_m9_margin_v"
 echo "dfc_m10_margin_v = $&dfc_m10_margin_v"
 alter @vtpo[acmag]=1

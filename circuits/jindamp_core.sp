@@ -15,9 +15,12 @@ XICAL calb cal vdd vss sg13g2_inv_1
 * comp = NAND(out, cal): in calibration NOT out; with cal low its pull-down
 * path is off, so out sees only a gate
 XCMP  comp out cal vdd vss sg13g2_nand2_1
-* estimated loads of the wires between blocks that are not drawn: ~100 um of
-* Metal2 at ~0.2 fF/um, more on out (the drawn first stage and trim DAC
-* carry their own wiring in their extracted netlists)
+* wires between the blocks until the core is drawn, at ~0.2 fF/um of Metal2
+* or 3 (the blocks carry their own wiring in their extracted netlists). v1 runs
+* ~100 um from stage 1 to stage 2, the DAC and Cm1's plate; v2 ~150 um from
+* stage 2 along the output stage (94 um wide) to the DFC block beside it; out
+* ~100 um from its bus to the pin and the NAND, wide for 0.5 mA. The bias lines
+* get none: their gate loads are far larger, and they carry no signal.
 CW1   v1  vss 20f
 CW2   v2  vss 30f
 CWO   out vss 50f

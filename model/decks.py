@@ -157,8 +157,8 @@ def out_deck(paths: dict, lv: dict, mode: Mode = NORMAL) -> str:
 
 
 def dfc_deck(paths: dict, lv: dict, mode: Mode = NORMAL) -> str:
-    """DFC block driven at v2: gm4 = gm9 from M9's operating point, and X's answer."""
-    body = ("op\n" + _echo("gm4", "@n.xdfc.xm9.nsg13_lv_nmos[gm]")
+    """DFC block driven at v2: gm4 = gm9 from a copy of M9 at its operating point, and X's answer."""
+    body = ("op\n" + _echo("gm4", "@n.xm9r.nsg13_lv_nmos[gm]")
             + "alter vv2 acmag = 1\n")
     for tag, f in (("lo", F_LO), ("hi", F_HI)):
         body += f"ac lin 1 {f:g} {f:g}\n"
@@ -166,6 +166,10 @@ def dfc_deck(paths: dict, lv: dict, mode: Mode = NORMAL) -> str:
         body += _echo(f"yin_{tag}_re", "real(-i(vv2))") + _echo(f"yin_{tag}_im", "imag(-i(vv2))")
     circuit = ("Vcal  cal 0 0\nVcalb calb 0 {vdd}\n"
                f"Vv2   v2 0 dc {lv['v2']:.6f} ac 0\n"
-               "XDFC  vdd 0 v2 pbx xb cal calb jindamp_dfc\n")
+               "XDFC  vdd 0 v2 pbx xb cal calb jindamp_dfc\n"
+               "* M9 renumbers when extracted: its gm is read from a copy held at its\n"
+               "* nodes, which loads neither v2 nor X\n"
+               "Bv2r  v2r 0 v = v(v2)\nBxr   xr 0 v = v(xdfc.x)\n"
+               "XM9R  xr v2r 0 0 sg13_lv_nmos w=1.14u l=0.13u mm_ok=0\n")
     return (mode.head("model: DFC block driven at v2", paths) + mode.bias() + circuit
             + _control(body))

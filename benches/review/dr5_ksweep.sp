@@ -17,14 +17,28 @@ CL   out cm 100p
 Vtpo out fb dc 0 ac 0
 Itpo 0   fb dc 0 ac 0
 
+* M9 and M10 are drawn at k = 100 and extracted, so k is moved by sources
+* beside them: copies held at the DFC block's nodes (mm_ok=0: no mismatch draw
+* of their own) sense what one M9 and one M10 carry, and F9 and F10 add
+* (100/k - 1) times that at X, DC and small signal alike
+Bv2r v2r 0 v = v(xdut.xc.v2)
+Bxr  xr  0 v = v(xdut.xc.xdfc.x)
+Bpbr pbr 0 v = v(xdut.xc.pbx)
+Vm9  xr  x9  0
+XM9S x9  v2r 0 0 sg13_lv_nmos w=1.14u l=0.13u mm_ok=0
+Vm10 x10 xr  0
+XM10S x10 pbr vdd vdd sg13_lv_pmos w=1.71u l=0.5u mm_ok=0
+F9   xdut.xc.xdfc.x 0 vm9 0
+F10  0 xdut.xc.xdfc.x vm10 0
+
 .control
 set num_threads=1
 save v(fb) i(vtpo)
-* M9/M10 drawn at k = 100, multiplier 100/k; 570 = CL/C2 with C2 ~ 0.15 pF
+* multiplier 100/k on M9 and M10; 570 = CL/C2 with C2 ~ 0.15 pF
 foreach k 25 45 100 200 570
-  let mm = 100/$k
-  alter @n.xdut.xc.xdfc.xm9.nsg13_lv_nmos[mult] = mm
-  alter @n.xdut.xc.xdfc.xm10.nsg13_lv_pmos[mult] = mm
+  let extra = 100/$k - 1
+  alter f9 gain = extra
+  alter f10 gain = extra
   alter @vtpo[acmag]=1
   alter @itpo[acmag]=0
   ac dec 40 1 1g
