@@ -121,10 +121,11 @@ XKN2 kg   enb  vss  vss  sg13_lv_nmos w=0.3u l=0.13u
 XKN3 kg   det  vss  vss  sg13_lv_nmos w=0.3u l=0.13u
 
 * xb: 10 uA from two copies of the pbx diode's finger into 33 kOhm of rppd,
-* 0.33 V near out's level, so that X sits where the DFC replicas match ML
-* and MP. A resistor level, since a diode's Vgs rose to 0.54 to 0.6 V at
-* the cold slow corners and starved the DFC switch's NMOS at 1.08 V.
-* XRXB is drawn as three 21u bars in series.
+* 0.33 V by design (0.37 to 0.40 V over the corners in benches/bias.sp, where
+* the copies carry ~11.7 uA), near out's level, so that X sits where the DFC
+* replicas match ML and MP. A resistor level, since a diode's Vgs rose to
+* 0.54 to 0.6 V at the cold slow corners and starved the DFC switch's NMOS at
+* 1.08 V. XRXB is drawn as three 21u bars in series.
 XPXBA xb  pbx  vdd  vdd  sg13_lv_pmos w=1u l=0.25u
 XPXBB xb  pbx  vdd  vdd  sg13_lv_pmos w=1u l=0.25u
 XRXB xb   vss  vss  rppd w=0.5u l=63u b=0
