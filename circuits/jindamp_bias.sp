@@ -68,29 +68,33 @@ XPD3 pbx  pbx  vdd  vdd  sg13_lv_pmos w=1u l=0.25u
 
 * start-up kick for pbd: the DAC line carries ~3 pF of unit gates and only
 * 0.64 uA, ~2.6 us from vdd to its level. A second 5 uA mirror pulls it down
-* until a detector of 16 DAC units on pbd (XMDT) outruns its sink (8 Iu),
-* ~35 mV before pbd's final level, and sets a latch that keeps the kick off
+* until a detector of 16 short DAC units on pbd (XMDT) outruns its sink
+* (8 Iu), before pbd's final level, and sets a latch that keeps the kick off
 * until EN falls again. Without the latch, a detector left near its
 * threshold fired the kick again every ~1 us (doc/notes/bias_startup_dac_line.md).
 XMKS kd   ibias vss  vss  sg13_lv_nmos w=4u l=2u
 XMKW pbd  kg   kd   vss  sg13_lv_nmos w=1u l=0.13u
-* detector: 16 DAC units, drawn as four rows of four fingers
-XMDT1  det pbd vdd vdd sg13_lv_pmos w=0.5u l=10u
-XMDT2  det pbd vdd vdd sg13_lv_pmos w=0.5u l=10u
-XMDT3  det pbd vdd vdd sg13_lv_pmos w=0.5u l=10u
-XMDT4  det pbd vdd vdd sg13_lv_pmos w=0.5u l=10u
-XMDT5  det pbd vdd vdd sg13_lv_pmos w=0.5u l=10u
-XMDT6  det pbd vdd vdd sg13_lv_pmos w=0.5u l=10u
-XMDT7  det pbd vdd vdd sg13_lv_pmos w=0.5u l=10u
-XMDT8  det pbd vdd vdd sg13_lv_pmos w=0.5u l=10u
-XMDT9  det pbd vdd vdd sg13_lv_pmos w=0.5u l=10u
-XMDT10 det pbd vdd vdd sg13_lv_pmos w=0.5u l=10u
-XMDT11 det pbd vdd vdd sg13_lv_pmos w=0.5u l=10u
-XMDT12 det pbd vdd vdd sg13_lv_pmos w=0.5u l=10u
-XMDT13 det pbd vdd vdd sg13_lv_pmos w=0.5u l=10u
-XMDT14 det pbd vdd vdd sg13_lv_pmos w=0.5u l=10u
-XMDT15 det pbd vdd vdd sg13_lv_pmos w=0.5u l=10u
-XMDT16 det pbd vdd vdd sg13_lv_pmos w=0.5u l=10u
+* detector: 16 DAC units at half their length (0.5u/5u), drawn as four rows
+* of four fingers. At the units' 10u the detector answered as slowly as the
+* units themselves and, with the drawn det and pbd wiring, fired ~90 mV past
+* pbd's level at slow_hot (doc/notes/bias_startup_extracted.md); at 5u it
+* carries about twice a unit's current and fires that much earlier
+XMDT1  det pbd vdd vdd sg13_lv_pmos w=0.5u l=5u
+XMDT2  det pbd vdd vdd sg13_lv_pmos w=0.5u l=5u
+XMDT3  det pbd vdd vdd sg13_lv_pmos w=0.5u l=5u
+XMDT4  det pbd vdd vdd sg13_lv_pmos w=0.5u l=5u
+XMDT5  det pbd vdd vdd sg13_lv_pmos w=0.5u l=5u
+XMDT6  det pbd vdd vdd sg13_lv_pmos w=0.5u l=5u
+XMDT7  det pbd vdd vdd sg13_lv_pmos w=0.5u l=5u
+XMDT8  det pbd vdd vdd sg13_lv_pmos w=0.5u l=5u
+XMDT9  det pbd vdd vdd sg13_lv_pmos w=0.5u l=5u
+XMDT10 det pbd vdd vdd sg13_lv_pmos w=0.5u l=5u
+XMDT11 det pbd vdd vdd sg13_lv_pmos w=0.5u l=5u
+XMDT12 det pbd vdd vdd sg13_lv_pmos w=0.5u l=5u
+XMDT13 det pbd vdd vdd sg13_lv_pmos w=0.5u l=5u
+XMDT14 det pbd vdd vdd sg13_lv_pmos w=0.5u l=5u
+XMDT15 det pbd vdd vdd sg13_lv_pmos w=0.5u l=5u
+XMDT16 det pbd vdd vdd sg13_lv_pmos w=0.5u l=5u
 * detector sink: XMN4's device four times in series (8 Iu), so its ratio to
 * the detector holds over corners; its mode leg scales as the DAC line's
 XMS1 det  gn   s1   vss  sg13_lv_nmos w=0.5u l=2u

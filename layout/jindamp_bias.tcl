@@ -130,11 +130,11 @@ grp $N 0.5 2 22 [expr {$X0+$G/2+10.5*$G}] $yB v \
     {vss vss pbd - - vss - - - det - - - - - - - - - - - vss vss} \
     {vss gn gh gh gh gn gn gn gn gh gh gh gh gh gh gh gh gh gh gh gh vss} C2a C1b
 
-# ---- Detector XMDT: four rows of four 0.5u/10u fingers (det vdd det vdd det), above
+# ---- Detector XMDT: four rows of four 0.5u/5u fingers (det vdd det vdd det), above
 # row B; the rows' columns and gates meet on Metal2 lines down to C2b and up to C3a.
 set xD [expr {$X0+$G/2+10.5*$G}]
 foreach yr {17.1 18.55 20.0 21.45} {
-    grp $P 0.5 10 4 $xD $yr 0 {det vdd det vdd det} {pbd - - -} C2b C3a 1
+    grp $P 0.5 5 4 $xD $yr 0 {det vdd det vdd det} {pbd - - -} C2b C3a 1
 }
 
 # ---- P row: the PMOS diodes with their dummies, then the mode switch, the pull-ups and
