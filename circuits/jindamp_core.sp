@@ -12,14 +12,17 @@ XOUT  vdd vss v2 v1 pbo out cal calb jindamp_out
 XDFC  vdd vss v2 pbx xb cal calb jindamp_dfc
 * calb for the calibration switches
 XICAL calb cal vdd vss sg13g2_inv_1
-* comp = NAND(out, cal): in calibration NOT out; with cal low its pull-down
-* path is off, so out sees only a gate
-XCMP  comp out cal vdd vss sg13g2_nand2_1
+* comp = OR(v2, calb): in calibration v2, which is NOT out a stage early; with
+* calb high its PMOS chain is off, so v2 sees only a gate and draws no current
+* at mid-level. Read at out (a NAND with cal), the heavy-load mode's comparator
+* waited ~1.2 us more while MP lifted 1 nF to the gate's threshold
+* (doc/notes/heavy_load_comparator_extracted.md)
+XCMP  comp v2 calb vdd vss sg13g2_or2_1
 * wires between the blocks until the core is drawn, at ~0.2 fF/um of Metal2
 * or 3 (the blocks carry their own wiring in their extracted netlists). v1 runs
 * ~100 um from stage 1 to stage 2, the DAC and Cm1's plate; v2 ~150 um from
 * stage 2 along the output stage (94 um wide) to the DFC block beside it; out
-* ~100 um from its bus to the pin and the NAND, wide for 0.5 mA. The bias lines
+* ~100 um from its bus to the pin, wide for 0.5 mA. The bias lines
 * get none: their gate loads are far larger, and they carry no signal.
 CW1   v1  vss 20f
 CW2   v2  vss 30f
