@@ -3,7 +3,7 @@ jindamp: review table
 
 One row for each finding of the plan's design review (DR-1 to DR-11), of its second
 reading (R2-1, R2-2), of the review of the heavy-load mode (H-1 to H-4), of the reviews
-of the landings (R3-1 to R3-3, R4-1 to R4-5, R5-1 to R5-7), the model's agreement with the
+of the landings (R3-1 to R3-3, R4-1 to R4-5, R5-1 to R5-7, R6-1 to R6-8), the model's agreement with the
 transistors (M-1), and of what was found while building (B-1 to B-6). Severity: *high* where the finding, left alone, fails a
 locked row or the chip's function; *medium* where it costs a margin or one corner;
 *low* where it costs the project's checks or its documents, not the circuit.
@@ -446,6 +446,81 @@ BENCH --corner ...` on the same sources (runs of 2026-12-25, no mismatch).
        145 core-minutes (user plus sys) on 8 cores; .ci/run on a clean clone of 1917930 took
        26 min 54 s and 141 core-minutes (204 before), under the limit of 200 and over the
        aim of 120 (signoff/pending)
+   * - R6-1
+     - Magic writes every finger as an instance (716 for the six blocks, 160 in the
+       output stage alone). A copy with the four new blocks split that way ran the whole
+       bench in 1.33 times its time: CI would have come to about 185 of its 200
+       core-minutes.
+     - medium
+     - `make pex` joins parallel fingers (layout/merge.py) into 150 instances, widths,
+       areas and perimeters summed and ng set; signoff simulates that netlist through
+       `extracted` and checks it against the schematic (doc/notes/pex_fingers_merged.md).
+     - tests/test_merge.py (fingers drawn either way round, zero areas, garbled input);
+       signoff's pex and lvs of the six blocks; a merged and a split four-finger device
+       carry the same current to six digits.
+     - done: one whole run at each corner took 17 to 19 s (37 to 42 s in the heavy-load
+       mode) against ~40 s (112 s) before; CI time in the README
+   * - R6-2
+     - bias_startup (at most 2 us) read 2.18 us at slow_hot with the bias block and DAC
+       extracted: the DAC line's detector fired ~90 mV past pbd's level.
+     - high
+     - The detector's 16 units are drawn at 0.5u/5u, half the DAC unit's length, so they
+       outrun the sink earlier and answer faster (doc/notes/bias_startup_extracted.md).
+     - startup at the four corners, both modes.
+     - done: 1.05 to 1.60 us (slow_hot); 2.29 to 3.50 us from the mode's switch
+   * - R6-3
+     - hl_comparator_fall (at most 6 us) read 6.85 us at slow_cold: in calibration S1S
+       ties Cm1's bottom plates (72 fF to the substrate) to v1, whose time constant in the
+       mode is ~1.3 us, and the output then took 1.2 us to lift 1 nF to the NAND's
+       threshold.
+     - medium
+     - COMP is read at v2 through a kit OR2 with calb (1 outside calibration, as
+       before); moving S1 to v1's side of Cm1 is the next step if the margin closes
+       (doc/notes/heavy_load_comparator_extracted.md).
+     - dr1_comparator at the four corners in both modes; dr4_polarity.
+     - done: t_fall 3.37 to 5.82 us (slow_cold), 3 % inside the row
+   * - R6-4
+     - The loop, dr2_range and model benches read M9, M10 and ML by device name, and
+       dr5_ksweep altered M9's and M10's multipliers: none of them exist in an
+       extracted netlist.
+     - low
+     - Copies held at the extracted nodes by B sources (mm_ok=0, so no draw of their
+       own); the k sweep adds (100/k - 1) times a copy's current at X with F sources.
+     - loop, dr2_range, dr5_ksweep and model at typical on the six extracted blocks.
+     - done: k = 100 reads the loop bench's 73.3 deg and 14.7 dB
+   * - R6-5
+     - The circuit faults cm2_below_c2 and pbd_full_in_heavy_load patched schematics
+       whose layouts now exist, so the extraction no longer matched and the runs gave
+       no value.
+     - low
+     - Each patch changes the schematic and the layout script alike and the fault
+       rebuilds with `make pex`.
+     - signoff's faults check.
+     - done: 5 of 5 faults caught
+   * - R6-6
+     - The kit gives the four drawn Cm1 units 11.75 pF; at wcs (1.1x) that passes the
+       12.89 pF that gm1's row of 162 uS allows for 2 MHz.
+     - low
+     - stage1_gm1 tightened to 163 uS, which allows 12.97 pF (out_cm1).
+     - stage1 and out benches at the four corners.
+     - done: gm1 196.5 uS at slow_hot; Cm1 10.56 to 12.91 pF
+   * - R6-7
+     - The block benches found figures that the size comments did not give: MP 0.45 mA
+       (0.5 designed), xb 0.37 to 0.40 V and X ~0.39 V (0.33 V designed), M10 5.6 uA,
+       nb's copy 14 uA, and S2 up to 1.08 kOhm in a slow_cold seed.
+     - low
+     - Comments corrected; no size changed. Rows on each block (jindamp_core.toml) hold
+       what the loop needs: gmL >= 5 mS, k within 45 to 140, S2 within its 2 kOhm budget.
+     - bias, stage2, out and dfc benches at the four corners, 5 seeds where matching
+       decides.
+     - done
+   * - R6-8
+     - The stretch row inner_loop_margin (45 deg) fell from 50.2 to 44.4 deg at
+       fast_cold with the four new blocks extracted.
+     - low
+     - None yet; stretch, in signoff/pending.
+     - loop at the four corners.
+     - open
 
 The second reading's two cases, in brief
 ----------------------------------------

@@ -22,12 +22,15 @@ plates to the substrate, and the v1 line to the cell's west edge adds 16 fF.
 | c1n's 72 fF to vss removed (as if S1 sat on v1's side of Cm1) | 6.16 us |
 | that and the output stage's v1 line removed | 6.00 us |
 | the comparator read by a NOR2 of out and calb (a lower threshold) | 6.84 us |
+| the comparator read at v2 by an OR2 with calb | 5.82 us |
 | the trim DAC as its schematic | 6.05 us |
 | the output stage as its schematic | 5.89 us |
 
-**Open.** No change tried reaches 6 us with any margin. The row stands in
-signoff/pending. The logic gives each bit 8 periods (8 us), so the search still
-decides every bit in time, and the whole bench's offset after a calibration in
-the mode stays within its row. Moving S1 to v1's side of Cm1 (bottom plates on
-out) would take c1n off v1 in calibration but puts the top plates on a switched
-node, which the plan does not; it comes to about 6.0 us by the table above.
+**Fix.** The logic reads the comparator at v2, a stage before out, through a kit
+OR2 with calb (comp = v2 in calibration, 1 otherwise, as the NAND gave). v2 swings
+rail to rail on ML's gate, and out's trip on v2 lies within a few tens of mV of the
+gate's, which is microvolts at the input. `signoff sim ... dr1_comparator --at
+hl=1 --at cl=1n` at the four corners then read t_fall 3.37 to 5.82 us (slow_cold)
+and t_rise 3.45 to 4.61 us; in the normal mode both stay within 1.16 us. The
+margin at slow_cold is thin (3 %); taking c1n off v1 (S1 on v1's side of Cm1) is the
+next step if it closes.
