@@ -270,7 +270,7 @@ BENCH --corner ...` on the same sources (runs of 2026-12-25, no mismatch).
      - 3 seeds a corner of the mode's whole bench in CI (12 runs of 88 us), 10 in
        `make sweeps`; the model's long record.
      - One whole run per corner in the mode timed; .ci/run timed (README).
-     - One whole run a corner in the mode took about 3 min of one core (88 us simulated), 112 s at typical since xtrtol=7 (R5-7); .ci/run on a clean clone of 1917930 took 26 min 54 s (rows 1015 s, faults 388 s) and 141 core-minutes, within the 30-minute aim: done
+     - One whole run a corner in the mode took about 3 min of one core (88 us simulated), 112 s at typical since xtrtol=7 (R5-7); .ci/run on a clean clone of 1917930 took 26 min 54 s (rows 1015 s, faults 388 s) and 141 core-minutes, within the 30-minute aim; on the six extracted blocks with their fingers joined (R6-1), 37 to 42 s a heavy-load run and .ci/run on a clean clone of c33f0f6 12 min 31 s and 56 core-minutes: done
    * - R4-1
      - The specification's two kit rules (LU.b and the space beside a wide line) had no
        script of the project's own, and the project said nowhere why.
@@ -459,7 +459,8 @@ BENCH --corner ...` on the same sources (runs of 2026-12-25, no mismatch).
        signoff's pex and lvs of the six blocks; a merged and a split four-finger device
        carry the same current to six digits.
      - done: one whole run at each corner took 17 to 19 s (37 to 42 s in the heavy-load
-       mode) against ~40 s (112 s) before; CI time in the README
+       mode) against ~40 s (112 s) before; .ci/run on a clean clone of c33f0f6 took
+       12 min 31 s and 56 core-minutes (141 before)
    * - R6-2
      - bias_startup (at most 2 us) read 2.18 us at slow_hot with the bias block and DAC
        extracted: the DAC line's detector fired ~90 mV past pbd's level.

@@ -158,19 +158,21 @@ SG13G2 kit under $PDK_ROOT, and $PYTHON_EXE's klayout module for the layout pict
 
 ## CI time
 
-`.ci/run` on a clean clone of 1917930 with 8 cores, env -i and an empty HOME took
-26 min 54 s of wall time and 141 core-minutes of CPU (user 8415 s plus sys 68 s, from
-`/usr/bin/time -v`; 2026-12-26, 01:45 to 02:12 UTC, rc 0): the build and pytest about
-3 min, the rows of signoff/jindamp.toml 1015 s, its five faults 388 s and
-signoff/jindamp_core.toml about 40 s. On 2 cores that CPU time is about 71 minutes of the 120
-allowed. Before the cuts below, the run of 803d389 took 35 min and about 204
-core-minutes.
+`.ci/run` on a clean clone of c33f0f6 with 8 cores, env -i and an empty HOME took
+12 min 31 s of wall time and 56 core-minutes of CPU (user 3316 s plus sys 62 s, from
+`/usr/bin/time -v`; 2026-12-26, 04:09 to 04:22 UTC, rc 0, SIGNOFF PASS on both
+configurations): the build and pytest about 4 min, the rows of signoff/jindamp.toml 387 s,
+its five faults 158 s and signoff/jindamp_core.toml about 25 s. On 2 cores that CPU time
+is about 28 minutes of the 120 allowed. The run of 1917930, with only the first stage and
+DAC extracted, had taken 26 min 54 s and 141 core-minutes.
 
 Most of it is the whole bench: 84 runs of 28 us in the normal mode (20 seeds at each
-corner) and 12 of 88 us in the heavy-load mode (3 seeds at each corner). ngspice had cut
-trtol to 1 in every deck with XSPICE devices, so each of those runs spent a third of its
-time steps on logic edges; with xtrtol=7 a run takes 0.65 (normal mode) to 0.71
-(heavy-load mode) of its former time, with the same figures to the digits printed
-(doc/notes/ci_time_whole_bench.md). The drift bench finds its code by bisection (0.31
-of its time) and the heavy-load comparator bench takes a 10 ns largest step (0.38). The
-aim of 120 core-minutes is not reached (signoff/pending).
+corner) and 12 of 88 us in the heavy-load mode (3 seeds at each corner). Before the
+benches moved onto the six extracted blocks, one whole run at each corner was timed: 17
+to 19 s in the normal mode and 37 to 42 s in the heavy-load mode, four at a time on 8 cores,
+against about 40 s and 112 s before. The cut comes from the extraction: Magic writes every
+finger as an instance, and `make pex` joins the parallel fingers (layout/merge.py), so the
+six blocks come to 150 device instances where Magic wrote 716
+(doc/notes/pex_fingers_merged.md). Earlier cuts: xtrtol=7 (ngspice had cut trtol to 1 in
+every deck with XSPICE devices), the drift bench's bisection and a 10 ns largest step in
+the heavy-load comparator bench (doc/notes/ci_time_whole_bench.md).

@@ -201,10 +201,21 @@ six periods after cal falls, 58 periods from EN to DONE at most (9 with CAL_EN l
 
 ## Layout
 
+Every analog block is drawn; the core that places and wires them is not yet. Sizes are the
+blocks' bounding boxes, tap rings included (signoff run signoff/jindamp_core.toml).
+
 | block | size |
 |---|---|
+| bias (mirrors, the mode's legs, the DAC line's start-up) | 56.4 x 64.4 um |
 | first stage (input pair, mirror, switches) | 55.6 x 31.4 um |
 | trim DAC (64 units, 32-unit reference, half unit, switches) | 71.2 x 68.3 um |
+| second stage | 39.4 x 16.3 um |
+| output stage with Cm1 (11.7 pF) and S1 | 94.4 x 124.9 um |
+| DFC block with Cm2 (8 pF), Rx and S2 | 92.9 x 79.4 um |
 
+![bias](layout_jindamp_bias.png)
 ![first stage](layout_jindamp_stage1.png)
 ![trim DAC](layout_jindamp_trimdac.png)
+![second stage](layout_jindamp_stage2.png)
+![output stage](layout_jindamp_out.png)
+![DFC block](layout_jindamp_dfc.png)
