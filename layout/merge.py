@@ -8,7 +8,8 @@ instance with the widths, junction areas and perimeters summed and ng set to the
 finger count, which the kit's model takes as the same fingers side by side.
 Instances with all four terminals on one net carry no current and load no other
 net, and are dropped. Capacitors and everything else pass through unchanged,
-and a net that only capacitors reach is tied to ground through 1 TOhm.
+and a net that only capacitors reach is tied to ground through 1 TOhm. A net
+inside a drawn subcell (instance/net) is written instance_net.
 
 Magic gives each net's diffusion area to one of the devices on it and zero to
 the others. The kit's model computes areas of its own where `as` is zero, which
@@ -118,6 +119,30 @@ def merge(lines: list[str]) -> list[str]:
         group["ng"] += nf
     if in_subckt:
         raise NetlistError("no .ends")
+    return _plain_names(out)
+
+
+def _plain_names(lines: list[str]) -> list[str]:
+    """Nets inside a drawn subcell come out as instance/net; ngspice reads "/" in an
+    expression as a division, so they become instance_net (as signoff writes them)."""
+    seen, out = {}, []
+    for line in lines:
+        parts = line.split()
+        if not parts or parts[0].startswith("*") or not any("/" in p for p in parts[1:]):
+            out.append(line)
+            continue
+        for i, part in enumerate(parts[1:], start=1):
+            if "=" in part or "/" not in part:
+                continue
+            plain = part.replace("/", "_")
+            if seen.setdefault(plain, part) != part:
+                raise NetlistError(f"two nets would both be named {plain}: {seen[plain]} and {part}")
+            parts[i] = plain
+        out.append(" ".join(parts) + "\n")
+    names = {p for line in lines for p in line.split()[1:] if "=" not in p and "/" not in p}
+    clash = names & set(seen)
+    if clash:
+        raise NetlistError(f"a net is already named {sorted(clash)[0]}")
     return out
 
 

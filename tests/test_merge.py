@@ -72,6 +72,21 @@ def test_net_of_capacitors_alone_is_tied():
     assert lines[-1] == ".ends\n"
 
 
+def test_subcell_nets_take_underscores():
+    text = (".subckt a x y\nX0 x XS1/g y y sg13_lv_nmos w=1u l=1u\n"
+            "C0 XS1/g y 1f\n.ends\n")
+    lines = merge.merge(text.splitlines(keepends=True))
+    assert devices(lines)["X0"][0] == ["x", "XS1_g", "y", "y"]
+    assert "C0 XS1_g y 1f\n" in lines
+
+
+def test_subcell_names_that_would_clash_fail():
+    text = (".subckt a x y\nX0 x XS1/g y y sg13_lv_nmos w=1u l=1u\n"
+            "X1 x XS1_g y y sg13_lv_nmos w=1u l=2u\n.ends\n")
+    with pytest.raises(merge.NetlistError):
+        merge.merge(text.splitlines(keepends=True))
+
+
 def test_values_with_suffixes():
     assert merge.value("0.27461m") == pytest.approx(2.7461e-4)
     assert merge.value("57f") == pytest.approx(5.7e-14)
