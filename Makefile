@@ -19,6 +19,8 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN   := jindamp_bias jindamp_stage1 jindamp_trimdac jindamp_stage2 jindamp_out jindamp_dfc
 GDS     := $(DRAWN:%=$(BUILD)/layout/%.gds)
+# the drawn core places the blocks above, so it is no leaf: not in DRAWN (make pex)
+CORE_GDS := $(BUILD)/layout/jindamp_core.gds
 PEX     := $(DRAWN:%=$(BUILD)/pex/%.spice)
 # the crossings of the ranges (sweeps/crossings.toml) and the benches run there
 CROSSINGS := fast_hot_low,slow_cold_high,slow_cold_bcs,fast_hot_wcs
@@ -43,7 +45,7 @@ $(VENV)/installed: requirements.txt
 # Magic draws each block from the kit's device generators; a script that
 # fails leaves no GDS behind. Magic writes rppd without EXTBlock, so
 # layout/extblock.py adds it to the GDS.
-layout: $(GDS)
+layout: $(GDS) $(CORE_GDS)
 
 $(BUILD)/layout/%.gds: layout/%.tcl circuits/%.sp
 	@mkdir -p $(BUILD)/layout
@@ -51,6 +53,14 @@ $(BUILD)/layout/%.gds: layout/%.tcl circuits/%.sp
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/layout/$*.log 2>&1 \
 	  || { tail -20 $(BUILD)/layout/$*.log; exit 1; }
 	@test -s $@ || { tail -20 $(BUILD)/layout/$*.log; echo "magic wrote no $@"; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
+
+# the core reads the blocks' GDS and writes its LEF abstract beside its own GDS
+$(CORE_GDS): layout/jindamp_core.tcl circuits/jindamp_core.sp $(GDS)
+	rm -f $@ $(BUILD)/layout/jindamp_core.lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/layout/jindamp_core.log 2>&1 \
+	  || { tail -20 $(BUILD)/layout/jindamp_core.log; exit 1; }
+	@test -s $@ || { tail -20 $(BUILD)/layout/jindamp_core.log; echo "magic wrote no $@"; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
 
 typ: cosim pex venv
@@ -130,4 +140,4 @@ datasheet: cosim pex venv
 
 # the small layout pictures in doc/ (committed; made from build/layout)
 layout-png: layout
-	for c in $(DRAWN); do $(PYTHON_EXE) layout/render.py $(BUILD)/layout/$$c.gds doc/layout_$$c.png || exit 1; done
+	for c in $(DRAWN) jindamp_core; do $(PYTHON_EXE) layout/render.py $(BUILD)/layout/$$c.gds doc/layout_$$c.png || exit 1; done

@@ -29,6 +29,15 @@ CW2   v2  vss 30f
 CWO   out vss 50f
 .ends jindamp_core_split
 
+* jindamp_core: the drawn core (layout/jindamp_core.tcl), the blocks' instances as one
+* flat list; the drawn wiring replaces the estimated loads above
 .subckt jindamp_core vdd vss inp inn out ibias en hl cal t5 t4 t3 t2 t1 t0 comp
-XC vdd vss inp inn out ibias en hl cal t5 t4 t3 t2 t1 t0 comp v1 v1 jindamp_core_split
+XBIAS vdd vss ibias en hl nb pb1 pbo pbx pbd xb enb jindamp_bias
+XS1   vdd vss inp inn cal calb pb1 v1 d1 jindamp_stage1
+XDAC  vdd vss pbd t5 t4 t3 t2 t1 t0 cal d1 v1 jindamp_trimdac
+XS2   vdd vss v1 nb en enb v2 jindamp_stage2
+XOUT  vdd vss v2 v1 pbo out cal calb jindamp_out
+XDFC  vdd vss v2 pbx xb cal calb jindamp_dfc
+XICAL calb cal vdd vss sg13g2_inv_1
+XCMP  comp v2 calb vdd vss sg13g2_or2_1
 .ends jindamp_core
