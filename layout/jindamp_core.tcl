@@ -244,8 +244,11 @@ lassign [link pbx 37.0] x y
 hw m5 $x -176.2 $y 0.3
 via 4 -176.2 $y
 vw m4 -176.2 $y 124.0 0.3
-hw m4 -176.2 2.75 124.0 0.3
-vw m4 2.75 24.75 124.0 0.3
+# pbx comes down 7.5 um east of the output stage, clear of Cm1's plates, and turns west
+# to M10's gate under the DFC block's resistor
+hw m4 -176.2 7.5 124.0 0.3
+vw m4 7.5 24.75 124.0 0.3
+hw m4 2.75 7.5 24.75 0.3
 stack 2.75 24.75 2 4
 lassign [link xb 38.0] x y
 hw m5 $x -176.8 $y 0.3
@@ -358,7 +361,7 @@ foreach {name layer x1 y1 x2 y2} $ports {
 }
 foreach {name layer x y} [list v1 m3 -96.0 13.6 v2 m2 -96.0 -3.15 d1 m4 $xd1 30.0 \
         calb m2 -60.0 $ycalb nb m2 -150.0 -17.0 pb1 m5 -150.0 32.5 pbo m4 -98.5 60.0 \
-        pbx m4 2.75 100.0 pbd m3 -168.0 50.23 xb m4 11.5 100.0 enb m2 -150.0 -18.2] {
+        pbx m4 7.5 100.0 pbd m3 -168.0 50.23 xb m4 11.5 100.0 enb m2 -150.0 -18.2] {
     box [g $x] [g $y] [g $x] [g $y]
     label $name c $layer
 }
