@@ -93,14 +93,18 @@ lvs: layout
 # extracts the wiring's capacitance with each finger an instance, then
 # layout/merge.py joins the parallel fingers, which cuts the devices that the
 # simulator evaluates about fourfold
-pex: $(PEX)
+pex: $(PEX) $(BUILD)/pex/jindamp_core.spice $(BUILD)/pex/jindamp_core_split.spice
 
-$(BUILD)/pex/%.spice: $(BUILD)/layout/%.gds layout/pex.tcl layout/merge.py
+# the loop bench's copy of the extracted core, with M5's gate brought out as v1g
+$(BUILD)/pex/jindamp_core_split.spice: $(BUILD)/pex/jindamp_core.spice layout/split.py
+	$(PYTHON) layout/split.py $< XS2 $@
+
+$(BUILD)/pex/%.spice: $(BUILD)/layout/%.gds layout/pex.tcl layout/merge.py circuits/%.sp
 	@mkdir -p $(BUILD)/pex/$*
 	rm -f $@
 	cd $(BUILD)/pex/$* && CELL=$* GDS=$(abspath $<) magic -dnull -noconsole -rcfile $(MAGICRC) \
 	  $(abspath layout/pex.tcl) > ../$*.log 2>&1 || { tail -20 $(BUILD)/pex/$*.log; exit 1; }
-	$(PYTHON) layout/merge.py $(BUILD)/pex/$*/$*.fingers.spice $@
+	$(PYTHON) layout/merge.py $(BUILD)/pex/$*/$*.fingers.spice $@ circuits/$*.sp
 
 # outside CI; results are kept when a bench fails (build/sweeps/*/spec): the
 # crossings, and the heavy-load mode's whole bench over 10 seeds a corner

@@ -1,6 +1,8 @@
 * loop: loop gain of the follower (10 kOhm || 100 pF at 0.3 V; hl = 1 and 1 nF for the heavy-load mode) from two Tian probes; post: benches/loop_post.py
 
 .include ../circuits/jindamp_core.sp
+* the extracted core with M5's gate brought out (make pex)
+.include ../build/pex/jindamp_core_split.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 Vdd  vdd 0 {vdd}
@@ -32,19 +34,19 @@ Itpi 0   v1g dc 0 ac 0
 * from bench copies held at the DFC block's nodes (mm_ok=0: no mismatch draw
 * of their own)
 Bv2r v2r 0 v = v(xdut.v2)
-Bxr  xr  0 v = v(xdut.xdfc.x)
+Bxr  xr  0 v = v(xdut.xdfc_x)
 Bpbr pbr 0 v = v(xdut.pbx)
 XM9R xr v2r 0 0 sg13_lv_nmos w=1.14u l=0.13u mm_ok=0
 XM10R xr pbr vdd vdd sg13_lv_pmos w=1.71u l=0.5u mm_ok=0
 
 .control
 set num_threads=1
-save v(fb) i(vtpo) v(v1g) i(vtpi) v(out) v(vdd) v(xdut.xdfc.x)
+save v(fb) i(vtpo) v(v1g) i(vtpi) v(out) v(vdd) v(xdut.xdfc_x)
 + @n.xm9r.nsg13_lv_nmos[vdss] @n.xm10r.nsg13_lv_pmos[vdss]
 op
 * how far the DFC node X sits inside its range (positive: M9, M10 saturated)
-let dfc_m9_margin_v = v(xdut.xdfc.x) - @n.xm9r.nsg13_lv_nmos[vdss]
-let dfc_m10_margin_v = v(vdd) - v(xdut.xdfc.x) - abs(@n.xm10r.nsg13_lv_pmos[vdss])
+let dfc_m9_margin_v = v(xdut.xdfc_x) - @n.xm9r.nsg13_lv_nmos[vdss]
+let dfc_m10_margin_v = v(vdd) - v(xdut.xdfc_x) - abs(@n.xm10r.nsg13_lv_pmos[vdss])
 echo "dfc_m9_margin_v = $&dfc_m9_margin_v"
 echo "dfc_m10_margin_v = $&dfc_m10_margin_v"
 alter @vtpo[acmag]=1

@@ -20,7 +20,10 @@ The sums are exact for the currents and the junction capacitances. Mismatch is
 drawn once for the merged device, with the kit's sigma for its whole area, where
 the separate fingers each drew their own: the same statistics, other seeds.
 
-    python3 layout/merge.py IN.spice OUT.spice
+With a schematic as the third argument the subcircuit's ports are put in the
+schematic's order.
+
+    python3 layout/merge.py IN.spice OUT.spice [SCHEMATIC.sp]
 """
 import re
 import sys
@@ -183,8 +186,33 @@ def _write(groups: dict, order: list) -> list[str]:
     return lines
 
 
+def schematic_ports(lines: list[str], cell: str) -> list[str]:
+    """The port order of subcircuit cell in a schematic's lines."""
+    for line in joined(lines):
+        parts = line.split()
+        if len(parts) > 1 and parts[0].lower() == ".subckt" and parts[1] == cell:
+            return parts[2:]
+    raise NetlistError(f"no subcircuit {cell} in the schematic")
+
+
+def reorder_ports(lines: list[str], order: list[str]) -> list[str]:
+    """The extracted subcircuit's ports put in the schematic's order: Magic writes
+    them in the order in which it read the labels, which need not be it, and makes
+    a port of every label, inner nets named for probes too; those stay nets."""
+    out = []
+    for line in lines:
+        parts = line.split()
+        if len(parts) > 1 and parts[0].lower() == ".subckt":
+            missing = [p for p in order if p not in parts[2:]]
+            if missing or len(set(order)) != len(order):
+                raise NetlistError(f"ports {' '.join(parts[2:])} lack the schematic's {' '.join(missing)}")
+            line = " ".join(parts[:2] + order) + "\n"
+        out.append(line)
+    return out
+
+
 def main(argv: list[str]) -> int:
-    if len(argv) != 3:
+    if len(argv) not in (3, 4):
         print(__doc__.strip().splitlines()[-1].strip(), file=sys.stderr)
         return 2
     with open(argv[1]) as f:
@@ -194,7 +222,11 @@ def main(argv: list[str]) -> int:
         return 1
     try:
         merged = merge(lines)
-    except NetlistError as err:
+        if len(argv) == 4:
+            cell = next(line.split()[1] for line in merged if line.lower().startswith(".subckt"))
+            with open(argv[3]) as f:
+                merged = reorder_ports(merged, schematic_ports(f.readlines(), cell))
+    except (NetlistError, OSError) as err:
         print(f"merge.py: {argv[1]}: {err}", file=sys.stderr)
         return 1
     with open(argv[2], "w") as f:

@@ -8,6 +8,7 @@ HEAD = """* {title}
 .include {header}
 .include {netlist}
 .include {root}/circuits/jindamp_core.sp
+.include {root}/build/pex/jindamp_core_split.spice
 .include {pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 Vdd   vdd 0 {{vdd}}
 Ibias vdd ibias 5u
@@ -20,14 +21,21 @@ Ven   en 0 {{vdd}}
 FOLLOWER = """Vcm   cm 0 0.3
 Vin   inp cm dc 0 ac 1
 Vcal  cal 0 0
-{codes}XDUT  vdd 0 inp out out ibias en {hl} cal t5 t4 t3 t2 t1 t0 comp v1 v1 jindamp_core_split
+{codes}XDUT  vdd 0 inp out out ibias en {hl} cal t5 t4 t3 t2 t1 t0 comp {core}
 RL    out cm 10k
 CL    out cm {cl}
 """
 
 # Where the follower rests: the levels at which the two-ports are measured.
 NODES = {"v1": "v(v1)", "d1": "v(xdut.d1)", "v2": "v(xdut.v2)", "out": "v(out)",
-         "x": "v(xdut.xdfc.x)"}
+         "x": "v(xdut.xdfc_x)"}
+
+# The follower is the extracted core (its copy with v1 as a port), whose devices
+# are one flat list; for the noise, whose contributions are told apart by block,
+# it is the core's instance list over the extracted blocks, without the wiring
+# between them.
+EXTRACTED_CORE = "v1 v1 jindamp_core_split"
+BLOCKS_CORE = "jindamp_core"
 
 # Bias lines for a block alone: the bias block itself, as in the core.
 BIAS = "XBIAS vdd 0 ibias en {hl} nb pb1 pbo pbx pbd xb enb jindamp_bias\n"
@@ -55,8 +63,9 @@ class Mode:
         text = HEAD.format(title=title, **paths)
         return (text + "Vhl   hl 0 {vdd}\n") if self.hl else text
 
-    def follower(self) -> str:
-        return FOLLOWER.format(codes=code_sources(32), hl=self.hl_node, cl=self.cl_spice)
+    def follower(self, core: str = EXTRACTED_CORE) -> str:
+        return FOLLOWER.format(codes=code_sources(32), hl=self.hl_node, cl=self.cl_spice,
+                               core=core)
 
     def bias(self) -> str:
         return BIAS.format(hl=self.hl_node)
@@ -98,7 +107,7 @@ def noise_deck(paths: dict, mode: Mode = NORMAL) -> str:
     body = ("noise v(out) vin lin 1 100k 100k 1\n"
             "print all\n")
     return (mode.head("model: device noise contributions of the follower", paths)
-            + mode.follower() + _control(body))
+            + mode.follower(BLOCKS_CORE) + _control(body))
 
 
 def _twoport(title: str, paths: dict, mode: Mode, circuit: str, drives: list, reads: list,

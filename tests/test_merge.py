@@ -87,6 +87,17 @@ def test_subcell_names_that_would_clash_fail():
         merge.merge(text.splitlines(keepends=True))
 
 
+def test_ports_in_the_schematic_order():
+    lines = [".subckt a probe vss out vdd\n", "C0 out vss 1f\n", ".ends\n"]
+    assert merge.reorder_ports(lines, ["vdd", "vss", "out"])[0] == ".subckt a vdd vss out\n"
+    with pytest.raises(merge.NetlistError):
+        merge.reorder_ports(lines, ["vdd", "vss", "in"])
+    sch = [".subckt b x\n", ".ends\n", ".subckt a vdd\n", "+ vss out\n", ".ends\n"]
+    assert merge.schematic_ports(sch, "a") == ["vdd", "vss", "out"]
+    with pytest.raises(merge.NetlistError):
+        merge.schematic_ports(sch, "c")
+
+
 def test_values_with_suffixes():
     assert merge.value("0.27461m") == pytest.approx(2.7461e-4)
     assert merge.value("57f") == pytest.approx(5.7e-14)

@@ -238,9 +238,12 @@ def _all_decks(mode):
 @pytest.mark.parametrize("mode, hl_node, cl", [(decks.NORMAL, "0", "100p"),
                                                (decks.HEAVY_LOAD, "hl", "1n")])
 def test_decks_carry_the_mode(mode, hl_node, cl):
-    split = _ports(CIRCUITS / "jindamp_core.sp", "jindamp_core_split")
+    # the extracted core's copy (make pex) has the core's ports and v1, v1g
+    core = _ports(CIRCUITS / "jindamp_core.sp", "jindamp_core")
+    split = core + ["v1", "v1g"]
     bias = _ports(CIRCUITS / "jindamp_bias.sp", "jindamp_bias")
-    followers = {"op", "seed", "noise"}
+    followers = {"op": ("jindamp_core_split", split), "seed": ("jindamp_core_split", split),
+                 "noise": ("jindamp_core", core)}
     for name, deck in _all_decks(mode):
         sources = [ln.split() for ln in deck.splitlines() if ln.startswith("Vhl")]
         if mode.hl:
@@ -249,8 +252,9 @@ def test_decks_carry_the_mode(mode, hl_node, cl):
             assert sources == [], name
         if name in followers:
             nodes, cell = _instance(deck, "XDUT")
-            assert cell == "jindamp_core_split" and len(nodes) == len(split), name
-            assert nodes[split.index("hl")] == hl_node, name
+            want, ports = followers[name]
+            assert cell == want and len(nodes) == len(ports), name
+            assert nodes[ports.index("hl")] == hl_node, name
             assert [ln.split() for ln in deck.splitlines() if ln.startswith("CL ")] \
                 == [["CL", "out", "cm", cl]], name
         else:
@@ -282,7 +286,7 @@ def test_loop_deck_in_each_mode():
     assert "hl=1" in params and "cl=1n" in params
     assert "hl=0" not in params and "cl=100p" not in params
     for deck in (normal, heavy):
-        assert deck.count("\nVdd ") == 1 and deck.count(".include") == 4
+        assert deck.count("\nVdd ") == 1 and deck.count(".include") == 5
         assert "Vhl  hl  0 {hl*vdd}" in deck and "CL   out cm {cl}" in deck
         assert "jindamp_core_split" in deck
 

@@ -1,6 +1,8 @@
 * loop_cl: loop gain of the follower against its load capacitance (10 kOhm with 47 pF to 2.2 nF), benches/loop.sp's two Tian probes; post: benches/datasheet/loop_cl_post.py
 
 .include ../../circuits/jindamp_core.sp
+* the extracted core with M5's gate brought out (make pex)
+.include ../../build/pex/jindamp_core_split.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 Vdd  vdd 0 {vdd}

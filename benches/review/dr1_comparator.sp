@@ -1,6 +1,8 @@
 * dr1_comparator: a +-1/2 LSB decision right after a full-scale decision of the other sign (review DR-1)
 
 .include ../../circuits/jindamp_core.sp
+* the extracted core with M5's gate brought out (make pex)
+.include ../../build/pex/jindamp_core_split.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 Vdd  vdd 0 {vdd}

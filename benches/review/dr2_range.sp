@@ -21,22 +21,22 @@ CL   out cm {cl}
 
 * the drawn first stage's devices renumber when extracted, so the tail and
 * one M2 unit are read as bench copies held at their nodes' voltages
-Bpbr pbr 0 v = v(xdut.xc.pb1)
-Btlr tlr 0 v = v(xdut.xc.xs1.tail)
-Bg2r g2r 0 v = v(xdut.xc.xs1.g2)
+Bpbr pbr 0 v = v(xdut.pb1)
+Btlr tlr 0 v = v(xdut.xs1.tail)
+Bg2r g2r 0 v = v(xdut.xs1.g2)
 Bv1r v1r 0 v = v(xdut.v1)
 XM0R tlr pbr vdd vdd sg13_lv_pmos w=16u l=1u ng=4
 XM2R v1r g2r tlr tlr sg13_lv_pmos w=20u l=1u ng=4
 * and so do ML and the DFC replica M9 (mm_ok=0: no mismatch draw of their own)
-Bv2r v2r 0 v = v(xdut.xc.v2)
-Bxr  xr  0 v = v(xdut.xc.xdfc.x)
+Bv2r v2r 0 v = v(xdut.v2)
+Bxr  xr  0 v = v(xdut.xdfc.x)
 Bor  or  0 v = v(out)
 XMLR or  v2r 0 0 sg13_lv_nmos w=114u l=0.13u ng=57 mm_ok=0
 XM9R xr  v2r 0 0 sg13_lv_nmos w=1.14u l=0.13u mm_ok=0
 
 .control
 set num_threads=1
-save v(vdd) v(out) v(inp) v(tlr) v(v1r) v(xdut.xc.v2) v(xdut.xc.xdfc.x)
+save v(vdd) v(out) v(inp) v(tlr) v(v1r) v(xdut.v2) v(xdut.xdfc.x)
 + @n.xm0r.nsg13_lv_pmos[vdss] @n.xm2r.nsg13_lv_pmos[vdss]
 + @n.xmlr.nsg13_lv_nmos[vdss] @n.xm9r.nsg13_lv_nmos[vdss]
 dc vin 0 0.6 2m
@@ -47,7 +47,7 @@ let err = (v(out) - v(inp))*1e3
 let m_tail = v(vdd) - v(tlr) - abs(@n.xm0r.nsg13_lv_pmos[vdss])
 let m_m2 = v(tlr) - v(v1r) - abs(@n.xm2r.nsg13_lv_pmos[vdss])
 let m_ml = v(out) - @n.xmlr.nsg13_lv_nmos[vdss]
-let m_m9 = v(xdut.xc.xdfc.x) - @n.xm9r.nsg13_lv_nmos[vdss]
+let m_m9 = v(xdut.xdfc.x) - @n.xm9r.nsg13_lv_nmos[vdss]
 meas dc err_0p2_mv find err at=0.2
 meas dc err_0p3_mv find err at=0.3
 meas dc err_0p4_mv find err at=0.4

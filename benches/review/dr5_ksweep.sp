@@ -21,15 +21,15 @@ Itpo 0   fb dc 0 ac 0
 * beside them: copies held at the DFC block's nodes (mm_ok=0: no mismatch draw
 * of their own) sense what one M9 and one M10 carry, and F9 and F10 add
 * (100/k - 1) times that at X, DC and small signal alike
-Bv2r v2r 0 v = v(xdut.xc.v2)
-Bxr  xr  0 v = v(xdut.xc.xdfc.x)
-Bpbr pbr 0 v = v(xdut.xc.pbx)
+Bv2r v2r 0 v = v(xdut.v2)
+Bxr  xr  0 v = v(xdut.xdfc.x)
+Bpbr pbr 0 v = v(xdut.pbx)
 Vm9  xr  x9  0
 XM9S x9  v2r 0 0 sg13_lv_nmos w=1.14u l=0.13u mm_ok=0
 Vm10 x10 xr  0
 XM10S x10 pbr vdd vdd sg13_lv_pmos w=1.71u l=0.5u mm_ok=0
-F9   xdut.xc.xdfc.x 0 vm9 0
-F10  0 xdut.xc.xdfc.x vm10 0
+F9   xdut.xdfc.x 0 vm9 0
+F10  0 xdut.xdfc.x vm10 0
 
 .control
 set num_threads=1
