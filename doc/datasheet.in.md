@@ -201,8 +201,25 @@ six periods after cal falls, 58 periods from EN to DONE at most (9 with CAL_EN l
 
 ## Layout
 
-Every analog block is drawn; the core that places and wires them is not yet. Sizes are the
-blocks' bounding boxes, tap rings included (signoff run signoff/jindamp_core.toml).
+The core is 326.9 x 155.7 um (0.051 mm2) on Metal1 to TopMetal1 (make layout,
+layout/jindamp_core.tcl; signoff run signoff/jindamp_core.toml passes drc, lvs and the
+LEF abstract, build/layout/jindamp_core.lef). The calibration logic is placed apart from
+it (the stock flow). The core's pins are on its south and west edges; the positions below
+are from its lower-left corner.
+
+| pin | layer | edge | position |
+|---|---|---|---|
+| vdd | Metal4, 3 um strap | south | y = 0 to 3 um, the whole width |
+| vss | Metal5, 3 um strap | south | y = 4.5 to 7.5 um, the whole width |
+| inp, inn | Metal3, 0.3 um | south | x = 80.6, 79.6 um |
+| out | Metal3, 3 um | south | x = 210.2 to 213.2 um |
+| comp (to the logic) | Metal3, 0.3 um | south | x = 232.1 um |
+| ibias | Metal5, 0.3 um | west | y = 73.7 um |
+| hl, en (from the logic) | Metal5, 0.3 um | west | y = 111.7, 115.0 um |
+| cal (from the logic) | Metal3, 0.2 um | west | y = 68.7 um |
+| t5 to t0 (from the logic) | Metal3, 0.2 um | west | y = 65.7 to 68.2 um, 0.5 um apart |
+
+![core](layout_jindamp_core.png)
 
 | block | size |
 |---|---|
@@ -212,6 +229,9 @@ blocks' bounding boxes, tap rings included (signoff run signoff/jindamp_core.tom
 | second stage | 39.4 x 16.3 um |
 | output stage with Cm1 (11.7 pF) and S1 | 94.4 x 124.9 um |
 | DFC block with Cm2 (8 pF), Rx and S2 | 92.9 x 79.4 um |
+
+The DFC block abuts the output stage, so that its replicas M9 and M10 sit beside the
+ends of ML's and MP's rows in the same orientation.
 
 ![bias](layout_jindamp_bias.png)
 ![first stage](layout_jindamp_stage1.png)
