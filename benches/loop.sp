@@ -49,20 +49,23 @@ let dfc_m9_margin_v = v(xdut.xdfc_x) - @n.xm9r.nsg13_lv_nmos[vdss]
 let dfc_m10_margin_v = v(vdd) - v(xdut.xdfc_x) - abs(@n.xm10r.nsg13_lv_pmos[vdss])
 echo "dfc_m9_margin_v = $&dfc_m9_margin_v"
 echo "dfc_m10_margin_v = $&dfc_m10_margin_v"
+* 400 points a decade: a loop near oscillation rings sharply at the in probe
+* (96 deg between two points at 100 a decade), and the margins refuse a sweep
+* too coarse to follow it
 alter @vtpo[acmag]=1
-ac dec 100 1 1g
+ac dec 400 1 1g
 write loop_out_v.raw v(fb) i(vtpo)
 alter @vtpo[acmag]=0
 alter @itpo[acmag]=1
-ac dec 100 1 1g
+ac dec 400 1 1g
 write loop_out_i.raw v(fb) i(vtpo)
 alter @itpo[acmag]=0
 alter @vtpi[acmag]=1
-ac dec 100 1 1g
+ac dec 400 1 1g
 write loop_in_v.raw v(v1g) i(vtpi)
 alter @vtpi[acmag]=0
 alter @itpi[acmag]=1
-ac dec 100 1 1g
+ac dec 400 1 1g
 write loop_in_i.raw v(v1g) i(vtpi)
 .endc
 .end

@@ -3,7 +3,7 @@ jindamp: review table
 
 One row for each finding of the plan's design review (DR-1 to DR-11), of its second
 reading (R2-1, R2-2), of the review of the heavy-load mode (H-1 to H-4), of the reviews
-of the landings (R3-1 to R3-3, R4-1 to R4-5, R5-1 to R5-7, R6-1 to R6-8), the model's agreement with the
+of the landings (R3-1 to R3-3, R4-1 to R4-5, R5-1 to R5-7, R6-1 to R6-8, R7-1 to R7-4), the model's agreement with the
 transistors (M-1), and of what was found while building (B-1 to B-6). Severity: *high* where the finding, left alone, fails a
 locked row or the chip's function; *medium* where it costs a margin or one corner;
 *low* where it costs the project's checks or its documents, not the circuit.
@@ -522,6 +522,44 @@ BENCH --corner ...` on the same sources (runs of 2026-12-25, no mismatch).
      - None yet; stretch, in signoff/pending.
      - loop at the four corners.
      - open
+   * - R7-1
+     - The loop bench breaks the loop at M5's gate, which lies inside the extracted core's
+       flat netlist.
+     - medium
+     - layout/split.py copies the extracted core and moves the gates of M5 and its
+       cascode to a new port v1g (refused if any other gate sits on v1); the wiring stays
+       on v1's driving side. The loop, loop_cl, dr1_comparator and model decks take that
+       copy (build/pex/jindamp_core_split.spice).
+     - tests/test_split.py; loop at the four corners against core_loop (the core alone,
+       out probe only).
+     - done
+   * - R7-2
+     - The first core extraction had its ports out of the schematic's order and its
+       blocks' nets as instance/net, which the loop bench's copy (instantiated by
+       position) and its probes could not use; the model's noise shares need device
+       names by block.
+     - low
+     - merge.py orders the ports as the schematic does and writes instance_net; the
+       model's noise deck takes the core's instance list over the extracted blocks
+       (doc/notes/core_extraction_names.md).
+     - tests/test_merge.py; model at the four corners.
+     - done
+   * - R7-3
+     - A slip in the core's wiring (the cut that joins v2 to M9's gate and Cm2's plate
+       left out) must not pass.
+     - low
+     - Planted as tests/faults/core_dfc_v2_open.patch.
+     - signoff/jindamp_core.toml's faults check: lvs fails.
+     - done
+   * - R7-4
+     - The drawn wiring between the blocks replaces the estimated loads (20, 30 and 50 fF
+       on v1, v2 and out): the top level adds 3.5, 4.4 and 7.1 fF (the flat core's
+       capacitance on each net less the blocks' own), as the blocks abut and v1 and v2
+       run a few tens of micrometres.
+     - low
+     - None needed; the estimates were on the safe side.
+     - The sign-off run on the extracted core (README).
+     - done: unity-gain bandwidth 2.41 MHz at slow_hot, as with the estimates
 
 The second reading's two cases, in brief
 ----------------------------------------

@@ -13,9 +13,10 @@ DAC at 1/3, the second stage at 0.45) and the search takes longer.
 The circuit is hand-written SPICE (circuits/, one block a file), simulated in ngspice
 with the kit's models; the calibration logic (rtl/) runs inside ngspice through d_cosim
 as a Verilator library. All six analog blocks are drawn (layout/, Magic Tcl on the kit's
-device generators), and every bench simulates their extracted netlists. The wires
-between the blocks are estimated loads (circuits/jindamp_core.sp) until the core itself
-is placed and wired.
+device generators), and one more script places and wires them with the kit's inverter
+and OR2 into the core, jindamp_core (0.051 mm2, with a LEF abstract for an integrator).
+Every bench simulates the extracted core, or the extracted blocks where a bench takes
+one block alone.
 The datasheet (doc/datasheet.md) has the pins, the operating conditions in each mode,
 every figure with its conditions and run, and the curves.
 
@@ -130,9 +131,9 @@ SG13G2 kit under $PDK_ROOT, and $PYTHON_EXE's klayout module for the layout pict
 |---|---|
 | venv | build/venv from requirements.txt (made again when that file changes) |
 | cosim | the calibration logic as a d_cosim library (Verilator, through ngspice's vlnggen) |
-| layout | the drawn blocks' GDS in build/layout/, from layout/*.tcl (Magic), with EXTBlock over each rppd (layout/extblock.py) |
+| layout | the drawn blocks' GDS in build/layout/, from layout/*.tcl (Magic), with EXTBlock over each rppd (layout/extblock.py); then the core (layout/jindamp_core.tcl) and its LEF, build/layout/jindamp_core.lef |
 | lvs | drc and lvs of the drawn blocks (`signoff run signoff/jindamp_core.toml --only drc,lvs`) |
-| pex | the extracted netlists that every bench simulates, build/pex/CELL.spice: Magic's capacitance extraction (layout/pex.tcl) with the parallel fingers joined (layout/merge.py) |
+| pex | the extracted netlists that every bench simulates, build/pex/CELL.spice for the six blocks and the core: Magic's capacitance extraction (layout/pex.tcl) with the parallel fingers joined (layout/merge.py); and the loop bench's copy of the core with M5's gate brought out, build/pex/jindamp_core_split.spice (layout/split.py) |
 | typ, corner, mc | every bench at typical with its seeds; at the four corners without mismatch; the whole bench over 20 seeds at typical |
 | sweeps | the crossings (sweeps/crossings.toml) and the heavy-load mode's whole bench over 10 seeds a corner; results kept in build/sweeps/ when a row fails, and recorded in doc/crossings.md |
 | model | the model's command benches (both modes) at the four corners (build/model/spec) |
@@ -144,9 +145,9 @@ SG13G2 kit under $PDK_ROOT, and $PYTHON_EXE's klayout module for the layout pict
 
 | folder | what is in it |
 |---|---|
-| circuits/ | one SPICE subcircuit a block; circuits/jindamp_core.sp is the level above them; circuits/jindamp_trimdac.sp is typed out by circuits/jindamp_trimdac.py |
+| circuits/ | one SPICE subcircuit a block; circuits/jindamp_core.sp is the level above them (the drawn core's instance list); circuits/jindamp_trimdac.sp is typed out by circuits/jindamp_trimdac.py |
 | rtl/ | the calibration logic (jindamp_cal.sv), its d_cosim wrapper, its bench and reset test (rtl/tb/) |
-| layout/ | one Magic Tcl script a drawn block (jindamp_bias, _stage1, _trimdac, _stage2, _out, _dfc), the EXTBlock step, the extraction and finger-merging scripts, and the picture script |
+| layout/ | one Magic Tcl script a drawn block (jindamp_bias, _stage1, _trimdac, _stage2, _out, _dfc) and one for the core (jindamp_core, with its LEF), the EXTBlock step, the extraction, finger-merging and loop-break scripts, and the picture script |
 | benches/ | plain ngspice decks (each opens with what it does), their post scripts, the whole circuit (jindamp.inc), the design review's tests (review/) and the datasheet's benches (datasheet/) |
 | meas/ | the measurement code: raw files, the Tian loop gain and its margins, the whole-bench reader, printed figures |
 | model/ | the follower's model: node equations, parameters from block simulations, offset search, noise |
