@@ -11,10 +11,14 @@ XS2   vdd vss v1 nb en enb v2 jindamp_stage2
 XOUT  vdd vss v2 v1 pbo out cal calb jindamp_out
 XDFC  vdd vss v2 pbx xb cal calb jindamp_dfc
 XICAL calb cal vdd vss sg13g2_inv_1
-* comp = OR(v2, calb): in calibration v2, which is NOT out a stage early; with
-* calb high its PMOS chain is off, so v2 sees only a gate and draws no current
-* at mid-level. Read at out (a NAND with cal), the heavy-load mode's comparator
-* waited ~1.2 us more while MP lifted 1 nF to the gate's threshold
+* comparator readout: one ML finger's share (1.36u of 114u, for 84 MP units)
+* against one MP unit from pbx, a copy of the output stage without its load.
+* comp = NAND(cr, cal) is NOT out in calibration at the output stage's full gain,
+* without waiting for MP to lift the load (1.2 us into 1 nF at slow_cold), and 1
+* with cal low, when the NAND's pull-down is off. Read at v2 instead, the
+* decision lacked the last stage's gain and stuck at the hot, fast corners
 * (doc/notes/heavy_load_comparator_extracted.md)
-XCMP  comp v2 calb vdd vss sg13g2_or2_1
+XMR   cr v2 vss vss sg13_lv_nmos w=1.36u l=0.13u
+XMRP  cr pbx vdd vdd sg13_lv_pmos w=1u l=0.25u
+XCMP  comp cr cal vdd vss sg13g2_nand2_1
 .ends jindamp_core

@@ -46,6 +46,16 @@ proc place {cell name x y {orient 0}} {
     identify $name
 }
 
+# a device from the kit's generator (w is a finger's width), as the blocks draw them
+proc mos {type args} {
+    box 0 0 0 0
+    magic::gencell sg13g2::$type tmp {*}$args m 1 guard 0 topc 1 botc 0 viagate 0 doports 0
+    set def [instance list celldef tmp]
+    select cell tmp
+    delete
+    return $def
+}
+
 # ---- Placement. The DFC block shares the output stage's origin, so that M9 and M10 lie
 # beside ML's and MP's rows and the two tap rings overlap on one line of contacts. The
 # first stage, the second stage (flipped) and the DAC (mirrored) stand west of the output
@@ -61,7 +71,7 @@ place jindamp_stage2  XS2   $xs2 $ys2 v
 place jindamp_trimdac XDAC  $xd $yd h
 place jindamp_bias    XBIAS $xb $yb h
 place sg13g2_inv_1    XICAL -5.44 -12.0
-place sg13g2_or2_1    XCMP  -4.0 -12.0
+place sg13g2_nand2_1  XCMP  -4.0 -12.0
 
 # block coordinates to the core's
 proc s1  {x y} {global xs1 ys1; list [expr {$xs1+$x}] [expr {$ys1+$y}]}
@@ -103,19 +113,53 @@ rect m2 -4.58 1.05 -4.28 1.55
 hw m3 -4.58 1.35 1.3 0.3
 via 2 1.2 1.3
 via 2 -1.0 1.3
-vw m2 -1.0 -10.5 1.45 0.3
-hw m2 -3.19 -0.85 -10.35 0.3
-via 1 -3.04 -10.35
+vw m2 -1.0 -5.65 1.45 0.3
 
-# ---- The kit row: calb = NOT cal beside comp = OR(v2, calb); rails extended west to
+# ---- The kit row: calb = NOT cal beside comp = NAND(cr, cal); rails extended west to
 # their supply stacks
 hw m1 -8.3 -5.44 -12.0 0.44
 hw m1 -8.3 -5.44 -8.22 0.44
 via 1 -4.9725 -10.315
 via 1 -4.47 -9.8
-via 1 -3.04 -9.55
-hw m2 -4.62 -2.89 -9.55 0.3
-via 1 -2.025 -9.05
+hw m2 -4.62 -3.45 -9.55 0.3
+# cal into the NAND's B, cr into its A, comp out of its Y on Metal3 to the pin's line
+hw m2 -4.9725 -3.525 -10.315 0.3
+via 1 -3.525 -10.315
+via 1 -2.5 -10.315
+vw m2 -2.45 -10.315 -8.35 0.3
+via 2 -2.45 -8.35
+via 1 -3.04 -9.0
+via 2 -3.04 -9.0
+rect m2 -3.19 -9.25 -2.89 -8.75
+hw m3 -3.19 -1.875 -9.0 0.3
+
+# ---- Comparator readout: MR and MRP, one ML finger's share against one MP unit from
+# pbx, a copy of the output stage without its load, so that comp follows out's
+# decision at full gain and does not wait for MP to slew the load
+set MRC  [mos sg13_lv_nmos w 1.36 l 0.13 nf 1]
+set MRPC [mos sg13_lv_pmos w 1 l 0.25 nf 1]
+place $MRC  XMR  3.0 -6.45
+place $MRPC XMRP 3.0 -11.5
+box 1.0 -8.6 5.0 -4.3
+sg13g2::subconn_guard_draw
+rect m1 3.65 -4.6 3.95 -2.4
+box 1.0 -13.4 5.0 -9.6
+sg13g2::nwell_draw
+# sources to their rings, the drains joined on Metal3 and west to the NAND as cr
+rect m1 2.645 -8.6 2.845 -6.9
+rect m1 2.585 -13.4 2.785 -11.8
+via 2 3.255 -6.9
+via 2 3.315 -11.8
+vw m3 3.3 -11.8 -6.9 0.3
+hw m3 -2.45 3.3 -8.35 0.3
+# gates: v2 from its drop, pbx from its line down on Metal5
+rect m1 2.87 -5.725 3.13 -5.35
+via 1 3.0 -5.5
+hw m2 -1.0 3.0 -5.5 0.3
+rect m1 2.87 -10.955 3.13 -10.2
+via 1 3.0 -10.35
+hw m2 3.0 7.5 -10.35 0.3
+stack 7.5 -10.35 2 5
 
 # ---- cal and calb along the south channel (Metal2), into stage 1, the output stage,
 # the DFC block and the DAC
@@ -169,9 +213,7 @@ stack 9.0 15.25 2 5
 
 # ---- comp, inp, inn and out to the pin row on the south side (Metal3)
 set ybot -30.5
-via 2 -2.025 -9.05
-rect m2 -2.175 -9.2 -1.875 -8.7
-vw m3 -2.025 $ybot -9.05 0.3
+vw m3 -2.025 $ybot -9.0 0.3
 lassign [s1 -26.71 10.15] x y
 via 2 $x $y
 vw m3 $x $ybot $y 0.3
@@ -250,6 +292,8 @@ hw m4 -176.2 7.5 124.0 0.3
 vw m4 7.5 24.75 124.0 0.3
 hw m4 2.75 7.5 24.75 0.3
 stack 2.75 24.75 2 4
+via 4 7.5 24.75
+vw m5 7.5 -10.35 24.75 0.3
 lassign [link xb 38.0] x y
 hw m5 $x -176.8 $y 0.3
 via 4 -176.8 $y
@@ -316,6 +360,7 @@ proc vddto {x y {lo 1}} {
     stack $x $y $lo 4
 }
 vddto -6.0 -8.22
+vddto 4.0 -13.4
 lassign [s2 -3.0 10.6] x y
 vddto $x $y
 lassign [s1 -23.12 19.95] x y
@@ -361,7 +406,8 @@ foreach {name layer x1 y1 x2 y2} $ports {
 }
 foreach {name layer x y} [list v1 m3 -96.0 13.6 v2 m2 -96.0 -3.15 d1 m4 $xd1 30.0 \
         calb m2 -60.0 $ycalb nb m2 -150.0 -17.0 pb1 m5 -150.0 32.5 pbo m4 -98.5 60.0 \
-        pbx m4 7.5 100.0 pbd m3 -168.0 50.23 xb m4 11.5 100.0 enb m2 -150.0 -18.2] {
+        pbx m4 7.5 100.0 pbd m3 -168.0 50.23 xb m4 11.5 100.0 enb m2 -150.0 -18.2 \
+        cr m3 0.0 -8.35] {
     box [g $x] [g $y] [g $x] [g $y]
     label $name c $layer
 }
