@@ -20,5 +20,7 @@ XICAL calb cal vdd vss sg13g2_inv_1
 * (doc/notes/heavy_load_comparator_extracted.md)
 XMR   cr v2 vss vss sg13_lv_nmos w=1.36u l=0.13u
 XMRP  cr pbx vdd vdd sg13_lv_pmos w=1u l=0.25u
+* cr to vdd while cal is low: with EN low both MR and MRP are off, and cr would float
+XMRC  cr cal vdd vdd sg13_lv_pmos w=0.5u l=0.5u
 XCMP  comp cr cal vdd vss sg13g2_nand2_1
 .ends jindamp_core

@@ -475,11 +475,12 @@ BENCH --corner ...` on the same sources (runs of 2026-12-25, no mismatch).
        mode is ~1.3 us, and the output then took 1.2 us to lift 1 nF to the NAND's
        threshold.
      - medium
-     - COMP is read at v2 through a kit OR2 with calb (1 outside calibration, as
-       before); moving S1 to v1's side of Cm1 is the next step if the margin closes
-       (doc/notes/heavy_load_comparator_extracted.md).
-     - dr1_comparator at the four corners in both modes; dr4_polarity.
-     - done: t_fall 3.37 to 5.82 us (slow_cold), 3 % inside the row
+     - COMP is read from a copy of the output stage without its load (MR against one
+       MP unit into cr, then NAND(cr, cal)) in the drawn core. A first fix read v2
+       through an OR2 and lost the output stage's gain: at fast_hot_low the normal
+       mode's decision stuck (doc/notes/heavy_load_comparator_extracted.md).
+     - dr1_comparator at the four corners in both modes; dr4_polarity; the crossings.
+     - done: t_fall 3.47 to 5.63 us in the mode (slow_cold), 6 % inside the row
    * - R6-4
      - The loop, dr2_range and model benches read M9, M10 and ML by device name, and
        dr5_ksweep altered M9's and M10's multipliers: none of them exist in an

@@ -47,13 +47,16 @@ proc place {cell name x y {orient 0}} {
 }
 
 # a device from the kit's generator (w is a finger's width), as the blocks draw them
-proc mos {type args} {
+proc gen {type args} {
     box 0 0 0 0
-    magic::gencell sg13g2::$type tmp {*}$args m 1 guard 0 topc 1 botc 0 viagate 0 doports 0
+    magic::gencell sg13g2::$type tmp {*}$args
     set def [instance list celldef tmp]
     select cell tmp
     delete
     return $def
+}
+proc mos {type args} {
+    return [gen $type {*}$args m 1 guard 0 topc 1 botc 0 viagate 0 doports 0]
 }
 
 # ---- Placement. The DFC block shares the output stage's origin, so that M9 and M10 lie
@@ -140,10 +143,21 @@ set MRC  [mos sg13_lv_nmos w 1.36 l 0.13 nf 1]
 set MRPC [mos sg13_lv_pmos w 1 l 0.25 nf 1]
 place $MRC  XMR  3.0 -6.45
 place $MRPC XMRP 3.0 -11.5
+# cr to vdd while cal is low, gate contact below: with EN low both MR and MRP are off
+set MRCC [gen sg13_lv_pmos w 0.5 l 0.5 nf 1 m 1 guard 0 topc 0 botc 1 viagate 0 doports 0]
+place $MRCC XMRC 6.5 -11.5
+rect m1 6.35 -12.45 6.65 -11.8
+via 1 6.5 -12.3
+vw m2 6.5 -19.4 -12.3 0.3
+rect m2 5.91 -11.7 6.21 -11.2
+rect m2 6.79 -11.95 7.09 -11.2
+via 2 6.94 -11.8
+hw m3 3.3 6.94 -11.8 0.3
+rect m1 5.96 -11.3 6.16 -9.6
 box 1.0 -8.6 5.0 -4.3
 sg13g2::subconn_guard_draw
 rect m1 3.65 -4.6 3.95 -2.4
-box 1.0 -13.4 5.0 -9.6
+box 1.0 -13.4 8.0 -9.6
 sg13g2::nwell_draw
 # sources to their rings, the drains joined on Metal3 and west to the NAND as cr
 rect m1 2.645 -8.6 2.845 -6.9

@@ -6,7 +6,8 @@ MID = 1 << (BITS - 1)
 
 
 def comp(offset_mv: float, correction_mv: float, lsb_mv: float) -> int:
-    """The comparator in calibration: comp = OR(v2, calb) = 1 once v2 is high (out low), i.e. once
+    """The comparator in calibration: comp = NAND(cr, cal) = 1 once the output stage's
+    unloaded copy cr is low (as out would be), i.e. once
     the trial code's correction has pulled the input offset below zero. The half-LSB
     unit, on only during the search, adds lsb/2 to what the comparator sees."""
     return int(offset_mv + correction_mv + 0.5 * lsb_mv < 0.0)

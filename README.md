@@ -40,7 +40,7 @@ every figure with its conditions and run, and the curves.
  CLK, EN, CAL_EN, HEAVY_LOAD -> CALIBRATION LOGIC (SystemVerilog SAR, d_cosim)
                  -> cal, t[5:0], DONE, hl (heavy_load read with CAL_EN at the first
                     clock edge that sees the synchronised EN)
-                 COMP <- OR(v2, calb)  (kit cell; v2 is NOT OUT a stage early)
+                 COMP <- NAND(cr, cal)  (kit cell; cr from an unloaded copy of ML/MP)
 ```
 
 ## Results

@@ -58,7 +58,7 @@ found at full current would not hold at the lower ones.
                  hl (a flop in the logic): tail 1/8, DAC line 1/3, stage 2 0.45
  CLK, EN, CAL_EN, HEAVY_LOAD -> CALIBRATION LOGIC (successive approximation)
                  -> cal, TRIM[5:0], DONE, hl
-                 COMP <- OR(v2, calb), v2 being NOT OUT a stage early
+                 COMP <- NAND(cr, cal), cr from an unloaded copy of the output stage
 ```
 
 ## Pin description
@@ -189,7 +189,7 @@ the raw traces pass through codes that the logic never holds:
 EN rises; two CLK edges synchronise it. cal rises: the amplifier runs open loop as a
 comparator (Cm1 and Cm2 lifted, INN disconnected, M1's gate tied to INP), and the
 half-LSB unit is on. Each bit, MSB first, is set on trial and decided two periods later
-from COMP = OR(v2, calb), in calibration the inverse of OUT read one stage early: kept while COMP = 0 (the correction still short), cleared on
+from COMP = NAND(cr, cal), cr being an unloaded copy of the output stage: kept while COMP = 0 (the correction still short), cleared on
 COMP = 1. After bit 0, cal falls (loop closed, half unit off) and DONE rises two periods
 later: 17 periods from EN to DONE (5 with CAL_EN low). Hold INP at the operating common
 mode while cal is high; the offset after calibration then lies within half a step of

@@ -23,14 +23,18 @@ plates to the substrate, and the v1 line to the cell's west edge adds 16 fF.
 | that and the output stage's v1 line removed | 6.00 us |
 | the comparator read by a NOR2 of out and calb (a lower threshold) | 6.84 us |
 | the comparator read at v2 by an OR2 with calb | 5.82 us |
+| the comparator read from a copy of the output stage without its load | 5.63 us |
 | the trim DAC as its schematic | 6.05 us |
 | the output stage as its schematic | 5.89 us |
 
-**Fix.** The logic reads the comparator at v2, a stage before out, through a kit
-OR2 with calb (comp = v2 in calibration, 1 otherwise, as the NAND gave). v2 swings
-rail to rail on ML's gate, and out's trip on v2 lies within a few tens of mV of the
-gate's, which is microvolts at the input. `signoff sim ... dr1_comparator --at
-hl=1 --at cl=1n` at the four corners then read t_fall 3.37 to 5.82 us (slow_cold)
-and t_rise 3.45 to 4.61 us; in the normal mode both stay within 1.16 us. The
-margin at slow_cold is thin (3 %); taking c1n off v1 (S1 on v1's side of Cm1) is the
-next step if it closes.
+**Fix.** The comparator first read v2 through a kit OR2 with calb (5.82 us). That
+failed at the crossings: at fast_hot_low in the normal mode, with half an LSB of
+overdrive, v2 settled at 0.44 V, below the OR2's threshold, since it lacks the output
+stage's gain, and the decision never came within the bit (t_rise 2.03 us against 2
+periods; the whole bench's offset after calibration there went to -0.35 mV). The
+core now reads a copy of the output stage without its load: MR (1.36u/0.13u, one ML
+finger's share of 84) against MRP (one MP unit, 1u/0.25u, from pbx) drive cr, and comp
+= NAND(cr, cal). cr switches where out would, at the full gain, in nanoseconds. Over
+the four corners dr1_comparator then read t_fall 3.47 to 5.63 us (slow_cold) and
+t_rise 3.18 to 4.32 us in the heavy-load mode, 6 % inside the row, and 0.61 to 0.88
+us in the normal mode. The copy draws about 5 uA.
