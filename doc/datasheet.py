@@ -33,7 +33,7 @@ CORNER_WORDS = {
     "slow_hot": "ss, 1.08 V, 125 C",
     "fast_cold": "ff, 1.32 V, -40 C",
 }
-EXT = "ext."      # the drawn first stage and trim DAC extracted, the other blocks schematic
+EXT = "ext."      # the extracted core, its blocks and wiring
 MODEL = "model"
 
 

@@ -478,7 +478,8 @@ BENCH --corner ...` on the same sources (runs of 2026-12-25, no mismatch).
      - COMP is read from a copy of the output stage without its load (MR against one
        MP unit into cr, then NAND(cr, cal)) in the drawn core. A first fix read v2
        through an OR2 and lost the output stage's gain: at fast_hot_low the normal
-       mode's decision stuck (doc/notes/heavy_load_comparator_extracted.md).
+       mode's decision stuck. A PMOS holds cr at vdd while cal is low, since with EN
+       low the copy is off and cr floated (doc/notes/heavy_load_comparator_extracted.md).
      - dr1_comparator at the four corners in both modes; dr4_polarity; the crossings.
      - done: t_fall 3.47 to 5.63 us in the mode (slow_cold), 6 % inside the row
    * - R6-4

@@ -45,47 +45,54 @@ every figure with its conditions and run, and the curves.
 
 ## Results
 
-Sign-off run of e9afae1 (`signoff run signoff/jindamp.toml` on a clone, 2026-12-26, 03:57
-to 04:06 UTC: SIGNOFF PASS, 51 rows and 5 faults). All six analog blocks are
-**extracted** (Magic, capacitance only, parallel fingers joined); the wires between
-them are estimated loads, and the kit's inverter, OR2 and buffers are their SPICE
-netlists. The CI run below gave the same verdict on the same circuits.
+Sign-off run of b3b7ab3 (`signoff run signoff/jindamp.toml` on a clone, 2026-12-26, 05:24
+to 05:35 UTC: SIGNOFF PASS, 51 rows and 5 faults). Every figure is **extracted (whole
+core)**: the core and its six blocks from Magic's capacitance extraction with the
+parallel fingers joined, the kit's cells inside the core extracted with it. The kit
+buffers that stand for the logic's outputs are their SPICE netlists. The loop bench
+breaks the loop inside the extracted core (its copy with M5's gate brought out,
+layout/split.py); the startup bench and the block rows take one extracted block alone.
 
 | row | limit | typical | worst (corner) | bench |
 |---|---|---|---|---|
 | DC open-loop gain | >= 80 dB, every corner | 94.7 dB | 88.8 dB (slow_hot) | loop |
-| Unity-gain bandwidth | >= 2 MHz, worst corner | 3.70 MHz | 2.41 MHz (slow_hot) | loop |
-| Phase margin | >= 50 deg, every corner | 73.3 deg | 69.8 deg (fast_cold) | loop |
-| Offset after calibration | within +-0.6 mV, 20 seeds a corner | 0.00 mV (mean) | -0.125 to 0.097 mV (slow_hot) | whole |
-| Offset before trim (reported) | - | -0.18 mV (seed 1) | -1.07 to 0.88 mV (80 seeds) | whole |
+| Unity-gain bandwidth | >= 2 MHz, worst corner | 3.71 MHz | 2.41 MHz (slow_hot) | loop |
+| Phase margin | >= 50 deg, every corner | 73.3 deg | 69.9 deg (fast_cold) | loop |
+| Offset after calibration | within +-0.6 mV, 20 seeds a corner | 0.00 mV (mean) | -0.078 to 0.081 mV | whole |
+| Offset before trim (reported) | - | -0.07 mV (seed 1) | -0.95 to 1.10 mV (80 seeds) | whole |
 | Calibration time | <= 20 us, every corner and seed | 16.2 us | 16.2 us | whole |
-| Supply current | <= 1 mA, typical | 0.592 mA | - | whole |
+| Supply current | <= 1 mA, typical | 0.603 mA | - | whole |
 | Follower settling, 0.2 V step to 1% | <= 1 us, typical | 0.18 us | - | whole |
 | Follower error after the step | within +-1 mV, every corner | 0.033 mV | -0.035 mV (fast_cold) | whole |
 | Bias start-up, every branch within 2% | <= 2 us, every corner | 1.32 us | 1.60 us (slow_hot) | startup |
-| Model against transistors (UGB) | <= 15%, every corner | 0.10% | 0.60% (slow_cold) | model |
+| Model against transistors (UGB) | <= 15%, every corner | 0.13% | 0.60% (slow_cold) | model |
 | Input noise at 100 kHz (stretch) | <= 25 nV/rtHz | 17.8 nV/rtHz | 23.8 nV/rtHz (slow_hot) | noise |
-| Offset drift after calibration (stretch) | <= 5 uV/C, 20 seeds, typical | - | 4.27 uV/C (seed 9) | drift |
-| Loop at M5's gate (stretch) | >= 45 deg | 50.3 deg | 44.3 deg (fast_cold, signoff/pending) | loop |
+| Offset drift after calibration (stretch) | <= 5 uV/C, 20 seeds, typical | - | 4.70 uV/C (seed 12) | drift |
+| Loop at M5's gate (stretch) | >= 45 deg | 50.4 deg | 44.3 deg (fast_cold, signoff/pending) | loop |
 | M2 saturated at a 0.2 V input (own row) | > 0 V, every corner | 0.105 V | 0.034 V (slow_hot) | dr2_range |
 | Logic bench, reset test | 0 failures, 0 unknowns | 0 failures, 0 unknowns | - | logic |
 | Stock flow: routing, slack at slow and fast | 0 violations, slack >= 0 | 0 violations | hold 0.127 ns (fast), setup 497.4 ns (slow) | flow |
 | Heavy-load mode, 10 kOhm \|\| 1 nF (the project's own rows) | | | | |
 | DC open-loop gain | >= 80 dB, every corner | 97.5 dB | 90.3 dB (slow_hot) | loop_hl |
 | Unity-gain bandwidth | >= 0.2 MHz, worst corner | 0.58 MHz | 0.396 MHz (slow_hot) | loop_hl |
-| Phase margin at OUT | >= 50 deg, every corner and 10 seeds | 63.5 deg | 53.3 deg (fast_cold, seed 5) | loop_hl |
-| Loop at M5's gate: least gain where its phase lies beyond -180 deg | >= 10 dB, 10 seeds | - | 15.6 dB (fast_cold, seed 5) | loop_hl |
-| Loop at M5's gate: gain margin | >= 10 dB, 10 seeds | - | 36.2 dB (slow_cold) | loop_hl |
-| Offset after a calibration in the mode | within +-0.6 mV, 3 seeds a corner | - | -0.151 to 0.105 mV (typical) | whole, hl = 1 |
+| Phase margin at OUT | >= 50 deg, every corner and 10 seeds | 63.6 deg | 54.5 deg (fast_cold, seed 6) | loop_hl |
+| Loop at M5's gate: least gain where its phase lies beyond -180 deg | >= 10 dB, 10 seeds | - | 16.1 dB (fast_cold, seed 3) | loop_hl |
+| Loop at M5's gate: gain margin | >= 10 dB, 10 seeds | - | 36.4 dB (slow_cold) | loop_hl |
+| Offset after a calibration in the mode | within +-0.6 mV, 3 seeds a corner | - | -0.044 to 0.199 mV (slow_hot) | whole, hl = 1 |
 | EN to done | <= 60 us | 57.2 us | 57.2 us | whole, hl = 1 |
-| Supply current | <= 1 mA, typical | 0.557 mA | - | whole, hl = 1 |
+| Supply current | <= 1 mA, typical | 0.578 mA | - | whole, hl = 1 |
 | M2 saturated at a 0.2 V input | > 0 V, every corner | 0.086 V | 0.012 V (slow_hot) | dr2_range, hl = 1 |
 | Bias settled after the switch to the mode's legs | <= 9 us (the first decision), every corner | 2.84 us | 3.50 us (slow_hot) | startup, hl = 1 |
 | Pins strapped to a supply ramping in 10 us: mode taken, EN to done | hl high, <= 60 us | 56.5 us | 56.5 us | powerup |
 | Pins strapped to a ramping supply: offset after done | within +-0.6 mV, every corner | 0.114 mV | -0.063 to 0.114 mV | powerup |
-| Comparator's half-LSB decision after a full-scale one | <= 6 us (8 periods a bit) | 4.13 us | 5.82 us (slow_cold) | dr1_comparator, hl = 1 |
+| Comparator's half-LSB decision after a full-scale one | <= 6 us (8 periods a bit) | 4.23 us | 5.63 us (slow_cold) | dr1_comparator, hl = 1 |
 | Reconnection from either rail, 0.2 V step: out within 1 mV 20 us after | <= 1 mV, slow_cold and fast_cold | - | 0.00004 mV | recon_hl |
-| Model against transistors (UGB) | <= 15%, every corner | 0.15% | 0.24% (fast_cold) | model_hl |
+| Model against transistors (UGB) | <= 15%, every corner | 0.07% | 0.17% (fast_cold) | model_hl |
+
+The aim of 2.6 MHz at slow_hot on the whole extracted core (so that a reference 20% low
+still keeps 2 MHz) within 0.7 mA at typical is not reached: 2.41 MHz at 0.603 mA
+(signoff/pending). The extraction took none of it (2.40 MHz with only the first stage
+and DAC extracted, 2.41 on the whole core); gm1 at slow_hot sets it.
 
 Each drawn block also holds rows of its own in signoff/jindamp_core.toml, run on its
 extracted netlist at the four corners (five mismatch seeds where matching decides):

@@ -106,8 +106,8 @@ typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 
 and fast_cold (ff, 1.32 V, -40 C), with the passives following the transistors; where
 the conditions name seeds, over the kit's mismatch draws at every corner too (typ: the
 mean of the typical corner's seeds). Source: **ext.** = a transistor-level bench in
-ngspice with the drawn first stage and trim DAC extracted (Magic, capacitance only) and
-the bias, second stage, output stage and DFC block as schematics; **model** = the Python
+ngspice on the extracted core (whole core: the drawn core and its six blocks from
+Magic's capacitance extraction, the kit's cells inside it with it); **model** = the Python
 model (model/), its parameters from block simulations at the same corner; **RTL** = the
 logic's bench in Icarus; **flow** = the kit's stock OpenROAD flow. Runs: **sign-off** =
 @SIGNOFF@; **datasheet** = @DATASHEET@.
@@ -117,13 +117,13 @@ logic's bench in Icarus; **flow** = the kit's stock OpenROAD flow. Runs: **sign-
 Not run for this table: mismatch seeds in the datasheet run's benches (corners only);
 periodic or transient noise (ngspice has none: the noise figures are .noise estimates of
 the follower with the logic idle); the crossings of the ranges beyond the four corners,
-which doc/crossings.md reports for the rows of the specification on the schematic.
+which doc/crossings.md reports for the rows of the specification.
 
 ## Capacitive load
 
 The follower drives 10 kOhm in parallel with each of six loads from 47 pF to 2.2 nF, at
 the four corners and in both modes (datasheet runs, benches loop_cl and loop_cl_hl,
-first stage and trim DAC extracted). Two Tian probes read the loop gain. One breaks the
+extracted, whole core). Two Tian probes read the loop gain. One breaks the
 follower's loop at OUT, the other breaks the loop at M5's gate, which opens Cm1's loop
 around the second and output stages as well. In the heavy-load mode the loop broken at M5's gate is
 conditionally stable by design. Its phase passes beyond -180 deg below its unity-gain
@@ -145,7 +145,7 @@ Each figure below is the least, typical-corner and greatest value over the four 
 @LOADRANGES@
 
 Phase margin at OUT in both modes, and the heavy-load mode's figures of the loop broken
-at M5's gate, against the load (datasheet runs, first stage and trim DAC extracted):
+at M5's gate, against the load (datasheet runs, extracted, whole core):
 
 ![phase margin against load](datasheet_pm_load.png)
 
@@ -177,7 +177,7 @@ offset):
 ![heavy-load step](datasheet_step_heavy.png)
 
 The calibration sequence at enable: OUT, the trim code and EN, cal and DONE against time
-(sign-off run, whole bench, first stage and trim DAC extracted, typical corner, mismatch
+(sign-off run, whole bench, extracted, whole core, typical corner, mismatch
 seed 1). The code is read just after each CLK rising edge, once the flops' outputs have
 settled, and held to the next edge. Where several bits change a few picoseconds apart,
 the raw traces pass through codes that the logic never holds:

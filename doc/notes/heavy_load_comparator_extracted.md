@@ -37,4 +37,7 @@ finger's share of 84) against MRP (one MP unit, 1u/0.25u, from pbx) drive cr, an
 = NAND(cr, cal). cr switches where out would, at the full gain, in nanoseconds. Over
 the four corners dr1_comparator then read t_fall 3.47 to 5.63 us (slow_cold) and
 t_rise 3.18 to 4.32 us in the heavy-load mode, 6 % inside the row, and 0.61 to 0.88
-us in the normal mode. The copy draws about 5 uA.
+us in the normal mode. The copy draws about 5 uA. With EN low both MR and MRP are
+off, and the first sign-off run with the copy stopped one whole run (typical, seed 19)
+on "timestep too small" before EN rose, with cr floating; a small PMOS (0.5u/0.5u, gate
+cal) now holds cr at vdd whenever cal is low.
