@@ -102,8 +102,7 @@ replica ratio, saturation margins and S2.
 
 Every stability rule of a mode holds at every corner from 47 pF to 220 pF beside 10 kOhm
 in the normal mode and from 47 pF to 1 nF in the heavy-load mode (datasheet, loop_cl
-benches of `make datasheet` on f7950ec, with only the first stage and DAC extracted; the
-datasheet has not been run again on the six extracted blocks). A user who does
+benches of `make datasheet` on b3b7ab3, extracted, whole core). A user who does
 not know the load can therefore raise HEAVY_LOAD.
 
 ## Set-up
