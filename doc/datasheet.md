@@ -3,7 +3,7 @@
 
 ## Features
 
-- Unity-gain follower for 10 kOhm in parallel with 100 pF; phase margin 56 deg or
+- Unity-gain follower for 10 kOhm in parallel with 100 pF; phase margin 55 deg or
   more from 47 pF to 220 pF
 - Heavy-load mode (HEAVY_LOAD high) for 47 pF to 1 nF: the input pair's tail at about
   1/9 of its current, 0.39 MHz or more into 1 nF, trimmed in the mode
@@ -59,7 +59,7 @@ found at full current would not hold at the lower ones.
                  hl (a flop in the logic): tail 1/8, DAC line 1/3, stage 2 0.45
  CLK, EN, CAL_EN, HEAVY_LOAD -> CALIBRATION LOGIC (successive approximation)
                  -> cal, TRIM[5:0], DONE, hl
-                 COMP <- OR(v2, calb), v2 being NOT OUT a stage early
+                 COMP <- NAND(cr, cal), cr from an unloaded copy of the output stage
 ```
 
 ## Pin description
@@ -107,41 +107,41 @@ typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 
 and fast_cold (ff, 1.32 V, -40 C), with the passives following the transistors; where
 the conditions name seeds, over the kit's mismatch draws at every corner too (typ: the
 mean of the typical corner's seeds). Source: **ext.** = a transistor-level bench in
-ngspice with the drawn first stage and trim DAC extracted (Magic, capacitance only) and
-the bias, second stage, output stage and DFC block as schematics; **model** = the Python
+ngspice on the extracted core (whole core: the drawn core and its six blocks from
+Magic's capacitance extraction, the kit's cells inside it with it); **model** = the Python
 model (model/), its parameters from block simulations at the same corner; **RTL** = the
 logic's bench in Icarus; **flow** = the kit's stock OpenROAD flow. Runs: **sign-off** =
-make signoff on 1265f04, 2026-12-26, 00:52 to 01:17 UTC, results in build/signoff/jindamp; **datasheet** = make datasheet on f7950ec, 2026-12-26, 01:18 to 01:41 UTC, results in build/datasheet and build/datasheet_hl.
+signoff run signoff/jindamp.toml on b3b7ab3 (2026-12-26, 05:24 to 05:35 UTC), extracted (whole core), results in build/signoff/jindamp; **datasheet** = make datasheet on b3b7ab3 (2026-12-26, 05:35 to 05:38 UTC), extracted (whole core), results in build/datasheet and build/datasheet_hl.
 
 | parameter | conditions | min | typ | max | unit | source | run |
 |---|---|---|---|---|---|---|---|
 | **Open loop and stability** | | | | | | | |
 | DC open-loop gain | follower, 10 kOhm \|\| 100 pF to 0.3 V | 88.8 | 94.7 | 98.8 | dB | ext. | sign-off |
-| Unity-gain bandwidth | follower, 10 kOhm \|\| 100 pF to 0.3 V | 2.4 | 3.69 | 5.54 | MHz | ext. | sign-off |
-| Phase margin | follower, 10 kOhm \|\| 100 pF to 0.3 V | 70.3 | 73.7 | 76.6 | deg | ext. | sign-off |
-| Phase margin, 10 seeds a corner | follower, 10 kOhm \|\| 100 pF to 0.3 V | 68.9 | 73.7 | 77.5 | deg | ext. | sign-off |
-| Gain margin | follower, 10 kOhm \|\| 100 pF to 0.3 V | 13.9 | 16.3 | 18.5 | dB | ext. | sign-off |
+| Unity-gain bandwidth | follower, 10 kOhm \|\| 100 pF to 0.3 V | 2.41 | 3.71 | 5.57 | MHz | ext. | sign-off |
+| Phase margin | follower, 10 kOhm \|\| 100 pF to 0.3 V | 69.9 | 73.3 | 76.2 | deg | ext. | sign-off |
+| Phase margin, 10 seeds a corner | follower, 10 kOhm \|\| 100 pF to 0.3 V | 67.7 | 73.2 | 77.3 | deg | ext. | sign-off |
+| Gain margin | follower, 10 kOhm \|\| 100 pF to 0.3 V | 12.4 | 14.7 | 17 | dB | ext. | sign-off |
 | Supply rejection (PSRR), DC | follower, referred to the input | 62.9 | 67.4 | 70.2 | dB | ext. | datasheet |
-| Supply rejection (PSRR), 100 kHz | follower, referred to the input | 58.5 | 64.3 | 68.4 | dB | ext. | datasheet |
+| Supply rejection (PSRR), 100 kHz | follower, referred to the input | 57.8 | 63.5 | 67.7 | dB | ext. | datasheet |
 | Common-mode rejection (CMRR), DC | open loop at 0.3 V | 73.4 | 78.4 | 102 | dB | ext. | datasheet |
-| Common-mode rejection (CMRR), 100 kHz | open loop at 0.3 V | 73.4 | 78.3 | 92.8 | dB | ext. | datasheet |
+| Common-mode rejection (CMRR), 100 kHz | open loop at 0.3 V | 73.2 | 77.4 | 85.4 | dB | ext. | datasheet |
 | **Output** | | | | | | | |
 | Output swing, low | 10 kOhm to 0.3 V, gain 6 dB below its 0.3 V value | 0.105 | 0.112 | 0.119 | V | ext. | datasheet |
 | Output swing, high | 10 kOhm to 0.3 V, gain 6 dB below its 0.3 V value | 0.931 | 1.06 | 1.18 | V | ext. | datasheet |
-| Slew rate, rising | follower, 0.2 to 0.4 V, 10% to 90% | 1.11 | 1.52 | 2.03 | V/us | ext. | datasheet |
-| Slew rate, falling | follower, 0.4 to 0.2 V, 90% to 10% | 1.09 | 1.5 | 2.01 | V/us | ext. | datasheet |
-| Settling to 1%, 0.2 V step | follower, 10 kOhm \|\| 100 pF to 0.3 V, typical corner | - | 0.176 | - | us | ext. | sign-off |
-| Settling to 0.1%, 0.2 V step, rising | follower, 10 kOhm \|\| 100 pF to 0.3 V | 0.358 | 0.65 | 1.06 | us | ext. | datasheet |
-| Settling to 0.1%, 0.2 V step, falling | follower, 10 kOhm \|\| 100 pF to 0.3 V | 0.363 | 0.652 | 1.04 | us | ext. | datasheet |
-| Settling to 0.01%, 0.2 V step, rising | follower, 10 kOhm \|\| 100 pF to 0.3 V | 1.03 | 1.47 | 2.07 | us | ext. | datasheet |
-| Settling to 0.01%, 0.2 V step, falling | follower, 10 kOhm \|\| 100 pF to 0.3 V | 1.02 | 1.44 | 1.99 | us | ext. | datasheet |
-| Overshoot, 10 mV step | follower, 10 kOhm \|\| 100 pF to 0.3 V | 0.143 | 0.258 | 0.395 | % | ext. | datasheet |
-| Overshoot, 10 mV step, CL = 470 pF | follower, 10 kOhm | 19.3 | 24.3 | 31.4 | % | ext. | datasheet |
-| Error after the 0.2 V step | follower, 10 kOhm \|\| 100 pF to 0.3 V | -0.0353 | 0.0326 | 0.0326 | mV | ext. | sign-off |
+| Slew rate, rising | follower, 0.2 to 0.4 V, 10% to 90% | 1.12 | 1.53 | 2.05 | V/us | ext. | datasheet |
+| Slew rate, falling | follower, 0.4 to 0.2 V, 90% to 10% | 1.09 | 1.51 | 2.02 | V/us | ext. | datasheet |
+| Settling to 1%, 0.2 V step | follower, 10 kOhm \|\| 100 pF to 0.3 V, typical corner | - | 0.178 | - | us | ext. | sign-off |
+| Settling to 0.1%, 0.2 V step, rising | follower, 10 kOhm \|\| 100 pF to 0.3 V | 0.358 | 0.652 | 1.07 | us | ext. | datasheet |
+| Settling to 0.1%, 0.2 V step, falling | follower, 10 kOhm \|\| 100 pF to 0.3 V | 0.362 | 0.654 | 1.05 | us | ext. | datasheet |
+| Settling to 0.01%, 0.2 V step, rising | follower, 10 kOhm \|\| 100 pF to 0.3 V | 1.04 | 1.49 | 2.09 | us | ext. | datasheet |
+| Settling to 0.01%, 0.2 V step, falling | follower, 10 kOhm \|\| 100 pF to 0.3 V | 1.03 | 1.45 | 2 | us | ext. | datasheet |
+| Overshoot, 10 mV step | follower, 10 kOhm \|\| 100 pF to 0.3 V | 0.14 | 0.252 | 0.388 | % | ext. | datasheet |
+| Overshoot, 10 mV step, CL = 470 pF | follower, 10 kOhm | 20.4 | 25.6 | 33.6 | % | ext. | datasheet |
+| Error after the 0.2 V step | follower, 10 kOhm \|\| 100 pF to 0.3 V | -0.0352 | 0.0328 | 0.0328 | mV | ext. | sign-off |
 | **Offset and trim** | | | | | | | |
-| Input offset before trim | follower at 0.3 V, 80 seeds | -1.6 | -0.0867 | 1.65 | mV | ext. | sign-off |
-| Input offset after calibration | follower at 0.3 V, 80 seeds | -0.081 | -0.00192 | 0.116 | mV | ext. | sign-off |
-| Offset drift after calibration | 27 C trim, -40 to 125 C, 20 seeds | 0.173 | 2.14 | 6.56 | uV/C | ext. | sign-off |
+| Input offset before trim | follower at 0.3 V, 80 seeds | -0.95 | -0.0768 | 1.1 | mV | ext. | sign-off |
+| Input offset after calibration | follower at 0.3 V, 80 seeds | -0.0777 | 0.00427 | 0.0811 | mV | ext. | sign-off |
+| Offset drift after calibration | 27 C trim, -40 to 125 C, 20 seeds | 0.0583 | 1.86 | 4.7 | uV/C | ext. | sign-off |
 | Share of seeds within +-0.6 mV after calibration | 10,000 seeds a corner | 100 | 100 | 100 | % | model | sign-off |
 | Trim step (LSB), input-referred | 6-bit DAC, 64 codes | 0.0819 | 0.135 | 0.168 | mV | model | sign-off |
 | Calibration time, EN to DONE | 1 MHz clock, CAL_EN high, EN 0.2 us before a CLK edge, 80 seeds | 16.2 | 16.2 | 16.2 | us | ext. | sign-off |
@@ -151,48 +151,48 @@ make signoff on 1265f04, 2026-12-26, 00:52 to 01:17 UTC, results in build/signof
 | Input noise density, 1 kHz | follower, .noise estimate | 86.8 | 105 | 128 | nV/rtHz | ext. | datasheet |
 | Input noise density, 100 kHz | follower, .noise estimate | 13.9 | 17.8 | 23.8 | nV/rtHz | ext. | sign-off |
 | **Supply** | | | | | | | |
-| Supply current | EN high, follower at 0.3 V, typical corner | - | 0.592 | - | mA | ext. | sign-off |
-| Supply current, EN low | every branch off | 0.26 | 10.6 | 131 | nA | ext. | datasheet |
+| Supply current | EN high, follower at 0.3 V, typical corner | - | 0.603 | - | mA | ext. | sign-off |
+| Supply current, EN low | every branch off | 0.268 | 10.7 | 132 | nA | ext. | datasheet |
 | Current into IBIAS, EN low | the 5 uA reference left on | 5.11 | 5.12 | 5.13 | uA | ext. | datasheet |
-| Current into OUT, EN low | 10 kOhm to 0.3 V | -12.2 | 0.55 | 0.55 | nA | ext. | datasheet |
-| Bias start-up, every branch within 2% | EN step | 1.13 | 1.42 | 1.75 | us | ext. | sign-off |
+| Current into OUT, EN low | 10 kOhm to 0.3 V | -12.2 | 0.56 | 0.56 | nA | ext. | datasheet |
+| Bias start-up, every branch within 2% | EN step | 1.05 | 1.32 | 1.6 | us | ext. | sign-off |
 | **Model** | | | | | | | |
-| Unity-gain bandwidth (model) | follower, 10 kOhm \|\| 100 pF to 0.3 V | 2.41 | 3.69 | 5.52 | MHz | model | sign-off |
-| Model against transistors, unity-gain bandwidth | absolute error | 0.0325 | 0.0325 | 0.674 | % | model | sign-off |
-| Phase margin (model) | follower, 10 kOhm \|\| 100 pF to 0.3 V | 75.1 | 77.2 | 78.7 | deg | model | sign-off |
-| Damping of the inner pole pair (model) | follower, 10 kOhm \|\| 100 pF to 0.3 V | 0.579 | 0.779 | 0.779 |  | model | sign-off |
+| Unity-gain bandwidth (model) | follower, 10 kOhm \|\| 100 pF to 0.3 V | 2.42 | 3.7 | 5.55 | MHz | model | sign-off |
+| Model against transistors, unity-gain bandwidth | absolute error | 0.13 | 0.13 | 0.598 | % | model | sign-off |
+| Phase margin (model) | follower, 10 kOhm \|\| 100 pF to 0.3 V | 74.8 | 77.1 | 78.5 | deg | model | sign-off |
+| Damping of the inner pole pair (model) | follower, 10 kOhm \|\| 100 pF to 0.3 V | 0.535 | 0.703 | 0.703 |  | model | sign-off |
 | **Heavy-load mode** | | | | | | | |
 | DC open-loop gain | follower, 10 kOhm \|\| 1 nF to 0.3 V | 90.3 | 97.5 | 103 | dB | ext. | sign-off |
-| Unity-gain bandwidth | follower, 10 kOhm \|\| 1 nF to 0.3 V | 0.397 | 0.577 | 0.829 | MHz | ext. | sign-off |
-| Phase margin | follower, 10 kOhm \|\| 1 nF to 0.3 V | 58 | 63.5 | 66.9 | deg | ext. | sign-off |
-| Phase margin, 10 seeds a corner | follower, 10 kOhm \|\| 1 nF to 0.3 V | 51.6 | 63.3 | 68.8 | deg | ext. | sign-off |
-| Loop broken at M5's gate: least gain where its phase lies beyond -180 deg | follower, 10 kOhm \|\| 1 nF to 0.3 V, 10 seeds a corner | 15.3 | 20.5 | 29.2 | dB | ext. | sign-off |
-| Loop broken at M5's gate: gain margin | follower, 10 kOhm \|\| 1 nF to 0.3 V, 10 seeds a corner | 37.1 | 39.1 | 40.8 | dB | ext. | sign-off |
-| Slew rate, rising | follower, 1 nF, 0.2 to 0.4 V, 10% to 90% | 0.168 | 0.199 | 0.236 | V/us | ext. | datasheet, heavy-load |
-| Slew rate, falling | follower, 1 nF, 0.4 to 0.2 V, 90% to 10% | 0.16 | 0.192 | 0.23 | V/us | ext. | datasheet, heavy-load |
+| Unity-gain bandwidth | follower, 10 kOhm \|\| 1 nF to 0.3 V | 0.396 | 0.575 | 0.827 | MHz | ext. | sign-off |
+| Phase margin | follower, 10 kOhm \|\| 1 nF to 0.3 V | 58.1 | 63.6 | 67 | deg | ext. | sign-off |
+| Phase margin, 10 seeds a corner | follower, 10 kOhm \|\| 1 nF to 0.3 V | 54.5 | 63.4 | 70.2 | deg | ext. | sign-off |
+| Loop broken at M5's gate: least gain where its phase lies beyond -180 deg | follower, 10 kOhm \|\| 1 nF to 0.3 V, 10 seeds a corner | 16.1 | 20.5 | 32.2 | dB | ext. | sign-off |
+| Loop broken at M5's gate: gain margin | follower, 10 kOhm \|\| 1 nF to 0.3 V, 10 seeds a corner | 36.4 | 38.7 | 40.2 | dB | ext. | sign-off |
+| Slew rate, rising | follower, 1 nF, 0.2 to 0.4 V, 10% to 90% | 0.167 | 0.198 | 0.234 | V/us | ext. | datasheet, heavy-load |
+| Slew rate, falling | follower, 1 nF, 0.4 to 0.2 V, 90% to 10% | 0.16 | 0.191 | 0.229 | V/us | ext. | datasheet, heavy-load |
 | Settling to 1%, 0.2 V step, rising | follower, 1 nF | 1.7 | 2.14 | 2.72 | us | ext. | datasheet, heavy-load |
-| Settling to 1%, 0.2 V step, falling | follower, 1 nF | 1.7 | 2.1 | 2.65 | us | ext. | datasheet, heavy-load |
-| Settling to 0.1%, 0.2 V step, rising | follower, 1 nF | 2.53 | 3.17 | 4.07 | us | ext. | datasheet, heavy-load |
-| Settling to 0.1%, 0.2 V step, falling | follower, 1 nF | 2.5 | 2.93 | 3.7 | us | ext. | datasheet, heavy-load |
-| Output within 1 mV, 20 to 25 us after the 0.2 V step | follower, 1 nF, slow_cold and fast_cold | 3.65e-05 | - | 4.23e-05 | mV | ext. | sign-off |
-| Output within 1 mV, 20 to 25 us after the reconnection, out from vdd | follower, 1 nF, slow_cold and fast_cold | 1.37e-05 | - | 2.83e-05 | mV | ext. | sign-off |
-| Output within 1 mV, 20 to 25 us after the reconnection, out from vss | follower, 1 nF, slow_cold and fast_cold | 1.15e-05 | - | 2.84e-05 | mV | ext. | sign-off |
-| Error after the 0.2 V step | follower, 10 kOhm \|\| 1 nF to 0.3 V, 3 seeds a corner | -0.129 | -0.0868 | 0.0622 | mV | ext. | sign-off |
-| Input offset before trim | follower at 0.3 V, 1 nF, 12 seeds | -1.31 | -0.227 | 1.52 | mV | ext. | sign-off |
-| Input offset after calibration in the mode | follower at 0.3 V, 1 nF, 12 seeds | -0.112 | -0.069 | 0.0778 | mV | ext. | sign-off |
+| Settling to 1%, 0.2 V step, falling | follower, 1 nF | 1.71 | 2.11 | 2.65 | us | ext. | datasheet, heavy-load |
+| Settling to 0.1%, 0.2 V step, rising | follower, 1 nF | 2.53 | 3.18 | 4.07 | us | ext. | datasheet, heavy-load |
+| Settling to 0.1%, 0.2 V step, falling | follower, 1 nF | 2.5 | 2.96 | 3.72 | us | ext. | datasheet, heavy-load |
+| Output within 1 mV, 20 to 25 us after the 0.2 V step | follower, 1 nF, slow_cold and fast_cold | 3.51e-05 | - | 3.87e-05 | mV | ext. | sign-off |
+| Output within 1 mV, 20 to 25 us after the reconnection, out from vdd | follower, 1 nF, slow_cold and fast_cold | 1.4e-05 | - | 2.93e-05 | mV | ext. | sign-off |
+| Output within 1 mV, 20 to 25 us after the reconnection, out from vss | follower, 1 nF, slow_cold and fast_cold | 1.41e-05 | - | 2.94e-05 | mV | ext. | sign-off |
+| Error after the 0.2 V step | follower, 10 kOhm \|\| 1 nF to 0.3 V, 3 seeds a corner | -0.0653 | -0.0449 | 0.134 | mV | ext. | sign-off |
+| Input offset before trim | follower at 0.3 V, 1 nF, 12 seeds | -1.08 | -0.228 | 1.25 | mV | ext. | sign-off |
+| Input offset after calibration in the mode | follower at 0.3 V, 1 nF, 12 seeds | -0.0437 | -0.0247 | 0.199 | mV | ext. | sign-off |
 | Share of seeds within +-0.6 mV after calibration | 10,000 seeds a corner | 100 | 100 | 100 | % | model | sign-off |
 | Trim step (LSB), input-referred | 6-bit DAC, 64 codes | 0.171 | 0.298 | 0.376 | mV | model | sign-off |
 | Calibration time, EN to DONE | 1 MHz clock, CAL_EN high, EN 0.2 us before a CLK edge, 12 seeds | 57.2 | 57.2 | 57.2 | us | ext. | sign-off |
 | EN to DONE, EN rising just after a CLK edge | 1 MHz clock, CAL_EN high | 58 | 58 | 58 | us | ext. | datasheet, heavy-load |
 | EN to DONE without calibration | 1 MHz clock, CAL_EN low | 8.99 | 8.99 | 8.99 | us | ext. | datasheet, heavy-load |
 | Input noise density, 1 kHz | follower, 1 nF, .noise estimate | 114 | 138 | 169 | nV/rtHz | ext. | datasheet, heavy-load |
-| Input noise density, 100 kHz | follower, 1 nF, .noise estimate | 35.8 | 50 | 76.8 | nV/rtHz | ext. | datasheet, heavy-load |
-| Supply current | EN high, follower at 0.3 V, typical corner, 3 seeds | - | 0.536 | - | mA | ext. | sign-off |
-| Bias start-up, every branch within 2% | EN step | 4.31 | 4.79 | 5.36 | us | ext. | sign-off |
-| Model against transistors, unity-gain bandwidth | absolute error, 1 nF | 0.0641 | 0.08 | 0.141 | % | model | sign-off |
+| Input noise density, 100 kHz | follower, 1 nF, .noise estimate | 35.8 | 50 | 76.9 | nV/rtHz | ext. | datasheet, heavy-load |
+| Supply current | EN high, follower at 0.3 V, typical corner, 3 seeds | - | 0.568 | - | mA | ext. | sign-off |
+| Bias start-up, every branch within 2% | EN step | 4.29 | 4.84 | 5.5 | us | ext. | sign-off |
+| Model against transistors, unity-gain bandwidth | absolute error, 1 nF | 0.063 | 0.0713 | 0.17 | % | model | sign-off |
 | **Calibration clock** | | | | | | | |
-| CLK frequency, normal mode | low end: 17 periods within 20 us from EN to DONE; high end set by the output's recovery after the reconnection (2 periods a bit, slowest decision 0.84 us; 2 periods before DONE, out within 0.1 mV after 1.09 us), every corner | 0.85 | - | 1.84 | MHz | ext. | datasheet |
-| CLK frequency, heavy-load mode | low end: 58 periods within 60 us from EN to DONE; high end set by the comparator's decision (8 periods a bit, slowest decision 5.73 us; 6 periods before DONE, out within 0.1 mV after 4.25 us), every corner | 0.967 | - | 1.4 | MHz | ext. | datasheet, heavy-load |
+| CLK frequency, normal mode | low end: 17 periods within 20 us from EN to DONE; high end set by the output's recovery after the reconnection (2 periods a bit, slowest decision 0.88 us; 2 periods before DONE, out within 0.1 mV after 0.95 us), every corner | 0.85 | - | 2.1 | MHz | ext. | datasheet |
+| CLK frequency, heavy-load mode | low end: 58 periods within 60 us from EN to DONE; high end set by the output's recovery after the reconnection (8 periods a bit, slowest decision 5.63 us; 6 periods before DONE, out within 0.1 mV after 4.26 us), every corner | 0.967 | - | 1.41 | MHz | ext. | datasheet, heavy-load |
 | **Logic** | | | | | | | |
 | Self-checking bench, failed checks | RTL in Icarus, offsets in LSB/16 steps | - | 0 | - |  | RTL | sign-off |
 | Reset test, unknown outputs | RTL in Icarus, four-state | - | 0 | - |  | RTL | sign-off |
@@ -205,13 +205,13 @@ make signoff on 1265f04, 2026-12-26, 00:52 to 01:17 UTC, results in build/signof
 Not run for this table: mismatch seeds in the datasheet run's benches (corners only);
 periodic or transient noise (ngspice has none: the noise figures are .noise estimates of
 the follower with the logic idle); the crossings of the ranges beyond the four corners,
-which doc/crossings.md reports for the rows of the specification on the schematic.
+which doc/crossings.md reports for the rows of the specification.
 
 ## Capacitive load
 
 The follower drives 10 kOhm in parallel with each of six loads from 47 pF to 2.2 nF, at
 the four corners and in both modes (datasheet runs, benches loop_cl and loop_cl_hl,
-first stage and trim DAC extracted). Two Tian probes read the loop gain. One breaks the
+extracted, whole core). Two Tian probes read the loop gain. One breaks the
 follower's loop at OUT, the other breaks the loop at M5's gate, which opens Cm1's loop
 around the second and output stages as well. In the heavy-load mode the loop broken at M5's gate is
 conditionally stable by design. Its phase passes beyond -180 deg below its unity-gain
@@ -237,25 +237,25 @@ Each figure below is the least, typical-corner and greatest value over the four 
 
 | mode | CL (pF) | phase margin at OUT (deg), min / typ / max | least gain beyond -180 deg, M5's gate (dB), min / typ / max | gain margin, M5's gate (dB), min / typ / max | every rule at every corner |
 |---|---|---|---|---|---|
-| normal | 47 | 77 / 79.2 / 81.4 | - | - | yes |
-| normal | 100 | 70.3 / 73.7 / 76.6 | - | - | yes |
-| normal | 220 | 56.8 / 61.9 / 66 | - | - | yes |
+| normal | 47 | 76.7 / 78.9 / 81.2 | - | - | yes |
+| normal | 100 | 69.9 / 73.3 / 76.2 | - | - | yes |
+| normal | 220 | 55.9 / 61.4 / 65.4 | - | - | yes |
 | normal | 470 | unstable at every corner | - | - | no: the loop broken at M5's gate fails the stability rules at every corner |
 | normal | 1000 | unstable at every corner | - | - | no: the loop broken at M5's gate fails the stability rules at every corner |
 | normal | 2200 | unstable at every corner | - | - | no: the loop broken at M5's gate fails the stability rules at every corner |
-| heavy-load | 47 | 83.6 / 84 / 85.4 | 52.6 / 56.9 / 60.2 | 13.2 / 14.2 / 14.9 | yes |
-| heavy-load | 100 | 83 / 83.3 / 84.6 | 51.8 / 55.7 / 58.6 | 18.9 / 19.8 / 20.6 | yes |
-| heavy-load | 220 | 80.6 / 81.4 / 82.7 | 49.4 / 52.9 / 55.3 | 25.3 / 26.2 / 27 | yes |
-| heavy-load | 470 | 74.3 / 76.7 / 78.2 | 41.3 / 43.5 / 44.9 | 31.7 / 32.6 / 33.4 | yes |
-| heavy-load | 1000 | 58 / 63.5 / 66.9 | 17.3 / 20.4 / 25.9 | 38.2 / 39.1 / 39.8 | yes |
-| heavy-load | 2200 | 28 / 33.6 / 41.4 | 7.53 / 8.82 / 11.5 | 45 / 45.9 / 46.7 | no: phase margin at OUT below 50 deg at every corner and least gain beyond -180 deg, M5's gate below 10 dB at typical, slow_hot and fast_cold |
+| heavy-load | 47 | 83.6 / 84 / 85.3 | 52.5 / 57.2 / 60.9 | 12.7 / 13.7 / 14.4 | yes |
+| heavy-load | 100 | 83 / 83.2 / 84.5 | 51.7 / 56.5 / 59.7 | 18.3 / 19.3 / 20 | yes |
+| heavy-load | 220 | 80.5 / 81.4 / 82.7 | 49.8 / 53.7 / 56.1 | 24.7 / 25.6 / 26.3 | yes |
+| heavy-load | 470 | 74.4 / 76.7 / 78.2 | 41.6 / 43.8 / 45.2 | 31 / 32 / 32.7 | yes |
+| heavy-load | 1000 | 58.1 / 63.6 / 67 | 17.4 / 20.5 / 26.1 | 37.5 / 38.5 / 39.2 | yes |
+| heavy-load | 2200 | 28.2 / 33.8 / 41.5 | 7.61 / 8.9 / 11.6 | 44.4 / 45.4 / 46.1 | no: phase margin at OUT below 50 deg at every corner and least gain beyond -180 deg, M5's gate below 10 dB at typical, slow_hot and fast_cold |
 
 In the normal mode every rule holds at every corner from 47 pF to 220 pF. The range starts at 47 pF, the smallest load run. At 470 pF, above the range, the loop broken at M5's gate fails the stability rules at every corner.
 
-In the heavy-load mode every rule holds at every corner from 47 pF to 1 nF. The range starts at 47 pF, the smallest load run. At 2.2 nF, above the range, the phase margin at OUT is below 50 deg at every corner (least 28 deg, at fast_cold) and the least gain of the loop broken at M5's gate where its phase lies beyond -180 deg is below 10 dB at typical, slow_hot and fast_cold (least 7.53 dB, at fast_cold).
+In the heavy-load mode every rule holds at every corner from 47 pF to 1 nF. The range starts at 47 pF, the smallest load run. At 2.2 nF, above the range, the phase margin at OUT is below 50 deg at every corner (least 28.2 deg, at fast_cold) and the least gain of the loop broken at M5's gate where its phase lies beyond -180 deg is below 10 dB at typical, slow_hot and fast_cold (least 7.61 dB, at fast_cold).
 
 Phase margin at OUT in both modes, and the heavy-load mode's figures of the loop broken
-at M5's gate, against the load (datasheet runs, first stage and trim DAC extracted):
+at M5's gate, against the load (datasheet runs, extracted, whole core):
 
 ![phase margin against load](datasheet_pm_load.png)
 
@@ -287,7 +287,7 @@ offset):
 ![heavy-load step](datasheet_step_heavy.png)
 
 The calibration sequence at enable: OUT, the trim code and EN, cal and DONE against time
-(sign-off run, whole bench, first stage and trim DAC extracted, typical corner, mismatch
+(sign-off run, whole bench, extracted, whole core, typical corner, mismatch
 seed 1). The code is read just after each CLK rising edge, once the flops' outputs have
 settled, and held to the next edge. Where several bits change a few picoseconds apart,
 the raw traces pass through codes that the logic never holds:
@@ -299,7 +299,7 @@ the raw traces pass through codes that the logic never holds:
 EN rises; two CLK edges synchronise it. cal rises: the amplifier runs open loop as a
 comparator (Cm1 and Cm2 lifted, INN disconnected, M1's gate tied to INP), and the
 half-LSB unit is on. Each bit, MSB first, is set on trial and decided two periods later
-from COMP = OR(v2, calb), in calibration the inverse of OUT read one stage early: kept while COMP = 0 (the correction still short), cleared on
+from COMP = NAND(cr, cal), cr being an unloaded copy of the output stage: kept while COMP = 0 (the correction still short), cleared on
 COMP = 1. After bit 0, cal falls (loop closed, half unit off) and DONE rises two periods
 later: 17 periods from EN to DONE (5 with CAL_EN low). Hold INP at the operating common
 mode while cal is high; the offset after calibration then lies within half a step of
@@ -311,8 +311,25 @@ six periods after cal falls, 58 periods from EN to DONE at most (9 with CAL_EN l
 
 ## Layout
 
-Every analog block is drawn; the core that places and wires them is not yet. Sizes are the
-blocks' bounding boxes, tap rings included (signoff run signoff/jindamp_core.toml).
+The core is 326.9 x 155.7 um (0.051 mm2) on Metal1 to TopMetal1 (make layout,
+layout/jindamp_core.tcl; signoff run signoff/jindamp_core.toml passes drc, lvs and the
+LEF abstract, build/layout/jindamp_core.lef). The calibration logic is placed apart from
+it (the stock flow). The core's pins are on its south and west edges; the positions below
+are from its lower-left corner.
+
+| pin | layer | edge | position |
+|---|---|---|---|
+| vdd | Metal4, 3 um strap | south | y = 0 to 3 um, the whole width |
+| vss | Metal5, 3 um strap | south | y = 4.5 to 7.5 um, the whole width |
+| inp, inn | Metal3, 0.3 um | south | x = 80.6, 79.6 um |
+| out | Metal3, 3 um | south | x = 210.2 to 213.2 um |
+| comp (to the logic) | Metal3, 0.3 um | south | x = 232.1 um |
+| ibias | Metal5, 0.3 um | west | y = 73.7 um |
+| hl, en (from the logic) | Metal5, 0.3 um | west | y = 111.7, 115.0 um |
+| cal (from the logic) | Metal3, 0.2 um | west | y = 68.7 um |
+| t5 to t0 (from the logic) | Metal3, 0.2 um | west | y = 65.7 to 68.2 um, 0.5 um apart |
+
+![core](layout_jindamp_core.png)
 
 | block | size |
 |---|---|
@@ -322,6 +339,9 @@ blocks' bounding boxes, tap rings included (signoff run signoff/jindamp_core.tom
 | second stage | 39.4 x 16.3 um |
 | output stage with Cm1 (11.7 pF) and S1 | 94.4 x 124.9 um |
 | DFC block with Cm2 (8 pF), Rx and S2 | 92.9 x 79.4 um |
+
+The DFC block abuts the output stage, so that its replicas M9 and M10 sit beside the
+ends of ML's and MP's rows in the same orientation.
 
 ![bias](layout_jindamp_bias.png)
 ![first stage](layout_jindamp_stage1.png)
