@@ -165,19 +165,20 @@ SG13G2 kit under $PDK_ROOT, and $PYTHON_EXE's klayout module for the layout pict
 
 ## CI time
 
-`.ci/run` on a clean clone of c33f0f6 with 8 cores, env -i and an empty HOME took
-12 min 31 s of wall time and 56 core-minutes of CPU (user 3316 s plus sys 62 s, from
-`/usr/bin/time -v`; 2026-12-26, 04:09 to 04:22 UTC, rc 0, SIGNOFF PASS on both
-configurations): the build and pytest about 4 min, the rows of signoff/jindamp.toml 387 s,
-its five faults 158 s and signoff/jindamp_core.toml about 25 s. On 2 cores that CPU time
-is about 28 minutes of the 120 allowed. The run of 1917930, with only the first stage and
-DAC extracted, had taken 26 min 54 s and 141 core-minutes.
+`.ci/run` on a clean clone of ed3a0bc with 8 cores, env -i and an empty HOME took
+15 min 3 s of wall time and 67 core-minutes of CPU (user 3977 s plus sys 71 s, from
+`/usr/bin/time -v`; 2026-12-26, 05:44 to 05:59 UTC, rc 0, SIGNOFF PASS on both
+configurations): the build and pytest about 4 min, the rows of signoff/jindamp.toml 449 s,
+its five faults 206 s and signoff/jindamp_core.toml about 45 s. On 2 cores that CPU time
+is about 34 minutes of the 120 allowed. With the six blocks extracted but the core not yet
+drawn (c33f0f6) it took 12 min 31 s and 56 core-minutes; with only the first stage and
+DAC extracted (1917930), 26 min 54 s and 141 core-minutes.
 
 Most of it is the whole bench: 84 runs of 28 us in the normal mode (20 seeds at each
 corner) and 12 of 88 us in the heavy-load mode (3 seeds at each corner). Before the
-benches moved onto the six extracted blocks, one whole run at each corner was timed: 17
-to 19 s in the normal mode and 37 to 42 s in the heavy-load mode, four at a time on 8 cores,
-against about 40 s and 112 s before. The cut comes from the extraction: Magic writes every
+benches moved onto the extracted core, one whole run at each corner was timed: 14 to 16 s
+in the normal mode and 37 to 42 s in the heavy-load mode, four at a time on 8 cores
+(17 to 19 s and 37 to 42 s on the six blocks alone; about 40 s and 112 s before them). The cut comes from the extraction: Magic writes every
 finger as an instance, and `make pex` joins the parallel fingers (layout/merge.py), so the
 six blocks come to 150 device instances where Magic wrote 716
 (doc/notes/pex_fingers_merged.md). Earlier cuts: xtrtol=7 (ngspice had cut trtol to 1 in
