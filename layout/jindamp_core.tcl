@@ -104,7 +104,7 @@ vw m4 $xd1 $y $yd1 0.3
 
 # ---- v2: stage 2's clamp drain east on Metal2 and up into the output stage's v2 line;
 # from ML's gate strap at its east end over to M9's gate in the DFC block (Metal3), and
-# down to the OR2's input
+# down to the readout copy's MR
 lassign [s2 17.74 1.05] x y
 rect m2 [expr {$x-0.1}] [expr {$y-0.15}] -91.55 [expr {$y+0.15}]
 vw m2 -91.7 [expr {$y-0.15}] 1.45 0.3
@@ -210,7 +210,7 @@ rect m3 -92.9 9.25 -92.0 9.85
 via 3 -92.6 9.55
 vw m4 -92.6 $ycalb 9.7 0.3
 stack -92.6 $ycalb 2 4
-# the inverter: cal in, calb out to the OR2 and down to the channel; calb to the DFC block
+# the inverter: cal in, calb out down to the channel; calb to the DFC block
 vw m2 -4.9725 $ycal -10.315 0.3
 via 2 -3.6 -9.55
 vw m3 -3.6 $ycalb -9.55 0.3

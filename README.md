@@ -14,7 +14,8 @@ The circuit is hand-written SPICE (circuits/, one block a file), simulated in ng
 with the kit's models; the calibration logic (rtl/) runs inside ngspice through d_cosim
 as a Verilator library. All six analog blocks are drawn (layout/, Magic Tcl on the kit's
 device generators), and one more script places and wires them with the kit's inverter
-and OR2 into the core, jindamp_core (0.051 mm2, with a LEF abstract for an integrator).
+and NAND2 and the comparator's readout (a small unloaded copy of the output stage) into
+the core, jindamp_core (0.051 mm2, with a LEF abstract for an integrator).
 Every bench simulates the extracted core, or the extracted blocks where a bench takes
 one block alone.
 The datasheet (doc/datasheet.md) has the pins, the operating conditions in each mode,
