@@ -49,19 +49,15 @@ layout: $(GDS) $(CORE_GDS)
 
 $(BUILD)/layout/%.gds: layout/%.tcl circuits/%.sp
 	@mkdir -p $(BUILD)/layout
-	rm -f $@
+	rm -f $@ $(BUILD)/layout/$*.lef
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/layout/$*.log 2>&1 \
 	  || { tail -20 $(BUILD)/layout/$*.log; exit 1; }
 	@test -s $@ || { tail -20 $(BUILD)/layout/$*.log; echo "magic wrote no $@"; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
 
-# the core reads the blocks' GDS and writes its LEF abstract beside its own GDS
-$(CORE_GDS): layout/jindamp_core.tcl circuits/jindamp_core.sp $(GDS)
-	rm -f $@ $(BUILD)/layout/jindamp_core.lef
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/layout/jindamp_core.log 2>&1 \
-	  || { tail -20 $(BUILD)/layout/jindamp_core.log; exit 1; }
-	@test -s $@ || { tail -20 $(BUILD)/layout/jindamp_core.log; echo "magic wrote no $@"; exit 1; }
-	$(PYTHON_EXE) layout/extblock.py $@
+# the core reads the blocks' GDS (the rule above, which also writes its LEF
+# abstract beside its own GDS)
+$(CORE_GDS): $(GDS)
 
 typ: cosim pex venv
 	signoff sim $(CONFIG) $(BENCHES) --corner typical -j $(CORES) --out $(BUILD)/typ

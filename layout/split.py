@@ -12,9 +12,10 @@ capacitance stays on v1, on the driving side of the break.
 """
 import sys
 
+from merge import MOS_MODELS
+
 CORE = "jindamp_core"
 SPLIT = "jindamp_core_split"
-MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 
 class SplitError(ValueError):
