@@ -270,7 +270,7 @@ BENCH --corner ...` on the same sources (runs of 2026-12-25, no mismatch).
      - 3 seeds a corner of the mode's whole bench in CI (12 runs of 88 us), 10 in
        `make sweeps`; the model's long record.
      - One whole run per corner in the mode timed; .ci/run timed (README).
-     - One whole run a corner in the mode took about 3 min of one core (88 us simulated), 112 s at typical since xtrtol=7 (R5-7); .ci/run on a clean clone of 1917930 took 26 min 54 s (rows 1015 s, faults 388 s) and 141 core-minutes, within the 30-minute aim; on the six extracted blocks with their fingers joined (R6-1), 37 to 42 s a heavy-load run and .ci/run on a clean clone of c33f0f6 12 min 31 s and 56 core-minutes; on the extracted core, .ci/run on a clean clone of 96f1f70 14 min 33 s and 65 core-minutes: done
+     - One whole run a corner in the mode took about 3 min of one core (88 us simulated), 112 s at typical since xtrtol=7 (R5-7); .ci/run on a clean clone of 1917930 took 26 min 54 s (rows 1015 s, faults 388 s) and 141 core-minutes, within the 30-minute aim; on the six extracted blocks with their fingers joined (R6-1), 37 to 42 s a heavy-load run and .ci/run on a clean clone of c33f0f6 12 min 31 s and 56 core-minutes; on the extracted core, .ci/run on a clean clone of dc6bb70 14 min 24 s and 65 core-minutes: done
    * - R4-1
      - The specification's two kit rules (LU.b and the space beside a wide line) had no
        script of the project's own, and the project said nowhere why.

@@ -166,13 +166,13 @@ SG13G2 kit under $PDK_ROOT, and $PYTHON_EXE's klayout module for the layout pict
 
 ## CI time
 
-`.ci/run` on a clean clone of 96f1f70 with 8 cores, env -i and an empty HOME took
-14 min 33 s of wall time and 65 core-minutes of CPU (user 3826 s plus sys 69 s, from
-`/usr/bin/time -v`; 2026-12-26, 06:01 to 06:16 UTC, rc 0, SIGNOFF PASS on both
+`.ci/run` on a clean clone of dc6bb70 with 8 cores, env -i and an empty HOME took
+14 min 24 s of wall time and 65 core-minutes of CPU (user 3824 s plus sys 67 s, from
+`/usr/bin/time -v`; 2026-12-26, 06:18 to 06:33 UTC, rc 0, SIGNOFF PASS on both
 configurations): the build and pytest about 4 min, the rows of signoff/jindamp.toml 430 s,
-its five faults 194 s and signoff/jindamp_core.toml about 45 s. On 2 cores that CPU time
-is about 33 minutes of the 120 allowed. The run of ed3a0bc, the same circuits, had taken
-15 min 3 s and 67 core-minutes. With the six blocks extracted but the core not yet
+its five faults 190 s and signoff/jindamp_core.toml about 45 s. On 2 cores that CPU time
+is about 33 minutes of the 120 allowed. The runs of ed3a0bc and 96f1f70, the same
+circuits, had taken 15 min 3 s and 14 min 33 s. With the six blocks extracted but the core not yet
 drawn (c33f0f6) it took 12 min 31 s and 56 core-minutes; with only the first stage and
 DAC extracted (1917930), 26 min 54 s and 141 core-minutes.
 
