@@ -126,8 +126,8 @@ logic:
 # the datasheet: its own benches at the four corners in both modes (sweeps/datasheet.toml;
 # results kept when one fails), then doc/datasheet.md and doc/datasheet_*.png from those
 # runs and the last sign-off run (make signoff or make test: build/signoff/jindamp)
-DS_BENCHES := psrr slew swing settle loop_cl idd_off en_done noise_curve step_small recon dr1_comparator
-DS_HL_BENCHES := slew settle loop_cl_hl en_done noise_curve recon dr1_comparator
+DS_BENCHES := psrr slew swing settle loop_cl idd_off en_done noise_curve step_small dr1_comparator
+DS_HL_BENCHES := slew settle loop_cl_hl en_done noise_curve dr1_comparator
 HEAD_WORDS := $(shell git describe --always --dirty 2>/dev/null || echo "no git")
 SIGNOFF_RUN ?= signoff run signoff/jindamp.toml, results in $(BUILD)/signoff/jindamp
 DATASHEET_RUN ?= make datasheet on $(HEAD_WORDS), results in $(BUILD)/datasheet and $(BUILD)/datasheet_hl

@@ -1,11 +1,14 @@
 * powerup: jindamp with EN, CAL_EN and HEAVY_LOAD strapped to a supply that ramps from 0 in 10 us, as a follower into 10 kOhm || 1 nF
+* (tramp: the ramp's time; hlpin = 0 straps HEAVY_LOAD low; cl: the load beside 10 kOhm)
 
 .include jindamp.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+.param tramp=10u hlpin=1 cl=1n
+.csparam tstop={65u + tramp}
 * the supply and the reference current ramp together
-Vdd   vdd 0 pwl(0 0 10u {vdd})
-Ibias vdd ibias pwl(0 0 10u 5u)
+Vdd   vdd 0 pwl(0 0 {tramp} {vdd})
+Ibias vdd ibias pwl(0 0 {tramp} 5u)
 Rbias vdd ibias 10meg
 Vcm   cm  0 0.3
 Vinp  inx 0 0.3
@@ -15,7 +18,8 @@ Cinp  inp 0 1p
 * the three pins strapped to the supply through 1 kOhm
 Ren   vdd en 1k
 Rcal  vdd cal_en 1k
-Rhl   vdd heavy_load 1k
+Ehl   hlp 0 vdd 0 {hlpin}
+Rhl   hlp heavy_load 1k
 
 * CLK from the same supply, 1 ns edges, rising at 0.5 us + k us
 Vsq   sq 0 pulse(0 1 0.5u 1n 1n 0.499u 1u)
@@ -24,12 +28,12 @@ Rclk  clkx clk 1k
 
 XJ    vdd 0 inp out out ibias en clk cal_en heavy_load done t5 t4 t3 t2 t1 t0 jindamp
 RL    out cm 10k
-CL    out cm 1n
+CL    out cm {cl}
 
 .control
 set num_threads=1
 save v(vdd) v(done) v(xj.hl) v(out) v(inp)
-tran 5n 75u 0 20n
+tran 5n $&tstop 0 20n
 * the logic sees the straps high once the supply passes half of its final
 * level; done's rise from there, the mode held at done, and the offset over
 * the microsecond after the follower's recovery

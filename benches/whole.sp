@@ -27,7 +27,10 @@ Vcal  calx 0 pwl(0 0 {te1+50n} 0 {te1+51n} {vdd})
 Rcal  calx cal_en 1k
 Vhl   hlx 0 {hl*vdd}
 Rhl   hlx heavy_load 1k
-Vclk  clkx 0 pulse(0 {vdd} 0.5u 1n 1n 0.499u 1u)
+* CLK at 1 MHz, rising at 0.5 us + k tclk (tclk: its period, set apart from 1 us
+* only to try the calibration clock's range)
+.param tclk=1u
+Vclk  clkx 0 pulse(0 {vdd} 0.5u 1n 1n {tclk/2 - 1n} {tclk})
 Rclk  clkx clk 1k
 XJ    vdd 0 inp out out ibias en clk cal_en heavy_load done t5 t4 t3 t2 t1 t0 jindamp
 RL    out cm 10k

@@ -24,7 +24,7 @@ from meas.loop import read_tian  # noqa: E402
 from meas.printed import PrintedError, figure, read_printed  # noqa: E402
 from meas.probes import OUT_PROBE  # noqa: E402
 from meas.raw import RawError, read_raw  # noqa: E402
-from meas.whole import CLK, CODE_BITS, CODE_SETTLE, WholeError, held_codes  # noqa: E402
+from meas.whole import CLK, CODE_BITS, CODE_SETTLE, WholeError, clock_period, held_codes  # noqa: E402
 
 CORNERS = ("typical", "slow_cold", "slow_hot", "fast_cold")
 CORNER_WORDS = {
@@ -482,44 +482,61 @@ def heavy(runs: Runs, add):
         runs.row("hl_model_agreement"), "%", MODEL, rs)
 
 
-# the periods that the logic gives each bit and the recovery, in each mode
-# (rtl/jindamp_cal.sv), and the most that it may take from EN to DONE
-PERIODS = {"normal": dict(bit=2, recover=2, en_done=17, limit_us=20),
-           "heavy-load": dict(bit=8, recover=6, en_done=58, limit_us=60)}
+# each mode's periods a bit and the periods from cal's fall to DONE
+# (rtl/jindamp_cal.sv), the most that it may take from EN to DONE, the sign-off
+# row of the offset read at DONE, the whole bench's run folders at typical, and a
+# clock above the whole bench's at which DONE rose before OUT had recovered
+# (whole bench with tclk set, slow_hot, seeds 1 to 3)
+PERIODS = {"normal": dict(bit=2, recover=2, en_done=17, limit_us=20, offset_row="offset_calibrated",
+                          whole="typical_sample_1", early_mhz=2.1),
+           "heavy-load": dict(bit=8, recover=6, en_done=58, limit_us=60,
+                              offset_row="hl_offset_calibrated", whole="typical_*hl_1*_sample_1",
+                              early_mhz=1.41)}
 
 
-def clock_range(periods: dict, decide_us: float, recover_us: float):
+def clock_range(periods: dict, decide_us: float, clock_mhz: float):
     """The calibration clock's range in MHz: at least en_done periods within the
-    EN-to-DONE limit; at most where a bit's periods still hold the comparator's
-    slowest decision and the recovery's periods the output's return to within
-    0.1 mV of its final value after the reconnection. Returns (low, high, what
-    sets the high end)."""
-    if min(decide_us, recover_us) <= 0:
-        raise ValueError("decision and recovery times must be positive")
+    EN-to-DONE limit; at most the whole bench's clock, or less where a bit's
+    periods at that clock would not hold the comparator's slowest decision.
+    Returns (low, high, what sets the high end)."""
+    if min(decide_us, clock_mhz) <= 0:
+        raise ValueError("the decision time and the clock must be positive")
     low = periods["en_done"] / periods["limit_us"]
     by_bit = periods["bit"] / decide_us
-    by_recovery = periods["recover"] / recover_us
-    if by_recovery <= by_bit:
-        return low, by_recovery, "the output's recovery after the reconnection"
-    return low, by_bit, "the comparator's decision"
+    if by_bit < clock_mhz:
+        return low, by_bit, "the comparator's decision"
+    return low, clock_mhz, "the whole bench's clock"
+
+
+def whole_clock_mhz(runs: Runs, mode: str) -> float:
+    """The clock of the sign-off run's whole bench in MODE, read from CLK in its
+    raw file at the typical corner (meas.whole.clock_period)."""
+    found = sorted((runs.s / "whole").glob(PERIODS[mode]["whole"]))
+    if len(found) != 1:
+        raise Missing(f"whole at typical, {mode} mode: {len(found)} run folders in {runs.s}")
+    tr = read_raw(found[0] / "whole.raw", [CLK], "time")
+    return 1e-6 / clock_period(tr, TYPICAL_VDD)
 
 
 def clock(runs: Runs, out):
-    """The calibration clock's allowed range, each mode, from the datasheet runs'
-    dr1_comparator and recon benches at the four corners."""
+    """The calibration clock's allowed range, each mode: the whole bench's clock
+    in the sign-off run, where its seeds hold the offset at DONE, and the
+    slowest half-LSB decision after a full-scale one (dr1_comparator, datasheet
+    runs at the four corners)."""
     for mode, spec in (("normal", runs.d), ("heavy-load", runs.dh)):
+        p = PERIODS[mode]
         decide = max(max(v for _, v in runs.printed(spec, "dr1_comparator", n))
                      for n in ("t_rise_us", "t_fall_us"))
-        recover = max(max(v for _, v in runs.printed(spec, "recon", n))
-                      for n in ("recon_high_fine_us", "recon_low_fine_us"))
-        low, high, why = clock_range(PERIODS[mode], decide, recover)
-        p = PERIODS[mode]
+        seeds = len(runs.row(p["offset_row"]))
+        low, high, why = clock_range(p, decide, whole_clock_mhz(runs, mode))
         out.append(("Calibration clock", f"CLK frequency, {mode} mode",
                     f"low end: {p['en_done']} periods within {p['limit_us']} us from EN to DONE; "
-                    f"high end set by {why} ({p['bit']} periods a bit, slowest decision "
-                    f"{decide:.2f} us; {p['recover']} periods before DONE, out within 0.1 mV "
-                    f"after {recover:.2f} us), every corner",
-                    low, None, high, "MHz", EXT, "datasheet" if mode == "normal" else "datasheet, heavy-load"))
+                    f"high end: {why}, offset at DONE within its limit in {seeds} seeds; "
+                    f"{p['bit']} periods a bit against the half-LSB decision after a full-scale "
+                    f"one, up to {decide:.2f} us, every corner; at {p['early_mhz']:g} MHz DONE can "
+                    f"rise before OUT is within 0.1 mV of its final value",
+                    low, None, high, "MHz", EXT,
+                    "sign-off, datasheet" if mode == "normal" else "sign-off, datasheet, heavy-load"))
 
 
 # ---------------------------------------------------------------- loads
@@ -719,7 +736,7 @@ def curve_calibration(runs: Runs, path: Path):
     a3.set_xlabel("time (us)")
     a3.legend(fontsize=7)
     a1.set_title("Calibration at enable, typical corner, seed 1: sign-off run, whole bench,\n"
-                 "first stage and trim DAC extracted; code read "
+                 "extracted, whole core; code read "
                  f"{CODE_SETTLE * 1e9:.0f} ns after each CLK rising edge", fontsize=8)
     _save(fig, path)
 
@@ -741,7 +758,7 @@ def curve_pm_load(runs: Runs, path: Path):
                 if all(isinstance(v, Unstable) for v in r.values())]
         if gone:
             missing.append(f"{mode} mode at {', '.join(gone)} pF")
-    title = "Phase margin at OUT: datasheet runs, first stage and trim DAC extracted"
+    title = "Phase margin at OUT: datasheet runs, extracted, whole core"
     if missing:
         title += "\nunstable at every corner: " + "; ".join(missing)
     a1.set_title(title, fontsize=8)

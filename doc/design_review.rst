@@ -3,7 +3,7 @@ jindamp: review table
 
 One row for each finding of the plan's design review (DR-1 to DR-11), of its second
 reading (R2-1, R2-2), of the review of the heavy-load mode (H-1 to H-4), of the reviews
-of the landings (R3-1 to R3-3, R4-1 to R4-5, R5-1 to R5-7, R6-1 to R6-8, R7-1 to R7-4), the model's agreement with the
+of the landings (R3-1 to R3-3, R4-1 to R4-5, R5-1 to R5-7, R6-1 to R6-8, R7-1 to R7-4, R8-1), the model's agreement with the
 transistors (M-1), and of what was found while building (B-1 to B-6). Severity: *high* where the finding, left alone, fails a
 locked row or the chip's function; *medium* where it costs a margin or one corner;
 *low* where it costs the project's checks or its documents, not the circuit.
@@ -562,6 +562,13 @@ BENCH --corner ...` on the same sources (runs of 2026-12-25, no mismatch).
      - None needed; the estimates were on the safe side.
      - The sign-off run on the extracted core (README).
      - done: unity-gain bandwidth 2.41 MHz at slow_hot, as with the estimates
+   * - R8-1
+     - CLK's high ends rested on the reconnection bench; above 1 MHz DONE rose before
+       OUT recovered. EN's power-up rule was missing.
+     - low
+     - High ends at 1 MHz; EN's rule stated.
+     - whole, powerup (tclk, tramp set)
+     - done
 
 The second reading's two cases, in brief
 ----------------------------------------

@@ -158,6 +158,26 @@ def held_codes(tr, vdd, settle=CODE_SETTLE):
     return edges, codes
 
 
+CLOCK_SPREAD = 0.01        # largest spread of CLK's edge spacings, of their mean
+
+
+def clock_period(tr, vdd):
+    """CLK's period in s: the mean spacing of its rising edges (at vdd/2,
+    interpolated). Fewer than two edges raise MissingEvent; spacings that
+    differ by more than CLOCK_SPREAD of their mean raise BadSignal, since such
+    a clock has no one period."""
+    vdd = _check_vdd(vdd)
+    edges = _edges(tr.axis, tr[CLK], 0.5 * vdd, True)
+    if edges.size < 2:
+        raise MissingEvent(f"clk rises {edges.size} times: no period")
+    gaps = np.diff(edges)
+    mean = float(np.mean(gaps))
+    if np.ptp(gaps) > CLOCK_SPREAD * mean:
+        raise BadSignal(f"clk's edge spacings run from {gaps.min() * 1e6:.3f} to "
+                        f"{gaps.max() * 1e6:.3f} us: no one period")
+    return mean
+
+
 def timeline(tr, vdd) -> Timeline:
     vdd = _check_vdd(vdd)
     t = tr.axis

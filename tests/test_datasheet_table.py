@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from meas.raw import RawCorrupt, RawError, Traces
-from meas.whole import BadSignal, MissingEvent, held_codes
+from meas.whole import BadSignal, MissingEvent, clock_period, held_codes
 
 _spec = importlib.util.spec_from_file_location(
     "datasheet_gen", Path(__file__).resolve().parent.parent / "doc" / "datasheet.py")
@@ -56,22 +56,72 @@ def test_span_reads_signoff_sample_names():
 
 
 def test_clock_range_known_answer_and_which_end_binds():
-    p = gen.PERIODS["normal"]                 # 2 periods a bit, 2 to recover, 17 in 20 us
-    low, high, why = gen.clock_range(p, decide_us=0.8, recover_us=1.6)
+    p = gen.PERIODS["normal"]                 # 2 periods a bit, 17 in 20 us
+    low, high, why = gen.clock_range(p, decide_us=0.8, clock_mhz=1.0)
     assert low == pytest.approx(17 / 20)
-    assert high == pytest.approx(2 / 1.6) and "recovery" in why
-    low, high, why = gen.clock_range(p, decide_us=1.6, recover_us=0.8)
-    assert high == pytest.approx(2 / 1.6) and "decision" in why
-    h = gen.PERIODS["heavy-load"]             # 8 a bit, 6 to recover, 58 in 60 us
-    low, high, why = gen.clock_range(h, decide_us=5.0, recover_us=3.0)
+    assert high == pytest.approx(1.0) and "whole bench" in why
+    low, high, why = gen.clock_range(p, decide_us=4.0, clock_mhz=1.0)
+    assert high == pytest.approx(2 / 4.0) and "decision" in why
+    h = gen.PERIODS["heavy-load"]             # 8 a bit, 58 in 60 us
+    low, high, why = gen.clock_range(h, decide_us=5.0, clock_mhz=1.0)
     assert low == pytest.approx(58 / 60)
-    assert high == pytest.approx(8 / 5.0) and "decision" in why
+    assert high == pytest.approx(1.0) and "whole bench" in why
+    low, high, why = gen.clock_range(h, decide_us=10.0, clock_mhz=1.0)
+    assert high == pytest.approx(8 / 10.0) and "decision" in why
 
 
-def test_clock_range_refuses_a_time_that_is_not_positive():
+def test_clock_range_refuses_a_time_or_clock_that_is_not_positive():
     for bad in ((0.0, 1.0), (1.0, -0.5)):
         with pytest.raises(ValueError):
             gen.clock_range(gen.PERIODS["normal"], *bad)
+
+
+def _clock(t, period, jitter=0.0):
+    phase = (t % period) / period
+    clk = np.where(phase >= 0.5, 1.2, 0.0)
+    if jitter:                                # the second half of the run slower
+        late = t > t[-1] / 2
+        clk[late] = np.where(((t[late] * (1 - jitter)) % period) >= 0.5 * period, 1.2, 0.0)
+    return _traces(t, clk, [np.zeros_like(t)] * 6)
+
+
+def test_clock_period_known_answers():
+    t = np.linspace(0, 10e-6, 200001)
+    assert clock_period(_clock(t, 1e-6), 1.2) == pytest.approx(1e-6, rel=1e-3)
+    assert clock_period(_clock(t, 0.476e-6), 1.2) == pytest.approx(0.476e-6, rel=1e-3)
+
+
+def test_clock_period_refuses_a_still_clock_one_edge_or_a_changing_rate():
+    t = np.linspace(0, 10e-6, 200001)
+    with pytest.raises(MissingEvent, match="clk"):
+        clock_period(_traces(t, np.zeros_like(t), [np.zeros_like(t)] * 6), 1.2)
+    one = np.where(t > 5e-6, 1.2, 0.0)
+    with pytest.raises(MissingEvent, match="clk"):
+        clock_period(_traces(t, one, [np.zeros_like(t)] * 6), 1.2)
+    with pytest.raises(BadSignal, match="no one period"):
+        clock_period(_clock(t, 1e-6, jitter=0.2), 1.2)
+    with pytest.raises(BadSignal):
+        clock_period(_clock(t, 1e-6), "ninety")
+
+
+def test_whole_clock_reads_the_typical_run_or_fails(run_deck, tmp_path):
+    runs = _runs(tmp_path, "row,where,value,unit,netlist\n")
+    with pytest.raises(gen.Missing):
+        gen.whole_clock_mhz(runs, "normal")
+    folder = runs.s / "whole" / "typical_sample_1"
+    folder.mkdir(parents=True)
+    with pytest.raises(RawError):             # the folder without its raw file
+        gen.whole_clock_mhz(runs, "normal")
+    d = run_deck("cal_code.sp", ["cal_code.raw", "cal_code_noclk.raw"])
+    (folder / "whole.raw").write_bytes((d / "cal_code.raw").read_bytes())
+    assert gen.whole_clock_mhz(runs, "normal") == pytest.approx(1.0, rel=1e-3)
+    (folder / "whole.raw").write_bytes((d / "cal_code_noclk.raw").read_bytes())
+    with pytest.raises(RawError, match="clk"):
+        gen.whole_clock_mhz(runs, "normal")
+    (runs.s / "whole" / "typical_cl_1n_hl_1_sample_1").mkdir()
+    (runs.s / "whole" / "typical_cl_470p_hl_1_sample_1").mkdir()
+    with pytest.raises(gen.Missing):          # two folders for the mode
+        gen.whole_clock_mhz(runs, "heavy-load")
 
 
 def test_corner_folder_plain_with_parameters_or_missing(tmp_path):

@@ -85,7 +85,7 @@ layout/split.py); the startup bench and the block rows take one extracted block 
 | M2 saturated at a 0.2 V input | > 0 V, every corner | 0.086 V | 0.012 V (slow_hot) | dr2_range, hl = 1 |
 | Bias settled after the switch to the mode's legs | <= 9 us (the first decision), every corner | 2.84 us | 3.50 us (slow_hot) | startup, hl = 1 |
 | Pins strapped to a supply ramping in 10 us: mode taken, EN to done | hl high, <= 60 us | 56.5 us | 56.5 us | powerup |
-| Pins strapped to a ramping supply: offset after done | within +-0.6 mV, every corner | 0.114 mV | -0.063 to 0.114 mV | powerup |
+| Pins strapped to a supply ramping in 10 us, heavy-load mode: offset after done | within +-0.6 mV, every corner | 0.114 mV | -0.063 to 0.114 mV | powerup |
 | Comparator's half-LSB decision after a full-scale one | <= 6 us (8 periods a bit) | 4.23 us | 5.63 us (slow_cold) | dr1_comparator, hl = 1 |
 | Reconnection from either rail, 0.2 V step: out within 1 mV 20 us after | <= 1 mV, slow_cold and fast_cold | - | 0.00004 mV | recon_hl |
 | Model against transistors (UGB) | <= 15%, every corner | 0.07% | 0.17% (fast_cold) | model_hl |

@@ -71,7 +71,7 @@ found at full current would not hold at the lower ones.
 | INN | analog | in | 0.2 to 0.4 V | inverting input (tied to OUT in the follower) |
 | OUT | analog | out | 0.2 to 0.4 V in the follower | output |
 | IBIAS | analog | in | 5 uA into the pin | bias reference from the microcontroller |
-| EN | digital | in | VSS / VDD | enable; low: every bias branch off, the logic reset (code 100000, DONE low) |
+| EN | digital | in | VSS / VDD | enable; raise it once VDD is within 1.08 to 1.32 V and IBIAS flows, since the search does not wait for the supply; low: every bias branch off, the logic reset (code 100000, DONE low) |
 | CLK | digital | in | 1 MHz, VSS / VDD | calibration clock; without it DONE never rises |
 | CAL_EN | digital | in | VSS / VDD | read at the first CLK rising edge at which the synchroniser shows EN high; high: calibrate, low: keep mid-scale 100000 |
 | HEAVY_LOAD | digital | in | VSS / VDD | read at the same CLK edge as CAL_EN; high: the heavy-load mode until EN falls, and a later change waits for the next enable |
@@ -93,11 +93,15 @@ found at full current would not hold at the lower ones.
 
 The calibration clock's allowed range in each mode is in the table below. Its low end
 keeps EN to DONE within the specified time (20 us in the normal mode, 60 us in the
-heavy-load mode). Its high end comes from the periods that the logic gives each step.
-Each bit must outlast the comparator's slowest decision, and the wait between the
-reconnection and DONE must outlast the output's return to within 0.1 mV of its final
-value, so that the offset holds when DONE rises. HEAVY_LOAD must be steady at the CLK
-edge where the logic reads it.
+heavy-load mode). Its high end is the whole bench's clock, at which every seed of the
+sign-off run meets the offset row at DONE; a bit's periods there outlast the
+comparator's half-LSB decision after a full-scale one. At a faster clock DONE can rise
+before OUT is within 0.1 mV of its final value. At 2.1 MHz in the normal mode the offset
+read at DONE reached -0.42 mV, and -0.06 mV a microsecond later. At 1.41 MHz in the
+heavy-load mode it reached -0.37 mV, and -0.22 mV a microsecond later, in a seed that
+also ended one code from its code at 1 MHz (whole bench with tclk at 0.476 and 0.709 us,
+slow_hot, seeds 1 to 3, `signoff sim` on XXXXXXX, extracted, whole core). HEAVY_LOAD
+must be steady at the CLK edge where the logic reads it.
 
 ## Electrical characteristics
 
@@ -194,6 +198,15 @@ COMP = 1. After bit 0, cal falls (loop closed, half unit off) and DONE rises two
 later: 17 periods from EN to DONE (5 with CAL_EN low). Hold INP at the operating common
 mode while cal is high; the offset after calibration then lies within half a step of
 zero, plus the comparator's difference from the follower (about 0.1 mV).
+
+EN must rise once VDD is within 1.08 to 1.32 V and IBIAS flows: the search starts two to
+three CLK periods after EN whatever the supply, and its code holds until EN falls. EN,
+CAL_EN and HEAVY_LOAD strapped to VDD are shown only with a supply ramping from 0 in
+10 us, in the heavy-load mode (powerup, every corner, sign-off run). With slower ramps the
+strap fails the offset row: at slow_cold the offset after DONE reached 1.39 mV with a
+20 us ramp in the normal mode and 4.25 mV with a 100 us ramp in the heavy-load mode
+(powerup with tramp, hlpin and cl set, without mismatch and seeds 1 and 2, `signoff sim`
+on XXXXXXX, extracted, whole core).
 
 In the heavy-load mode the sequence is the same at other lengths: the first bit waits
 one period more for the DAC line to start, each bit takes eight periods and DONE rises
