@@ -100,7 +100,7 @@ before OUT is within 0.1 mV of its final value. At 2.1 MHz in the normal mode th
 read at DONE reached -0.42 mV, and -0.06 mV a microsecond later. At 1.41 MHz in the
 heavy-load mode it reached -0.37 mV, and -0.22 mV a microsecond later, in a seed that
 also ended one code from its code at 1 MHz (whole bench with tclk at 0.476 and 0.709 us,
-slow_hot, seeds 1 to 3, `signoff sim` on XXXXXXX, extracted, whole core). HEAVY_LOAD
+slow_hot, seeds 1 to 3, `signoff sim` on c6812fc, extracted, whole core). HEAVY_LOAD
 must be steady at the CLK edge where the logic reads it.
 
 ## Electrical characteristics
@@ -206,7 +206,7 @@ CAL_EN and HEAVY_LOAD strapped to VDD are shown only with a supply ramping from 
 strap fails the offset row: at slow_cold the offset after DONE reached 1.39 mV with a
 20 us ramp in the normal mode and 4.25 mV with a 100 us ramp in the heavy-load mode
 (powerup with tramp, hlpin and cl set, without mismatch and seeds 1 and 2, `signoff sim`
-on XXXXXXX, extracted, whole core).
+on c6812fc, extracted, whole core).
 
 In the heavy-load mode the sequence is the same at other lengths: the first bit waits
 one period more for the DAC line to start, each bit takes eight periods and DONE rises
