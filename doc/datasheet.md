@@ -72,7 +72,7 @@ found at full current would not hold at the lower ones.
 | INN | analog | in | 0.2 to 0.4 V | inverting input (tied to OUT in the follower) |
 | OUT | analog | out | 0.2 to 0.4 V in the follower | output |
 | IBIAS | analog | in | 5 uA into the pin | bias reference from the microcontroller |
-| EN | digital | in | VSS / VDD | enable; low: every bias branch off, the logic reset (code 100000, DONE low) |
+| EN | digital | in | VSS / VDD | enable; raise it once VDD is within 1.08 to 1.32 V and IBIAS flows, since the search does not wait for the supply; low: every bias branch off, the logic reset (code 100000, DONE low) |
 | CLK | digital | in | 1 MHz, VSS / VDD | calibration clock; without it DONE never rises |
 | CAL_EN | digital | in | VSS / VDD | read at the first CLK rising edge at which the synchroniser shows EN high; high: calibrate, low: keep mid-scale 100000 |
 | HEAVY_LOAD | digital | in | VSS / VDD | read at the same CLK edge as CAL_EN; high: the heavy-load mode until EN falls, and a later change waits for the next enable |
@@ -94,11 +94,15 @@ found at full current would not hold at the lower ones.
 
 The calibration clock's allowed range in each mode is in the table below. Its low end
 keeps EN to DONE within the specified time (20 us in the normal mode, 60 us in the
-heavy-load mode). Its high end comes from the periods that the logic gives each step.
-Each bit must outlast the comparator's slowest decision, and the wait between the
-reconnection and DONE must outlast the output's return to within 0.1 mV of its final
-value, so that the offset holds when DONE rises. HEAVY_LOAD must be steady at the CLK
-edge where the logic reads it.
+heavy-load mode). Its high end is the whole bench's clock, at which every seed of the
+sign-off run meets the offset row at DONE; a bit's periods there outlast the
+comparator's half-LSB decision after a full-scale one. At a faster clock DONE can rise
+before OUT is within 0.1 mV of its final value. At 2.1 MHz in the normal mode the offset
+read at DONE reached -0.42 mV, and -0.06 mV a microsecond later. At 1.41 MHz in the
+heavy-load mode it reached -0.37 mV, and -0.22 mV a microsecond later, in a seed that
+also ended one code from its code at 1 MHz (whole bench with tclk at 0.476 and 0.709 us,
+slow_hot, seeds 1 to 3, `signoff sim` on c6812fc, extracted, whole core). HEAVY_LOAD
+must be steady at the CLK edge where the logic reads it.
 
 ## Electrical characteristics
 
@@ -111,7 +115,7 @@ ngspice on the extracted core (whole core: the drawn core and its six blocks fro
 Magic's capacitance extraction, the kit's cells inside it with it); **model** = the Python
 model (model/), its parameters from block simulations at the same corner; **RTL** = the
 logic's bench in Icarus; **flow** = the kit's stock OpenROAD flow. Runs: **sign-off** =
-signoff run signoff/jindamp.toml on b3b7ab3 (2026-12-26, 05:24 to 05:35 UTC), extracted (whole core), results in build/signoff/jindamp; **datasheet** = make datasheet on b3b7ab3 (2026-12-26, 05:35 to 05:38 UTC), extracted (whole core), results in build/datasheet and build/datasheet_hl.
+signoff run signoff/jindamp.toml on f3701fa (2026-12-26, 12:26 to 12:38 UTC), extracted (whole core), results in build/signoff/jindamp; **datasheet** = make datasheet on f3701fa (2026-12-26, 12:39 to 12:42 UTC), extracted (whole core), results in build/datasheet and build/datasheet_hl.
 
 | parameter | conditions | min | typ | max | unit | source | run |
 |---|---|---|---|---|---|---|---|
@@ -174,9 +178,9 @@ signoff run signoff/jindamp.toml on b3b7ab3 (2026-12-26, 05:24 to 05:35 UTC), ex
 | Settling to 1%, 0.2 V step, falling | follower, 1 nF | 1.71 | 2.11 | 2.65 | us | ext. | datasheet, heavy-load |
 | Settling to 0.1%, 0.2 V step, rising | follower, 1 nF | 2.53 | 3.18 | 4.07 | us | ext. | datasheet, heavy-load |
 | Settling to 0.1%, 0.2 V step, falling | follower, 1 nF | 2.5 | 2.96 | 3.72 | us | ext. | datasheet, heavy-load |
-| Output within 1 mV, 20 to 25 us after the 0.2 V step | follower, 1 nF, slow_cold and fast_cold | 3.51e-05 | - | 3.87e-05 | mV | ext. | sign-off |
-| Output within 1 mV, 20 to 25 us after the reconnection, out from vdd | follower, 1 nF, slow_cold and fast_cold | 1.4e-05 | - | 2.93e-05 | mV | ext. | sign-off |
-| Output within 1 mV, 20 to 25 us after the reconnection, out from vss | follower, 1 nF, slow_cold and fast_cold | 1.41e-05 | - | 2.94e-05 | mV | ext. | sign-off |
+| Output within 1 mV, 20 to 25 us after the 0.2 V step | follower, 1 nF, slow_cold and fast_cold | 3.52e-05 | - | 3.86e-05 | mV | ext. | sign-off |
+| Output within 1 mV, 20 to 25 us after the reconnection, out from vdd | follower, 1 nF, slow_cold and fast_cold | 1.41e-05 | - | 2.93e-05 | mV | ext. | sign-off |
+| Output within 1 mV, 20 to 25 us after the reconnection, out from vss | follower, 1 nF, slow_cold and fast_cold | 1.41e-05 | - | 2.93e-05 | mV | ext. | sign-off |
 | Error after the 0.2 V step | follower, 10 kOhm \|\| 1 nF to 0.3 V, 3 seeds a corner | -0.0653 | -0.0449 | 0.134 | mV | ext. | sign-off |
 | Input offset before trim | follower at 0.3 V, 1 nF, 12 seeds | -1.08 | -0.228 | 1.25 | mV | ext. | sign-off |
 | Input offset after calibration in the mode | follower at 0.3 V, 1 nF, 12 seeds | -0.0437 | -0.0247 | 0.199 | mV | ext. | sign-off |
@@ -191,8 +195,8 @@ signoff run signoff/jindamp.toml on b3b7ab3 (2026-12-26, 05:24 to 05:35 UTC), ex
 | Bias start-up, every branch within 2% | EN step | 4.29 | 4.84 | 5.5 | us | ext. | sign-off |
 | Model against transistors, unity-gain bandwidth | absolute error, 1 nF | 0.063 | 0.0713 | 0.17 | % | model | sign-off |
 | **Calibration clock** | | | | | | | |
-| CLK frequency, normal mode | low end: 17 periods within 20 us from EN to DONE; high end set by the output's recovery after the reconnection (2 periods a bit, slowest decision 0.88 us; 2 periods before DONE, out within 0.1 mV after 0.95 us), every corner | 0.85 | - | 2.1 | MHz | ext. | datasheet |
-| CLK frequency, heavy-load mode | low end: 58 periods within 60 us from EN to DONE; high end set by the output's recovery after the reconnection (8 periods a bit, slowest decision 5.63 us; 6 periods before DONE, out within 0.1 mV after 4.26 us), every corner | 0.967 | - | 1.41 | MHz | ext. | datasheet, heavy-load |
+| CLK frequency, normal mode | low end: 17 periods within 20 us from EN to DONE; high end: the whole bench's clock, offset at DONE within its limit in 80 seeds; 2 periods a bit against the half-LSB decision after a full-scale one, up to 0.88 us, every corner; at 2.1 MHz DONE can rise before OUT is within 0.1 mV of its final value | 0.85 | - | 1 | MHz | ext. | sign-off, datasheet |
+| CLK frequency, heavy-load mode | low end: 58 periods within 60 us from EN to DONE; high end: the whole bench's clock, offset at DONE within its limit in 12 seeds; 8 periods a bit against the half-LSB decision after a full-scale one, up to 5.63 us, every corner; at 1.41 MHz DONE can rise before OUT is within 0.1 mV of its final value | 0.967 | - | 1 | MHz | ext. | sign-off, datasheet, heavy-load |
 | **Logic** | | | | | | | |
 | Self-checking bench, failed checks | RTL in Icarus, offsets in LSB/16 steps | - | 0 | - |  | RTL | sign-off |
 | Reset test, unknown outputs | RTL in Icarus, four-state | - | 0 | - |  | RTL | sign-off |
@@ -304,6 +308,15 @@ COMP = 1. After bit 0, cal falls (loop closed, half unit off) and DONE rises two
 later: 17 periods from EN to DONE (5 with CAL_EN low). Hold INP at the operating common
 mode while cal is high; the offset after calibration then lies within half a step of
 zero, plus the comparator's difference from the follower (about 0.1 mV).
+
+EN must rise once VDD is within 1.08 to 1.32 V and IBIAS flows: the search starts two to
+three CLK periods after EN whatever the supply, and its code holds until EN falls. EN,
+CAL_EN and HEAVY_LOAD strapped to VDD are shown only with a supply ramping from 0 in
+10 us, in the heavy-load mode (powerup, every corner, sign-off run). With slower ramps the
+strap fails the offset row: at slow_cold the offset after DONE reached 1.39 mV with a
+20 us ramp in the normal mode and 4.25 mV with a 100 us ramp in the heavy-load mode
+(powerup with tramp, hlpin and cl set, without mismatch and seeds 1 and 2, `signoff sim`
+on c6812fc, extracted, whole core).
 
 In the heavy-load mode the sequence is the same at other lengths: the first bit waits
 one period more for the DAC line to start, each bit takes eight periods and DONE rises
