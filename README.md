@@ -166,15 +166,17 @@ SG13G2 kit under $PDK_ROOT, and $PYTHON_EXE's klayout module for the layout pict
 
 ## CI time
 
-`.ci/run` on a clean clone of dc6bb70 with 8 cores, env -i and an empty HOME took
-14 min 24 s of wall time and 65 core-minutes of CPU (user 3824 s plus sys 67 s, from
-`/usr/bin/time -v`; 2026-12-26, 06:18 to 06:33 UTC, rc 0, SIGNOFF PASS on both
-configurations): the build and pytest about 4 min, the rows of signoff/jindamp.toml 430 s,
-its five faults 190 s and signoff/jindamp_core.toml about 45 s. On 2 cores that CPU time
-is about 33 minutes of the 120 allowed. The runs of ed3a0bc and 96f1f70, the same
-circuits, had taken 15 min 3 s and 14 min 33 s. With the six blocks extracted but the core not yet
-drawn (c33f0f6) it took 12 min 31 s and 56 core-minutes; with only the first stage and
-DAC extracted (1917930), 26 min 54 s and 141 core-minutes.
+`.ci/run` on a clean clone of 071a454 with 8 cores, env -i and an empty HOME took
+18 min 44 s of wall time and 83 core-minutes of CPU (user 4899 s plus sys 90 s, from
+`/usr/bin/time -v`; 2026-12-26, 12:49 to 13:08 UTC, rc 0, SIGNOFF PASS on both
+configurations): pytest 204 s, the rows of signoff/jindamp.toml 546 s, its five faults
+271 s and signoff/jindamp_core.toml about 45 s. On 2 cores that CPU time is about
+42 minutes of the 120 allowed. The same circuits on dc6bb70 had taken 14 min 24 s and
+65 core-minutes in the morning; the whole and powerup benches of 7f0fad7 (dc6bb70's
+circuits) and of 071a454, run side by side afterwards at typical with their seeds, took
+749 s and 733 s of CPU, so the change did not add the rise. With the six blocks extracted but
+the core not yet drawn (c33f0f6) it took 12 min 31 s and 56 core-minutes; with only the
+first stage and DAC extracted (1917930), 26 min 54 s and 141 core-minutes.
 
 Most of it is the whole bench: 84 runs of 28 us in the normal mode (20 seeds at each
 corner) and 12 of 88 us in the heavy-load mode (3 seeds at each corner). Before the
