@@ -482,14 +482,14 @@ def heavy(runs: Runs, add):
         runs.row("hl_model_agreement"), "%", MODEL, rs)
 
 
-# each mode's periods a bit and the periods from cal's fall to DONE
-# (rtl/jindamp_cal.sv), the most that it may take from EN to DONE, the sign-off
-# row of the offset read at DONE, the whole bench's run folders at typical, and a
-# clock above the whole bench's at which DONE rose before OUT had recovered
-# (whole bench with tclk set, slow_hot, seeds 1 to 3)
-PERIODS = {"normal": dict(bit=2, recover=2, en_done=17, limit_us=20, offset_row="offset_calibrated",
+# each mode's periods a bit (rtl/jindamp_cal.sv), the most that it may take
+# from EN to DONE, the sign-off row of the offset read at DONE, the whole
+# bench's run folders at typical, and a clock above the whole bench's at which
+# DONE rose before OUT had recovered (whole bench with tclk set, slow_hot,
+# seeds 1 to 3)
+PERIODS = {"normal": dict(bit=2, en_done=17, limit_us=20, offset_row="offset_calibrated",
                           whole="typical_sample_1", early_mhz=2.1),
-           "heavy-load": dict(bit=8, recover=6, en_done=58, limit_us=60,
+           "heavy-load": dict(bit=8, en_done=58, limit_us=60,
                               offset_row="hl_offset_calibrated", whole="typical_*hl_1*_sample_1",
                               early_mhz=1.41)}
 
