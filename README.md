@@ -166,12 +166,13 @@ SG13G2 kit under $PDK_ROOT, and $PYTHON_EXE's klayout module for the layout pict
 
 ## CI time
 
-`.ci/run` on a clean clone of 071a454 with 8 cores, env -i and an empty HOME took
-18 min 44 s of wall time and 83 core-minutes of CPU (user 4899 s plus sys 90 s, from
-`/usr/bin/time -v`; 2026-12-26, 12:49 to 13:08 UTC, rc 0, SIGNOFF PASS on both
-configurations): pytest 204 s, the rows of signoff/jindamp.toml 546 s, its five faults
-271 s and signoff/jindamp_core.toml about 45 s. On 2 cores that CPU time is about
-42 minutes of the 120 allowed. The same circuits on dc6bb70 had taken 14 min 24 s and
+`.ci/run` on a clean clone of cdedb2b with 8 cores, env -i, PDK_ROOT=/opt/pdk and an
+empty HOME took 17 min 27 s of wall time and 78 core-minutes of CPU (user 4603 s plus
+sys 85 s, from `/usr/bin/time -v`; 2026-12-26, 13:14 to 13:31 UTC, rc 0, SIGNOFF PASS on
+both configurations): pytest 191 s, the rows of signoff/jindamp.toml 520 s, its five
+faults 244 s and signoff/jindamp_core.toml about 40 s. On 2 cores that CPU time is about
+39 minutes of the 120 allowed. The run of 071a454 an hour earlier, the same circuits,
+took 18 min 44 s and 83 core-minutes. The same circuits on dc6bb70 had taken 14 min 24 s and
 65 core-minutes in the morning; the whole and powerup benches of 7f0fad7 (dc6bb70's
 circuits) and of 071a454, run side by side afterwards at typical with their seeds, took
 749 s and 733 s of CPU, so the change did not add the rise. With the six blocks extracted but
